@@ -1,0 +1,37 @@
+* ----------------------------------------------------------------------------
+* wake.sp    Wake-up from EN with the LO static at balance
+* ----------------------------------------------------------------------------
+.include ../circuits/mixer.spice
+
+.param vdd=1.2
+.param ccouple=2p
+
+.include supplies.inc
+
+* EN rises at 0.1 us
+ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd})
+ren enx en 1k
+
+* RF and LO from AC-coupled buffers at ground, each pin through the
+* largest coupling capacitor allowed, because the pins must charge it
+vrfp rfa 0 0
+vrfn rfb 0 0
+rrfp rfa rfc 50
+rrfn rfb rfd 50
+ccrp rfc rfp {ccouple}
+ccrn rfd rfn {ccouple}
+vlop loa 0 0
+vlon lob 0 0
+rlop loa loc 50
+rlon lob lod 50
+cclp loc lop {ccouple}
+ccln lod lon {ccouple}
+
+xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
+
+.control
+save v(ifp) v(ifn) i(vrt) v(xdut.cm)
+tran 1n 1.5u 0 1n
+wrdata wake_tran.txt v(ifp) v(ifn) i(vrt) v(xdut.cm)
+.endc
+.end

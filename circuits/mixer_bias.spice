@@ -1,0 +1,75 @@
+* ----------------------------------------------------------------------------
+* mixer_bias.spice    Bias from one bench current, gated by EN
+* ----------------------------------------------------------------------------
+.subckt mixer_bias ibias en vgm vlo vbc vbf vbp vcmref vdd vss
+
+* enable buffer
+xmi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
+xmi3 eni enb vdd vdd sg13_lv_pmos w=1u l=0.5u
+xmi4 eni enb vss vss sg13_lv_nmos w=0.5u l=0.5u
+
+* reference diode, stays on the bench current when disabled
+* 5 uA per 2u finger, L 2u for mirror accuracy against Vds
+xmn0 ibias ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
+
+* NMOS sinks, 20 uA each and 40 uA to vbf, switched in their drains
+xmn1 s1 ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
+xmn2 s2 ibias vss vss sg13_lv_nmos w=16u l=2u ng=8
+xmn3 s3 ibias vss vss sg13_lv_nmos w=8u l=2u ng=4
+xms1 vbp eni s1 vss sg13_lv_nmos w=4u l=0.5u
+xms2 vbf eni s2 vss sg13_lv_nmos w=4u l=0.5u
+xms3 vbc eni s3 vss sg13_lv_nmos w=8u l=0.5u
+
+* PMOS master, 20 uA, 5 uA per 8u finger
+xmp0 vbp vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+
+* PMOS sources: 60 uA to each replica stack, 20 uA to vcmref
+* the stacks run at twice the minimum, because they slew vgm and vlo with their
+* pin coupling capacitors at wake-up
+xmp1 vgm vbp vdd vdd sg13_lv_pmos w=96u l=2u ng=12
+xmp2 vlo vbp vdd vdd sg13_lv_pmos w=96u l=2u ng=12
+xmp3 vcmref vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=4
+
+* vgm: two Gm fingers under two switch fingers at the quad's balance current
+* the stack holds the replica's Vds equal to that of M1
+xmrs vgm vlo xg vss sg13_lv_nmos w=12u l=0.2u ng=2
+xmrg xg vgm vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+
+* vlo: two switch fingers on 5k, so sp sits near 0.3 V
+xmrl vlo vlo yl vss sg13_lv_nmos w=12u l=0.2u ng=2
+xrl yl vss vss rppd w=0.5u l=9.6u
+
+* vbf: two fold-source fingers
+xmrf vbf vbf vdd vdd sg13_lv_pmos w=7u l=0.7u ng=2
+
+* vbc: one cascode finger under 16.5k from vdd, so na sits 0.33 V below vdd
+xra vdd nc vss rppd w=0.5u l=32.2u
+xmrc vbc vbc nc vdd sg13_lv_pmos w=8u l=0.2u ng=1
+
+* vcmref: ten RL units at 20 uA give 0.35 V and track the loads
+xrc1 vcmref  r1 vss rppd w=2u l=13.3u
+xrc2 r1 r2 vss rppd w=2u l=13.3u
+xrc3 r2 r3 vss rppd w=2u l=13.3u
+xrc4 r3 r4 vss rppd w=2u l=13.3u
+xrc5 r4 r5 vss rppd w=2u l=13.3u
+xrc6 r5 r6 vss rppd w=2u l=13.3u
+xrc7 r6 r7 vss rppd w=2u l=13.3u
+xrc8 r7 r8 vss rppd w=2u l=13.3u
+xrc9 r8 r9 vss rppd w=2u l=13.3u
+xrc10 r9 vss vss rppd w=2u l=13.3u
+
+* power-down switches
+* vbc is left to float up through its replica, because a pull-down would draw
+* current from vdd through the 16.5k
+xmd1 vbp eni vdd vdd sg13_lv_pmos w=2u l=0.5u
+xmd2 vbf eni vdd vdd sg13_lv_pmos w=2u l=0.5u
+xmd3 vgm enb vss vss sg13_lv_nmos w=2u l=0.5u
+xmd4 vlo enb vss vss sg13_lv_nmos w=2u l=0.5u
+
+* decoupling
+xmcg vss vgm vss vss sg13_lv_nmos w=10u l=10u
+xmcl vss vlo vss vss sg13_lv_nmos w=10u l=10u
+xmcc vdd vbc vdd vdd sg13_lv_pmos w=5u l=5u
+xmcf vdd vbf vdd vdd sg13_lv_pmos w=10u l=10u
+.ends mixer_bias

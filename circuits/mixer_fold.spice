@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* mixer_fold.spice    Folding sources, PMOS cascodes and IF loads
+* ----------------------------------------------------------------------------
+.subckt mixer_fold na nb ifp ifn cm_ctl cm_sense vbf vbc vdd vss
+
+* folding sources, 1.36 mA each
+* 68 fingers of 3.5u against the two-finger replica at 40 uA; WL 167 um2 for flicker
+xmf1 na vbf vdd vdd sg13_lv_pmos w=238u l=0.7u ng=68
+xmf2 nb vbf vdd vdd sg13_lv_pmos w=238u l=0.7u ng=68
+
+* cascodes, 0.2 mA each
+* ten 8u fingers against the one-finger replica at 20 uA, weak inversion for headroom
+xmc1 ifp vbc na vdd sg13_lv_pmos w=80u l=0.2u ng=10
+xmc2 ifn vbc nb vdd sg13_lv_pmos w=80u l=0.2u ng=10
+
+* trim sinks, 0.1 mA each
+* five times the OTA load device, so cm_ctl sits near the OTA's own diode level
+xmt1 na cm_ctl vss vss sg13_lv_nmos w=10u l=1u ng=5
+xmt2 nb cm_ctl vss vss sg13_lv_nmos w=10u l=1u ng=5
+
+* loads, 1.75k; the vcmref reference is ten of these in series
+xrl1 ifp vss vss rppd w=2u l=13.3u
+xrl2 ifn vss vss rppd w=2u l=13.3u
+
+* common-mode sense, 30k each
+xrs1 ifp cm_sense vss rppd w=0.5u l=59u
+xrs2 ifn cm_sense vss rppd w=0.5u l=59u
+
+* wire loads
+xc1 ifp vss cparasitic c=10f
+xc2 ifn vss cparasitic c=10f
+.ends mixer_fold

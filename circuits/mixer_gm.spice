@@ -1,0 +1,21 @@
+* ----------------------------------------------------------------------------
+* mixer_gm.spice    Pseudo-differential NMOS transconductor
+* ----------------------------------------------------------------------------
+.subckt mixer_gm rfp rfn sp sn vgm vss_rf vss
+
+* transconductor pair
+* 32 fingers of 2u match the 2u bias replica, 1:32; WL 32 um2 for flicker
+xm1 sp rfp vss_rf vss sg13_lv_nmos w=64u l=0.5u ng=32
+xm2 sn rfn vss_rf vss sg13_lv_nmos w=64u l=0.5u ng=32
+
+* pin bias, centre-tapped from vgm
+* 5k keeps the differential load under 1 % of the source and settles a 2 pF coupling cap in 12 ns
+xr1 vgm rfp vss rppd w=0.5u l=9u
+xr2 vgm rfn vss rppd w=0.5u l=9u
+
+* wire loads
+xc1 rfp vss cparasitic c=5f
+xc2 rfn vss cparasitic c=5f
+xc3 sp  vss cparasitic c=5f
+xc4 sn  vss cparasitic c=5f
+.ends mixer_gm

@@ -1,0 +1,118 @@
+# ----------------------------------------------------------------------------
+# mixmeas.py    Waveform measurements for the mixer testbenches
+# ----------------------------------------------------------------------------
+import math
+import os
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    pass
+
+
+# ============================================================================
+# Input
+# ============================================================================
+
+def run_dir():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    if not os.path.isdir(folder):
+        raise MeasurementError(f"run folder {folder} does not exist")
+    return folder
+
+
+def read_wrdata(path, count):
+    """Columns of an ngspice wrdata file holding count vectors on one scale."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: unreadable ({error})") from error
+    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+        raise MeasurementError(
+            f"{path}: expected {2 * count} columns and two rows or more, "
+            f"found {table.shape[1]} by {table.shape[0]}")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{path}: time runs backwards")
+    return time, [table[:, 2 * index + 1] for index in range(count)]
+
+
+def read_noise_states(path, states):
+    """State index, static LO voltage and output noise density of each state."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasurementError(f"{path}:{number}: expected 3 fields")
+            try:
+                rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: {error}") from error
+    if [row[0] for row in rows] != list(range(states)):
+        raise MeasurementError(f"{path}: expected states 0 to {states - 1} once each")
+    density = np.array([row[2] for row in rows])
+    if not np.all(np.isfinite(density)) or np.any(density <= 0):
+        raise MeasurementError(f"{path}: a noise density is not a positive number")
+    return np.array([row[1] for row in rows]), density
+
+
+# ============================================================================
+# Measures
+# ============================================================================
+
+def select(time, start, stop, *signals):
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasurementError(f"fewer than 3 samples between {start} and {stop} s")
+    return (time[keep],) + tuple(signal[keep] for signal in signals)
+
+
+def sine_amplitude(time, signal, frequency):
+    """Peak amplitude of the component at frequency, by least squares.
+
+    The samples may be unevenly spaced, as ngspice writes them.
+    """
+    if len(time) < 4:
+        raise MeasurementError("sine fit needs four samples or more")
+    phase = 2 * math.pi * frequency * (time - time[0])
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+    if rank < 3:
+        raise MeasurementError(f"sine fit at {frequency} Hz is singular")
+    return float(math.hypot(coefficients[0], coefficients[1]))
+
+
+def time_mean(time, signal):
+    """Mean of a signal over its time span, weighted by the step."""
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasurementError("mean over an empty span")
+    return float(np.trapezoid(signal, time) / span)
+
+
+def noise_estimate(density, gain):
+    """Input-referred noise: output density averaged in power over the
+    states, divided by the linear conversion gain."""
+    if not gain > 0:
+        raise MeasurementError(f"conversion gain {gain} is not positive")
+    return float(math.sqrt(np.mean(np.square(density))) / gain)
+
+
+def last_exit(time, signal, final, band):
+    """Time of the last sample outside final +- band; settled after it."""
+    outside = np.flatnonzero(np.abs(signal - final) > band)
+    if outside.size == 0:
+        return float(time[0])
+    if outside[-1] == len(signal) - 1:
+        raise MeasurementError("the signal ends outside its band")
+    return float(time[outside[-1] + 1])

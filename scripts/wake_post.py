@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# wake_post.py    Wake-up time from the wake run
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import mixmeas
+
+EN_RISE = 0.1e-6
+FINAL = (1.3e-6, 1.5e-6)
+CM_BAND = 10e-3
+GM_BAND = 0.02
+CM_OUT_BAND = 20e-3
+
+
+def settle_time(time, signal, band):
+    """Time from EN to the last exit from the band around the final mean."""
+    final = mixmeas.time_mean(*mixmeas.select(time, *FINAL, signal))
+    after = time >= EN_RISE
+    return mixmeas.last_exit(time[after], signal[after], final, band(final)) - EN_RISE
+
+
+def main():
+    time, (ifp, ifn, i_gm, cm_out) = mixmeas.read_wrdata(
+        os.path.join(mixmeas.run_dir(), "wake_tran.txt"), 4)
+
+    t_cm = settle_time(time, (ifp + ifn) / 2, lambda final: CM_BAND)
+    t_gm = settle_time(time, i_gm, lambda final: GM_BAND * abs(final))
+    t_cm_out = settle_time(time, cm_out, lambda final: CM_OUT_BAND)
+
+    print(f"t_cm_us = {t_cm * 1e6:.4f}")
+    print(f"t_gm_us = {t_gm * 1e6:.4f}")
+    print(f"t_cm_out_us = {t_cm_out * 1e6:.4f}")
+    print(f"t_wake_us = {max(t_cm, t_gm) * 1e6:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except mixmeas.MeasurementError as error:
+        print(f"wake_post: {error}", file=sys.stderr)
+        sys.exit(1)
