@@ -34,7 +34,7 @@ xmp3 vcmref vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 * vgm: two Gm fingers under two switch fingers at the quad's balance current
 * the stack holds the replica's Vds equal to that of M1
 xmrs vgm vlo xg vss sg13_lv_nmos w=12u l=0.2u ng=2
-xmrg xg vgm vss vss sg13_lv_nmos w=4u l=0.5u ng=2
+xmrg xg vgm vss vss sg13_lv_nmos w=5u l=0.4u ng=2
 
 * vlo: two switch fingers on 5k, so sp sits near 0.3 V
 xmrl vlo vlo yl vss sg13_lv_nmos w=12u l=0.2u ng=2
@@ -43,8 +43,8 @@ xrl yl vss vss rppd w=0.5u l=9.6u
 * vbf: two fold-source fingers
 xmrf vbf vbf vdd vdd sg13_lv_pmos w=7u l=0.7u ng=2
 
-* vbc: one cascode finger under 16.5k from vdd, so na sits 0.33 V below vdd
-xra vdd nc vss rppd w=0.5u l=32.2u
+* vbc: one cascode finger under 21k from vdd, so na sits 0.42 V below vdd
+xra vdd nc vss rppd w=0.5u l=41.1u
 xmrc vbc vbc nc vdd sg13_lv_pmos w=8u l=0.2u ng=1
 
 * vcmref: ten RL units at 20 uA give 0.35 V and track the loads
@@ -68,8 +68,10 @@ xmd3 vgm enb vss vss sg13_lv_nmos w=2u l=0.5u
 xmd4 vlo enb vss vss sg13_lv_nmos w=2u l=0.5u
 
 * decoupling
+* vbc needs 2 pF, because the cascode gates otherwise follow the common mode at
+* na and add 10 degrees of phase to the CMFB loop
 xmcg vss vgm vss vss sg13_lv_nmos w=10u l=10u
 xmcl vss vlo vss vss sg13_lv_nmos w=10u l=10u
-xmcc vdd vbc vdd vdd sg13_lv_pmos w=5u l=5u
+xmcc vdd vbc vdd vdd sg13_lv_pmos w=14u l=14u
 xmcf vdd vbf vdd vdd sg13_lv_pmos w=10u l=10u
 .ends mixer_bias

@@ -16,7 +16,7 @@ xm4 cm_out dl vss vss sg13_lv_nmos w=2u l=1u ng=1
 
 * compensation, MOS capacitor on cm_out
 * PMOS to vdd, inverted at the 0.5 V operating level where an NMOS would sit near threshold
-xmcc vdd cm_out vdd vdd sg13_lv_pmos w=20u l=10u ng=2
+xmcc vdd cm_out vdd vdd sg13_lv_pmos w=30u l=10u ng=3
 
 * parking while disabled
 * cm_out is held at vss, so the trim sinks draw nothing in power-down

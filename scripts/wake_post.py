@@ -20,18 +20,23 @@ def settle_time(time, signal, band):
     return mixmeas.last_exit(time[after], signal[after], final, band(final)) - EN_RISE
 
 
-def main():
-    time, (ifp, ifn, i_gm, cm_out) = mixmeas.read_wrdata(
-        os.path.join(mixmeas.run_dir(), "wake_tran.txt"), 4)
-
+def wake_figures(time, ifp, ifn, i_gm, cm_out):
     t_cm = settle_time(time, (ifp + ifn) / 2, lambda final: CM_BAND)
     t_gm = settle_time(time, i_gm, lambda final: GM_BAND * abs(final))
     t_cm_out = settle_time(time, cm_out, lambda final: CM_OUT_BAND)
+    return {
+        "t_cm_us": t_cm * 1e6,
+        "t_gm_us": t_gm * 1e6,
+        "t_cm_out_us": t_cm_out * 1e6,
+        "t_wake_us": max(t_cm, t_gm) * 1e6,
+    }
 
-    print(f"t_cm_us = {t_cm * 1e6:.4f}")
-    print(f"t_gm_us = {t_gm * 1e6:.4f}")
-    print(f"t_cm_out_us = {t_cm_out * 1e6:.4f}")
-    print(f"t_wake_us = {max(t_cm, t_gm) * 1e6:.4f}")
+
+def main():
+    time, signals = mixmeas.read_wrdata(
+        os.path.join(mixmeas.run_dir(), "wake_tran.txt"), 4)
+    for name, value in wake_figures(time, *signals).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# test_posts.py    Known-answer tests of the bench post-processors
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import conv_post
+import wake_post
+
+SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
+
+
+def run_script(name, folder, vdd="1.2"):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
+    return subprocess.run([sys.executable, os.path.join(SCRIPTS, name)],
+                          env=environment, capture_output=True, text=True)
+
+
+# ============================================================================
+# conv
+# ============================================================================
+
+def conv_signals(gain=10.0, i_vdd=-2.5e-3):
+    time = np.linspace(0, 1.1e-6, 200001)
+    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
+    out = gain * 0.01 * np.sin(2 * math.pi * 2e6 * time + 1.0)
+    return [time, 0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2,
+            np.full_like(time, i_vdd), np.full_like(time, 2.1e-3)]
+
+
+def test_conv_known_gain_power_and_noise():
+    density = np.full(32, 50e-9)
+    figures = conv_post.conv_figures(1.2, *conv_signals(), density)
+    assert figures["cg_db"] == pytest.approx(20.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(3.0, rel=1e-6)
+    assert figures["i_gm_ma"] == pytest.approx(2.1, rel=1e-6)
+    assert figures["vn_nv"] == pytest.approx(5.0, rel=1e-3)
+
+
+def test_conv_inverted_output_keeps_gain():
+    signals = conv_signals()
+    signals[1], signals[2] = signals[2], signals[1]
+    figures = conv_post.conv_figures(1.2, *signals, np.full(32, 50e-9))
+    assert figures["cg_db"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_conv_script_end_to_end(tmp_path):
+    signals = conv_signals()
+    columns = []
+    for signal in signals[1:]:
+        columns += [signals[0], signal]
+    np.savetxt(tmp_path / "conv_tran.txt", np.column_stack(columns)[::10])
+    with open(tmp_path / "conv_noise.txt", "w") as handle:
+        for state in range(32):
+            handle.write(f"{state} {0.3 * math.cos(2 * math.pi * state / 32)} 5e-08\n")
+    result = run_script("conv_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cg_db = 20.0" in result.stdout
+
+
+def test_conv_script_fails_without_noise(tmp_path):
+    np.savetxt(tmp_path / "conv_tran.txt", np.zeros((4, 12)))
+    result = run_script("conv_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "cg_db" not in result.stdout
+
+
+# ============================================================================
+# wake
+# ============================================================================
+
+def step(time, at, tau, final):
+    return np.where(time < at, 0.0, final * (1 - np.exp(-(time - at) / tau)))
+
+
+def wake_signals(cm_tau, gm_tau):
+    time = np.linspace(0, 1.5e-6, 15001)
+    cm = step(time, 0.1e-6, cm_tau, 0.37)
+    return time, cm, cm, step(time, 0.1e-6, gm_tau, 2e-3), step(time, 0.1e-6, cm_tau, 0.45)
+
+
+def test_wake_known_settling():
+    figures = wake_post.wake_figures(*wake_signals(20e-9, 10e-9))
+    # 0.37 V to 10 mV is ln(37) time constants, 2 % is ln(50)
+    assert figures["t_cm_us"] == pytest.approx(20e-3 * math.log(37), abs=2e-4)
+    assert figures["t_gm_us"] == pytest.approx(10e-3 * math.log(50), abs=2e-4)
+    assert figures["t_cm_out_us"] == pytest.approx(20e-3 * math.log(0.45 / 0.02), abs=2e-4)
+
+
+@pytest.mark.parametrize("cm_tau, gm_tau", [(20e-9, 60e-9), (60e-9, 20e-9)])
+def test_wake_takes_the_later_settling(cm_tau, gm_tau):
+    figures = wake_post.wake_figures(*wake_signals(cm_tau, gm_tau))
+    later = max(figures["t_cm_us"], figures["t_gm_us"])
+    assert figures["t_wake_us"] == later
+    assert later == pytest.approx(max(cm_tau * math.log(37), gm_tau * math.log(50)) * 1e6,
+                                  abs=2e-4)
+
+
+def test_wake_script_fails_on_missing_file(tmp_path):
+    result = run_script("wake_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "t_wake_us" not in result.stdout
