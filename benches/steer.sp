@@ -1,0 +1,32 @@
+* ----------------------------------------------------------------------------
+* steer.sp    Share of each Gm current in its switch, LO steered
+* ----------------------------------------------------------------------------
+.include ../circuits/mixer.spice
+
+.param vdd=1.2
+.param alo=0.3
+
+.include supplies.inc
+ven enx 0 {vdd}
+ren enx en 1k
+
+* RF idle, LO static at its positive peak
+vrf rfa rfb 0
+rrfp rfa rfp 50
+rrfn rfb rfn 50
+vlo loa lob {alo}
+rlop loa lop 50
+rlon lob lon 50
+
+xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
+
+* lop high: MS1 carries M1's current, MS4 carries M2's
+.control
+op
+let share_p = @n.xdut.xcore.xquad.xms1.nsg13_lv_nmos[ids] / @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
+let share_n = @n.xdut.xcore.xquad.xms4.nsg13_lv_nmos[ids] / @n.xdut.xcore.xgm.xm2.nsg13_lv_nmos[ids]
+let steer_p_pct = 100 * share_p
+let steer_n_pct = 100 * share_n
+print steer_p_pct steer_n_pct
+.endc
+.end

@@ -1,0 +1,80 @@
+# ----------------------------------------------------------------------------
+# noise_parts_post.py    Output noise at 2 MHz grouped by block
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import sys
+
+import mixmeas
+
+# device name inside the mixer, first match wins
+GROUPS = [
+    ("gm", r"\.xgm\.xm\d"),
+    ("gm_pin_bias", r"\.xgm\.xr\d"),
+    ("quad", r"\.xquad\.xms\d"),
+    ("lo_pin_bias", r"\.xquad\.xr\d"),
+    ("fold_source", r"\.xfold\.xmf\d"),
+    ("cascode", r"\.xfold\.xmc\d"),
+    ("trim_sink", r"\.xfold\.xmt\d"),
+    ("load", r"\.xfold\.xrl\d"),
+    ("sense", r"\.xfold\.xrs\d"),
+    ("cmfb", r"\.xcmfb\."),
+    ("bias", r"\.xbias\."),
+]
+
+DEVICE = re.compile(r"^onoise_(\S+?)\s*=\s*(\S+)$")
+SUFFIX = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|"
+                    r"rjund|rjuns|rsource|rwell|thermal|1overf)$")
+
+
+def device_totals(path):
+    """Output noise density of each device, from ngspice's per-device vectors."""
+    if not os.path.isfile(path):
+        raise mixmeas.MeasurementError(f"{path}: no such file")
+    totals = {}
+    total = None
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("onoise_spectrum"):
+                total = float(line.split("=")[1])
+                continue
+            match = DEVICE.match(line)
+            if not match or SUFFIX.search(match.group(1)):
+                continue
+            totals[match.group(1)] = float(match.group(2))
+    if total is None or not totals:
+        raise mixmeas.MeasurementError(f"{path}: no noise figures")
+    return total, totals
+
+
+def group_totals(totals):
+    powers = {name: 0.0 for name, _ in GROUPS}
+    powers["other"] = 0.0
+    for device, density in totals.items():
+        name = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
+        powers[name] += density ** 2
+    return {name: math.sqrt(power) for name, power in powers.items()}
+
+
+def main():
+    folder = mixmeas.run_dir()
+    for state in ("steered", "balanced"):
+        total, totals = device_totals(os.path.join(folder, f"noise_{state}.txt"))
+        grouped = group_totals(totals)
+        summed = math.sqrt(sum(value ** 2 for value in grouped.values()))
+        if abs(summed - total) > 0.05 * total:
+            raise mixmeas.MeasurementError(
+                f"{state}: device noise sums to {summed:.3e}, total is {total:.3e}")
+        print(f"out_{state}_nv = {total * 1e9:.3f}")
+        for name, value in grouped.items():
+            print(f"out_{state}_{name}_nv = {value * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except mixmeas.MeasurementError as error:
+        print(f"noise_parts_post: {error}", file=sys.stderr)
+        sys.exit(1)
