@@ -33,6 +33,7 @@ let mag = abs(loop)
 meas ac ugb when mag=1 fall=1
 let ugb_mhz = ugb / 1e6
 let phase_deg = 180 * cph(loop) / pi
+wrdata cmfb_loop.txt mag phase_deg
 meas ac phase_ugb find phase_deg at=ugb
 let pm_deg = 180 + phase_ugb
 print ugb_mhz pm_deg

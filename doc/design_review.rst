@@ -1,0 +1,124 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    Findings against the plan and their tests
+.. ---------------------------------------------------------------------------
+
+=============
+Design Review
+=============
+
+1. Findings
+===========
+
+The plan was read by reviewers who had no part in it, working cases by hand from the kit's
+model files. A second reading added C1 to C3. Every finding below held for the plan. The
+table gives the failing case, its severity, the fix and the test or run that covers it.
+Figures quoted here come from the schematic of mixer_core, in the runs named, and
+doc/review_runs.md holds the ``make review`` record.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - With coupling capacitors on RF and LO, .op sees every quad gate at vlo, so all static
+       LO states of the noise estimate are the balance state and DC fits see a flat response.
+     - critical
+     - RF and LO are DC-coupled. Each pin is biased through a centre-tapped rppd pair from
+       vgm or vlo, and the benches drive it from floating differential sources.
+     - steer bench at tt: 99.9 % of each Gm current in one switch with the LO static at
+       its peak.
+   * - R2
+     - Gate bias resistors of several kilohms pass their 2 MHz noise to the output in the
+       steered states, giving over 20 nV/rtHz against 12.
+     - critical
+     - DC coupling as in R1, two LO gate nodes, 5k pin resistors shorted differentially by
+       the source, 50 ohm source resistors noiseless in the noise loop of conv.
+     - noise_parts bench at tt and ff_hot: the pin-bias resistors add 1.9 nV/rtHz at the
+       output in the steered state, against a total of 62.
+   * - R3
+     - An NMOS-input OTA cannot take a 0.35 V common mode, so its tail collapses to about
+       1.5 uA at ss_cold and wake-up exceeds 1 us.
+     - critical
+     - PMOS input pair in its own well with a PMOS tail from vbp, NMOS mirror load. The
+       OTA drives NMOS trim sinks at na and nb.
+     - cmfb bench prints ota_tail_ua at every corner: 37.5 uA at ss_cold, 44.3 uA at
+       ff_hot.
+   * - R4
+     - Slew rate and loop bandwidth of the CMFB are tied. With a 30 % trim the 0.8 V slew
+       from a pulled-up cm_out takes 0.3 to 0.6 us at ss_cold.
+     - critical
+     - Trim of 0.09 mA in 1.36 mA (G about 1.6), UGB of 9 to 18 MHz from a PMOS capacitor
+       on cm_out. cm_out is parked at vss while disabled, not near its operating level,
+       because no bias exists in power-down. The slew to 0.47 V then takes about 60 ns.
+     - wake and cmfb benches at every corner: t_cm_out_us 0.195 and ugb_mhz 17.8 at
+       ss_cold, wakeup row.
+   * - R5
+     - The white-noise budget left out the fold sources and the quad, and the static-LO
+       estimate passes Gm flicker noise straight to the output.
+     - major
+     - Gm WL of 32 um2, fold-source WL of 167 um2, 32 static states evenly spaced in time.
+     - noise_parts bench at tt and ff_hot (steered: Gm 44 and fold sources 41 nV/rtHz at
+       the output at tt), noise row at every corner.
+   * - R6
+     - A Gm replica diode at Vds 0.65 V sets M1 15 to 25 % below its 1 mA at Vds 0.3 V.
+     - major
+     - Switch replica stacked over the Gm replica, so both run at the same Vds, with the
+       switch replica's gate on vlo.
+     - conv bench prints i_gm_ma (both sides) at every corner: 1.95 mA at ss_cold to
+       2.24 mA at ff_hot.
+   * - R7
+     - A model with a linear output stage reports only the Gm's IM3 and hides output
+       compression near -24 dBm per tone at 1.08 V.
+     - major
+     - The model must carry the cascode's cut-off and knee from a fold sweep, and run two
+       tones at -30 and -35 dBm with a 3 to 1 slope check.
+     - open: the model is not built yet and stands in signoff/pending.
+   * - R8
+     - The offset budget left out the quad's duty-cycle offset, about 16 mV alone with
+       switches of 5.7 um2.
+     - minor
+     - Switches of 19 um2 with the full 0.3 V LO at the gates.
+     - offset bench, 30 samples at tt: sigma 10.2 mV against the stretch limit of 10 mV,
+       printed unmet.
+   * - R9
+     - A first crossing of the wake-up band reads 20 to 40 ns early after overshoot, and a
+       failed measure keeps an older value.
+     - minor
+     - Final value as the mean over 1.3 to 1.5 us, time of the last exit from either band,
+       every missing figure fails its run.
+     - tests/test_posts.py: known settling, both orders of the two bands, missing file.
+   * - C1
+     - The layout that ships, cell mixer, adds the wire joining cm_out and cm_ctl, but only
+       mixer_core is checked. A short or an open on that wire passes every check.
+     - major
+     - DRC and LVS must also run on the layout cell mixer against subcircuit mixer in the
+       same CI run, with mixer_core kept as the extracted cell for the loop probe.
+     - not built yet: both layouts stand in signoff/pending with this rule.
+   * - C2
+     - A model scaled by the transistor conversion gain that it is then compared with can
+       never miss the 0.5 dB row, whatever its block fits say.
+     - major
+     - The node-S loss must come from a block simulation (an AC run at 2.402 GHz with the LO
+       steered), never from the compared transient gain. The bench prints the magnitude of
+       the error.
+     - not built yet: the model bench stands in signoff/pending with this rule.
+   * - C3
+     - AC-coupled drivers, which the pins allow, add their coupling capacitors to what the
+       pin resistors must charge at wake-up. With 10 pF the charge alone takes about 0.4 us.
+     - major
+     - The largest coupling capacitor allowed is 2 pF on every RF and LO pin. The wake
+       bench drives each pin from ground through 50 ohm and 2 pF, and the replica stacks
+       run at 60 uA to slew vgm and vlo with that load.
+     - wake bench at every corner: t_wake_us 0.21 at ss_cold.
+
+2. Budgets
+==========
+
+The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
+from the runs: conv takes about 3 minutes a corner, and the 30 offset samples take about
+23 CPU minutes, so one whole ``signoff run`` takes about 6 minutes on 8 cores.

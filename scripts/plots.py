@@ -1,0 +1,103 @@
+# ----------------------------------------------------------------------------
+# plots.py    Datasheet plots from the make review runs
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import mixmeas
+
+RUNS = "build/review/corners/spec"
+OUT = "doc/plots"
+CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot"]
+
+
+def run_file(bench, corner, name):
+    path = os.path.join(RUNS, bench, corner, name)
+    if not os.path.isfile(path):
+        raise mixmeas.MeasurementError(f"{path}: missing, run make review first")
+    return path
+
+
+def save(figure, name):
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, name), dpi=80)
+    plt.close(figure)
+
+
+def conv_plot():
+    time, (ifp, ifn, *_) = mixmeas.read_wrdata(run_file("conv", "tt", "conv_tran.txt"), 6)
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(time * 1e6, (ifp - ifn) * 1e3, linewidth=0.6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("IF, differential (mV)")
+    axis.set_title("IF output, RF -30 dBm at 2.402 GHz, tt, schematic")
+    axis.grid(True)
+    save(figure, "conv_if_tt.png")
+
+
+def wake_plot():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        time, (ifp, ifn, i_gm, _) = mixmeas.read_wrdata(run_file("wake", corner, "wake_tran.txt"), 4)
+        top.plot(time * 1e6, (ifp + ifn) / 2, label=corner)
+        bottom.plot(time * 1e6, i_gm * 1e3, label=corner)
+    top.set_ylabel("IF common mode (V)")
+    bottom.set_ylabel("Gm current (mA)")
+    bottom.set_xlabel("time (us)")
+    top.set_title("Wake-up, EN rising at 0.1 us, schematic")
+    top.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(True)
+        axis.set_xlim(0, 0.6)
+    save(figure, "wake.png")
+
+
+def cmfb_plot():
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        frequency, (magnitude, phase) = mixmeas.read_wrdata(run_file("cmfb", corner, "cmfb_loop.txt"), 2)
+        top.semilogx(frequency, 20 * np.log10(magnitude), label=corner)
+        bottom.semilogx(frequency, phase, label=corner)
+    top.set_ylabel("loop gain (dB)")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    top.set_title("CMFB loop gain, schematic")
+    top.legend(fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(True, which="both", linewidth=0.3)
+    save(figure, "cmfb_loop.png")
+
+
+def noise_plot():
+    figure, axis = plt.subplots(figsize=(6, 3))
+    for corner in CORNERS:
+        lo, density = mixmeas.read_noise_states(run_file("conv", corner, "conv_noise.txt"), 32)
+        axis.plot(np.arange(32), density * 1e9, marker=".", label=corner)
+    axis.set_xlabel("static LO state (1/32 of a period)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_title("Output noise at 2 MHz by LO state, schematic")
+    axis.legend(fontsize=7)
+    axis.grid(True)
+    save(figure, "noise_states.png")
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    conv_plot()
+    wake_plot()
+    cmfb_plot()
+    noise_plot()
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except mixmeas.MeasurementError as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# test_review_record.py    Tests of the design review runs table
+# ----------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "review_record.py")
+
+FIGURES = {
+    "steer": "steer_p_pct = 99.5\nsteer_n_pct = 98.25\n",
+    "noise_parts": "out_steered_gm_nv = 44.0\nout_steered_cmfb_nv = 0\n",
+    "cmfb": "ota_tail_ua = 41.5\nugb_mhz = 12.5\npm_deg = 63.25\n",
+    "wake": "t_cm_out_us = 0.19\nt_wake_us = 0.21\n",
+    "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\n",
+}
+
+
+def make_tree(root, skip=None):
+    for bench, text in FIGURES.items():
+        folder = root / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        if bench != skip:
+            (folder / "post.log").write_text("note: words are passed over\n" + text)
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, SCRIPT, *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_record_lists_each_figure(tmp_path):
+    make_tree(tmp_path / "runs")
+    result = run(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert "| R1 | steer | tt | steer_n_pct | 98.25 |" in text
+    assert "| R4 | cmfb | tt | pm_deg | 63.25 |" in text
+    assert "out_steered_gm_nv | 44 |" in text
+    assert "out_steered_cmfb_nv" not in text
+
+
+def test_record_fails_on_a_bench_with_no_figures(tmp_path):
+    make_tree(tmp_path / "runs", skip="cmfb")
+    result = run(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_record_fails_on_a_missing_folder(tmp_path):
+    result = run(tmp_path / "out.md", tmp_path / "absent")
+    assert result.returncode != 0

@@ -1,0 +1,57 @@
+<!-- ------------------------------------------------------------------------
+     design_notes.md    Design failures met on the way, and their fixes
+     ------------------------------------------------------------------------ -->
+# Design Notes
+
+Each entry gives what failed, why, and the fix. Figures are from the schematic of mixer_core
+in `signoff sim` runs at the corner named.
+
+## 1. Bias
+
+**Every branch off.** The first operating point had all currents near zero. The bench current
+entered the ibias port but the reference diode sat on an unconnected internal node. The
+diode and its mirrors now sit on ibias itself.
+
+**Trim sinks driven off.** With the bias mirrors at L = 1 um the NMOS sinks ran 7 to 12 %
+high and the PMOS sources up to 13 % high, from channel-length modulation between a diode at
+0.5 V and outputs at 0.6 to 0.8 V. The Gm current rose to 1.10 mA per side, vcmref to 0.40 V,
+and the fold current no longer covered quad, cascode and trim, so the CMFB pulled cm_out to
+0.07 V with the trim sinks off and the IF common mode 40 mV low. The mirrors went to
+L = 2 um and the fold sources to 68 fingers, which puts the trim near 0.09 mA at tt and
+between 0.08 and 0.09 mA at the corners.
+
+## 2. Conversion gain
+
+**13.2 dB at ff_hot.** The first cut gave 15.7 dB at tt and 13.2 dB at ff_hot. The
+transconductor ran at gm/Id of 8 (8.5 mS), and the fold sources sat 0.31 V from VDD, close
+to triode, so 17 % of the IF current was lost into their output conductance. M1 and M2 went
+to W/L = 80/0.4 (9.9 mS at tt) and na to 0.42 V below VDD, which gave 17.4 dB at tt and
+15.2 dB at ff_hot.
+
+## 3. Wake-up
+
+**0.41 us at tt.** vgm and vlo were slewed by 30 uA sources into the decoupling, the gate
+capacitance and the 2 pF coupling capacitors allowed on each pin, taking about 0.2 us, and
+vbf was slewed by 20 uA into the gates of fold sources of 340 um2. The IF common mode
+overshot while the fold current came up ahead of the Gm current, and cm_out had to slew
+twice. The replica stacks now run at 60 uA, the vbf replica at 40 uA, the fold sources at
+L = 0.7 um, and the compensation capacitor is about 7 pF, which gives 0.20 us at tt and
+0.21 us at ss_cold.
+
+## 4. CMFB loop
+
+**55 degrees at sf_cold.** After the wake-up changes the phase margin fell to 55.1 degrees
+at sf_cold, with the UGB at 20 MHz. A larger compensation capacitor gave 61 degrees. Then
+a smaller decoupling capacitor on vbc (0.25 pF) cost 3 degrees, because the cascode gates
+followed the common-mode swing at na through their gate-source capacitance and the
+cascodes lost current gain above 10 MHz. vbc now carries 2 pF, which gives 61.5 degrees at
+sf_cold and 73 degrees at tt. A 80 fF MIM bypass across each sense resistor was tried and
+gave 1.4 degrees only, so it was left out.
+
+## 5. Testbenches
+
+**Noise loop without results.** The first conv run aborted every .noise analysis. The RF
+source had no AC value, a `.save` line left .noise with nothing to store, and the loop
+counter was lost when .noise made its own plot current. The RF source now has `ac 1`, the
+deck saves its transient vectors with `save` and deletes them before the loop, and the
+state is kept in a shell variable.
