@@ -34,7 +34,7 @@ signoff: setup
 # design review runs, recorded in doc/review_runs.md
 review: setup
 	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot --out build/review/noise
-	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out build/review/corners
+	signoff sim signoff/mixer.toml conv wake cmfb dcop --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out build/review/corners
 	$(PYTHON) scripts/review_record.py doc/review_runs.md build/review/noise build/review/corners
 
 plots: setup

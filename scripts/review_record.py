@@ -9,6 +9,7 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # finding, bench, figures to record
 RECORD = [
+    ("op", "dcop", None),
     ("R1", "steer", ["steer_p_pct", "steer_n_pct"]),
     ("R2, R5", "noise_parts", None),
     ("R3", "cmfb", ["ota_tail_ua"]),
@@ -52,7 +53,8 @@ HEADER = """\
 # Design Review Runs
 
 The figures below come from the schematic of mixer_core, simulated by `make review` through
-`signoff sim`. Noise figures are output densities at 2 MHz in nV/rtHz, by block, with the LO
+`signoff sim`. The dcop rows give the operating point of one side with the LO at balance
+(currents in uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz, by block, with the LO
 held static either fully steered (steered) or at balance (balanced).
 
 """

@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* dcop.sp    Operating point of the mixer, LO at balance
+* ----------------------------------------------------------------------------
+.include ../circuits/mixer.spice
+
+.param vdd=1.2
+
+.include supplies.inc
+ven enx 0 {vdd}
+ren enx en 1k
+
+* RF idle, LO static at balance
+vrf rfa rfb 0
+rrfp rfa rfp 50
+rrfn rfb rfn 50
+vlo loa lob 0
+rlop loa lop 50
+rlon lob lon 50
+
+xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
+
+.control
+op
+let i_gm_ua = 1e6 * @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
+let i_fold_ua = 1e6 * @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[ids]
+let i_cascode_ua = 1e6 * @n.xdut.xcore.xfold.xmc1.nsg13_lv_pmos[ids]
+let i_trim_ua = 1e6 * @n.xdut.xcore.xfold.xmt1.nsg13_lv_nmos[ids]
+let gm_ms = 1e3 * @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
+let v_sp = v(xdut.xcore.sp)
+let v_na = v(xdut.xcore.na)
+let v_if_cm = v(xdut.xcore.cm_sense)
+let v_vgm = v(xdut.xcore.vgm)
+let v_vlo = v(xdut.xcore.vlo)
+let v_vbc = v(xdut.xcore.vbc)
+let v_vcmref = v(xdut.xcore.vcmref)
+let v_cm_ctl = v(xdut.cm)
+let i_vdd_ma = -1e3 * i(vdd)
+print i_gm_ua i_fold_ua i_cascode_ua i_trim_ua gm_ms
+print v_sp v_na v_if_cm v_vgm v_vlo v_vbc v_vcmref v_cm_ctl i_vdd_ma
+.endc
+.end
