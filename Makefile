@@ -32,10 +32,12 @@ signoff: setup
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # design review runs, recorded in doc/review_runs.md
+REVIEW := build/review
 review: setup
-	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot --out build/review/noise
-	signoff sim signoff/mixer.toml conv wake cmfb dcop --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out build/review/corners
-	$(PYTHON) scripts/review_record.py doc/review_runs.md build/review/noise build/review/corners
+	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot -j 8 --out $(REVIEW)/parts
+	signoff sim signoff/mixer.toml conv wake cmfb dcop --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
+	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
+	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/corners $(REVIEW)/rows
 
 plots: setup
 	$(PYTHON) scripts/plots.py

@@ -5,7 +5,7 @@
 
 .param vdd=1.2
 .param flo=2.400e9 frf=2.402e9
-.param alo=0.3 arf=10.3m
+.param alo=0.3 arf=11m
 .csparam alo={alo}
 
 .include supplies.inc

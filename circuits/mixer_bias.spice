@@ -33,15 +33,15 @@ xmp3 vcmref vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 
 * vgm: two Gm fingers under two switch fingers at the quad's balance current
 * the stack holds the replica's Vds equal to that of M1
-xmrs vgm vlo xg vss sg13_lv_nmos w=12u l=0.2u ng=2
-xmrg xg vgm vss vss sg13_lv_nmos w=5u l=0.4u ng=2
+xmrs vgm vlo xg vss sg13_lv_nmos w=16u l=0.25u ng=2
+xmrg xg vgm vss vss sg13_lv_nmos w=7u l=0.56u ng=2
 
 * vlo: two switch fingers on 5k, so sp sits near 0.3 V
-xmrl vlo vlo yl vss sg13_lv_nmos w=12u l=0.2u ng=2
+xmrl vlo vlo yl vss sg13_lv_nmos w=16u l=0.25u ng=2
 xrl yl vss vss rppd w=0.5u l=9.6u
 
 * vbf: two fold-source fingers
-xmrf vbf vbf vdd vdd sg13_lv_pmos w=7u l=0.7u ng=2
+xmrf vbf vbf vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 
 * vbc: one cascode finger under 21k from vdd, so na sits 0.42 V below vdd
 xra vdd nc vss rppd w=0.5u l=41.1u

@@ -4,9 +4,9 @@
 .subckt mixer_fold na nb ifp ifn cm_ctl cm_sense vbf vbc vdd vss
 
 * folding sources, 1.36 mA each
-* 68 fingers of 3.5u against the two-finger replica at 40 uA; WL 167 um2 for flicker
-xmf1 na vbf vdd vdd sg13_lv_pmos w=238u l=0.7u ng=68
-xmf2 nb vbf vdd vdd sg13_lv_pmos w=238u l=0.7u ng=68
+* 68 fingers of 5u against the two-finger replica at 40 uA; WL 340 um2 for flicker
+xmf1 na vbf vdd vdd sg13_lv_pmos w=340u l=1u ng=68
+xmf2 nb vbf vdd vdd sg13_lv_pmos w=340u l=1u ng=68
 
 * cascodes, 0.2 mA each
 * ten 8u fingers against the one-finger replica at 20 uA, weak inversion for headroom

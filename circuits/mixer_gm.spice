@@ -4,9 +4,9 @@
 .subckt mixer_gm rfp rfn sp sn vgm vss_rf vss
 
 * transconductor pair
-* 32 fingers of 2.5u against the two-finger bias replica, 1:16; WL 32 um2 for flicker
-xm1 sp rfp vss_rf vss sg13_lv_nmos w=80u l=0.4u ng=32
-xm2 sn rfn vss_rf vss sg13_lv_nmos w=80u l=0.4u ng=32
+* 32 fingers of 3.5u against the two-finger bias replica, 1:16; WL 63 um2 for flicker
+xm1 sp rfp vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
+xm2 sn rfn vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
 
 * pin bias, centre-tapped from vgm
 * 5k keeps the differential load under 1 % of the source and settles a 2 pF coupling cap in 12 ns

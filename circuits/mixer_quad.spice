@@ -4,11 +4,11 @@
 .subckt mixer_quad sp sn lop lon na nb vlo vss
 
 * switches, MS1/MS4 on lop, MS2/MS3 on lon
-* 16 fingers of 6u, 19 um2 for offset; one finger is the bias replica
-xms1 na lop sp vss sg13_lv_nmos w=96u l=0.2u ng=16
-xms2 nb lon sp vss sg13_lv_nmos w=96u l=0.2u ng=16
-xms3 na lon sn vss sg13_lv_nmos w=96u l=0.2u ng=16
-xms4 nb lop sn vss sg13_lv_nmos w=96u l=0.2u ng=16
+* 16 fingers of 8u, 32 um2 for offset and flicker; one finger is the bias replica
+xms1 na lop sp vss sg13_lv_nmos w=128u l=0.25u ng=16
+xms2 nb lon sp vss sg13_lv_nmos w=128u l=0.25u ng=16
+xms3 na lon sn vss sg13_lv_nmos w=128u l=0.25u ng=16
+xms4 nb lop sn vss sg13_lv_nmos w=128u l=0.25u ng=16
 
 * pin bias, centre-tapped from vlo
 xr1 vlo lop vss rppd w=0.5u l=9u

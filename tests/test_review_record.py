@@ -12,11 +12,14 @@ FIGURES = {
     "noise_parts": "out_steered_gm_nv = 44.0\nout_steered_cmfb_nv = 0\n",
     "cmfb": "ota_tail_ua = 41.5\nugb_mhz = 12.5\npm_deg = 63.25\n",
     "wake": "t_cm_out_us = 0.19\nt_wake_us = 0.21\n",
-    "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\n",
+    "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\nrf_in_mv = 10.0\n",
+    "dcop": "i_gm_ua = 1048.0\nv_na = 0.81\n",
 }
 
 
 def make_tree(root, skip=None):
+    (root / "spec").mkdir(parents=True)
+    (root / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| gain | at least 12 |\n")
     for bench, text in FIGURES.items():
         folder = root / "spec" / bench / "tt"
         folder.mkdir(parents=True)
@@ -38,6 +41,7 @@ def test_record_lists_each_figure(tmp_path):
     assert "| R4 | cmfb | tt | pm_deg | 63.25 |" in text
     assert "out_steered_gm_nv | 44 |" in text
     assert "out_steered_cmfb_nv" not in text
+    assert "| gain | at least 12 |" in text
 
 
 def test_record_fails_on_a_bench_with_no_figures(tmp_path):
@@ -45,6 +49,13 @@ def test_record_fails_on_a_bench_with_no_figures(tmp_path):
     result = run(tmp_path / "out.md", tmp_path / "runs")
     assert result.returncode != 0
     assert not (tmp_path / "out.md").exists()
+
+
+def test_record_fails_without_a_specification_table(tmp_path):
+    make_tree(tmp_path / "runs")
+    (tmp_path / "runs" / "spec" / "table.md").unlink()
+    result = run(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode != 0
 
 
 def test_record_fails_on_a_missing_folder(tmp_path):

@@ -55,3 +55,15 @@ source had no AC value, a `.save` line left .noise with nothing to store, and th
 counter was lost when .noise made its own plot current. The RF source now has `ac 1`, the
 deck saves its transient vectors with `save` and deletes them before the loop, and the
 state is kept in a shell variable.
+
+## 6. Stretch rows
+
+**Noise 9.19 nV/rtHz at ff_hot and offset sigma 10.15 mV.** Both stretch rows were missed
+by a few percent. The per-device noise of the noise_parts bench at ff_hot showed flicker
+noise as half of the fold-source noise and two thirds of the transconductor noise at
+2 MHz, and at balance the quad's flicker noise led. The offset was led by the quad's
+threshold mismatch. The transconductor went to WL = 63 um2 (W/L kept at 200), the fold
+sources to 340 um2 and the switches to 32 um2, each replica with them. This first attempt
+gave 7.89 nV/rtHz at ff_hot and 8.0 mV sigma at tt, and raised the gain at ff_hot to
+15.6 dB. The phase margin at the cold corners fell to 60 degrees, because the trim current
+and with it G rose to 0.1 mA.
