@@ -30,47 +30,48 @@ doc/review_runs.md holds the ``make review`` record.
      - critical
      - RF and LO are DC-coupled. Each pin is biased through a centre-tapped rppd pair from
        vgm or vlo, and the benches drive it from floating differential sources.
-     - steer bench at tt: 99.9 % of each Gm current in one switch with the LO static at
-       its peak.
+     - steer bench at tt and ff_hot: 99.9 % and 99.7 % of each Gm current in one switch
+       with the LO static at its peak.
    * - R2
      - Gate bias resistors of several kilohms pass their 2 MHz noise to the output in the
        steered states, giving over 20 nV/rtHz against 12.
      - critical
      - DC coupling as in R1, two LO gate nodes, 5k pin resistors shorted differentially by
        the source, 50 ohm source resistors noiseless in the noise loop of conv.
-     - noise_parts bench at tt and ff_hot: the pin-bias resistors add 1.9 nV/rtHz at the
-       output in the steered state, against a total of 62.
+     - noise_parts bench at tt and ff_hot: the RF pin-bias resistors add 2.0 nV/rtHz at the
+       output in the steered state, against a total of 54, and the LO pin-bias resistors
+       cancel between the two switch pairs.
    * - R3
      - An NMOS-input OTA cannot take a 0.35 V common mode, so its tail collapses to about
        1.5 uA at ss_cold and wake-up exceeds 1 us.
      - critical
      - PMOS input pair in its own well with a PMOS tail from vbp, NMOS mirror load. The
        OTA drives NMOS trim sinks at na and nb.
-     - cmfb bench prints ota_tail_ua at every corner: 37.5 uA at ss_cold, 44.3 uA at
+     - cmfb bench prints ota_tail_ua at every corner: 37.5 uA at ss_cold to 44.3 uA at
        ff_hot.
    * - R4
      - Slew rate and loop bandwidth of the CMFB are tied. With a 30 % trim the 0.8 V slew
        from a pulled-up cm_out takes 0.3 to 0.6 us at ss_cold.
      - critical
-     - Trim of 0.09 mA in 1.36 mA (G about 1.6), UGB of 9 to 18 MHz from a PMOS capacitor
+     - Trim of about 0.1 mA in 1.34 mA (7 %), UGB of 9 to 19 MHz from a PMOS capacitor
        on cm_out. cm_out is parked at vss while disabled, not near its operating level,
-       because no bias exists in power-down. The slew to 0.47 V then takes about 60 ns.
-     - wake and cmfb benches at every corner: t_cm_out_us 0.195 and ugb_mhz 17.8 at
+       because no bias exists in power-down. The slew to 0.5 V then takes about 60 ns.
+     - wake and cmfb benches at every corner: t_cm_out_us 0.208 and ugb_mhz 19.2 at
        ss_cold, wakeup row.
    * - R5
      - The white-noise budget left out the fold sources and the quad, and the static-LO
        estimate passes Gm flicker noise straight to the output.
      - major
-     - Gm WL of 32 um2, fold-source WL of 167 um2, 32 static states evenly spaced in time.
-     - noise_parts bench at tt and ff_hot (steered: Gm 44 and fold sources 41 nV/rtHz at
-       the output at tt), noise row at every corner.
+     - Gm WL of 63 um2, fold-source WL of 340 um2, 32 static states evenly spaced in time.
+     - noise_parts bench at tt and ff_hot (steered: Gm 38 and fold sources 37 nV/rtHz at
+       the output at tt), noise row at every corner: 7.9 nV/rtHz at ff_hot.
    * - R6
      - A Gm replica diode at Vds 0.65 V sets M1 15 to 25 % below its 1 mA at Vds 0.3 V.
      - major
      - Switch replica stacked over the Gm replica, so both run at the same Vds, with the
        switch replica's gate on vlo.
-     - conv bench prints i_gm_ma (both sides) at every corner: 1.95 mA at ss_cold to
-       2.24 mA at ff_hot.
+     - conv bench prints i_gm_ma (both sides) at every corner: 1.96 mA at ss_cold to
+       2.23 mA at ff_hot.
    * - R7
      - A model with a linear output stage reports only the Gm's IM3 and hides output
        compression near -24 dBm per tone at 1.08 V.
@@ -82,9 +83,8 @@ doc/review_runs.md holds the ``make review`` record.
      - The offset budget left out the quad's duty-cycle offset, about 16 mV alone with
        switches of 5.7 um2.
      - minor
-     - Switches of 19 um2 with the full 0.3 V LO at the gates.
-     - offset bench, 30 samples at tt: sigma 10.2 mV against the stretch limit of 10 mV,
-       printed unmet.
+     - Switches of 32 um2 with the full 0.3 V LO at the gates.
+     - offset bench, 30 samples at tt: sigma 8.0 mV against the stretch limit of 10 mV.
    * - R9
      - A first crossing of the wake-up band reads 20 to 40 ns early after overshoot, and a
        failed measure keeps an older value.
@@ -114,7 +114,7 @@ doc/review_runs.md holds the ``make review`` record.
      - The largest coupling capacitor allowed is 2 pF on every RF and LO pin. The wake
        bench drives each pin from ground through 50 ohm and 2 pF, and the replica stacks
        run at 60 uA to slew vgm and vlo with that load.
-     - wake bench at every corner: t_wake_us 0.21 at ss_cold.
+     - wake bench at every corner: t_wake_us 0.212 at ss_cold.
 
 2. Budgets
 ==========

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import sys
 
 import mixmeas
 
@@ -47,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except mixmeas.MeasurementError as error:
-        print(f"conv_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    mixmeas.entry(main, "conv_post")

@@ -3,12 +3,22 @@
 # ----------------------------------------------------------------------------
 import math
 import os
+import sys
 
 import numpy as np
 
 
 class MeasurementError(Exception):
     pass
+
+
+def entry(main, name):
+    """Run a script's main, turning a measurement error into exit status 1."""
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # ============================================================================

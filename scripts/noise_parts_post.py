@@ -4,7 +4,6 @@
 import math
 import os
 import re
-import sys
 
 import mixmeas
 
@@ -67,14 +66,10 @@ def main():
         if abs(summed - total) > 0.05 * total:
             raise mixmeas.MeasurementError(
                 f"{state}: device noise sums to {summed:.3e}, total is {total:.3e}")
-        print(f"out_{state}_nv = {total * 1e9:.3f}")
+        print(f"out_{state}_nv = {total * 1e9:.4g}")
         for name, value in grouped.items():
-            print(f"out_{state}_{name}_nv = {value * 1e9:.3f}")
+            print(f"out_{state}_{name}_nv = {value * 1e9:.4g}")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except mixmeas.MeasurementError as error:
-        print(f"noise_parts_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    mixmeas.entry(main, "noise_parts_post")

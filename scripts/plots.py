@@ -2,7 +2,6 @@
 # plots.py    Datasheet plots from the make review runs
 # ----------------------------------------------------------------------------
 import os
-import sys
 
 import matplotlib
 
@@ -96,8 +95,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except mixmeas.MeasurementError as error:
-        print(f"plots: {error}", file=sys.stderr)
-        sys.exit(1)
+    mixmeas.entry(main, "plots")

@@ -7,16 +7,18 @@ import sys
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# finding, bench, figures to record
+# finding, bench, figures to record (None: every figure that is not zero)
 RECORD = [
-    ("op", "dcop", None),
+    ("Operating point", "dcop", None),
     ("R1", "steer", ["steer_p_pct", "steer_n_pct"]),
     ("R2, R5", "noise_parts", None),
     ("R3", "cmfb", ["ota_tail_ua"]),
     ("R4", "cmfb", ["ugb_mhz", "pm_deg"]),
     ("R4", "wake", ["t_cm_out_us", "t_wake_us"]),
-    ("R6", "conv", ["i_gm_ma", "cg_db", "vn_nv", "rf_in_mv"]),
+    ("R6", "conv", ["i_gm_ma"]),
+    ("Conversion", "conv", ["cg_db", "vn_nv", "power_mw", "rf_in_mv"]),
 ]
+CORNER_ORDER = ["tt", "ss_cold", "sf_cold", "ff_hot"]
 
 
 def figures(folder):
@@ -55,9 +57,9 @@ HEADER = """\
 ## Review figures
 
 The figures below come from the schematic of mixer_core, simulated by `make review` through
-`signoff sim`. The dcop rows give the operating point of one side with the LO at balance
-(currents in uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz, by block, with the LO
-held static either fully steered (steered) or at balance (balanced).
+`signoff sim`. The operating point is that of one side with the LO at balance (currents in
+uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz, by
+block, with the LO held static either fully steered (steered) or at balance (balanced).
 
 """
 
@@ -73,30 +75,42 @@ benches, with the corners and samples of the specification unless the run named 
 
 def main(output, roots):
     results = collect(roots)
-    lines = ["| Finding | Bench | Corner | Figure | Value |",
-             "|---|---|---|---|---|"]
+    sections = []
     for finding, bench, names in RECORD:
-        corners = sorted(corner for name, corner in results if name == bench)
+        corners = [corner for corner in CORNER_ORDER if (bench, corner) in results]
         if not corners:
             sys.exit(f"review_record: no run of {bench}")
         for corner in corners:
-            found = results[(bench, corner)]
-            if not found:
+            if not results[(bench, corner)]:
                 sys.exit(f"review_record: {bench} at {corner} printed no figure")
-            for name in names or sorted(key for key, value in found.items() if value):
+        if names is None:
+            names = sorted({name for corner in corners
+                            for name, value in results[(bench, corner)].items() if value})
+        lines = [f"{finding}, bench {bench}:", "",
+                 "| Figure | " + " | ".join(corners) + " |",
+                 "|---" * (len(corners) + 1) + "|"]
+        for name in names:
+            row = []
+            for corner in corners:
+                found = results[(bench, corner)]
                 if name not in found:
                     sys.exit(f"review_record: {bench} at {corner} printed no {name}")
-                lines.append(f"| {finding} | {bench} | {corner} | {name} | {found[name]:.4g} |")
+                row.append(f"{found[name]:.4g}")
+            lines.append(f"| {name} | " + " | ".join(row) + " |")
+        sections.append("\n".join(lines))
+
     tables = []
     for root in roots:
         path = os.path.join(root, "spec", "table.md")
         if os.path.isfile(path):
             with open(path) as handle:
-                tables.append(handle.read().strip())
+                table = handle.read().strip()
+            if table.count("\n") >= 2:
+                tables.append(table)
     if not tables:
         sys.exit("review_record: no specification table in " + " ".join(roots))
     with open(output, "w") as handle:
-        handle.write(HEADER + "\n".join(lines) + "\n")
+        handle.write(HEADER + "\n\n".join(sections) + "\n")
         handle.write(ROWS + "\n\n".join(tables) + "\n")
 
 

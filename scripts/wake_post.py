@@ -2,7 +2,6 @@
 # wake_post.py    Wake-up time from the wake run
 # ----------------------------------------------------------------------------
 import os
-import sys
 
 import mixmeas
 
@@ -40,8 +39,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except mixmeas.MeasurementError as error:
-        print(f"wake_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    mixmeas.entry(main, "wake_post")

@@ -35,8 +35,8 @@ def test_script_prints_groups(tmp_path):
         shutil.copy(os.path.join(CASES, "noise_parts_known.txt"), tmp_path / f"noise_{state}.txt")
     result = run_in(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "out_steered_gm_nv = 30.000" in result.stdout
-    assert "out_balanced_fold_source_nv = 40.000" in result.stdout
+    assert "out_steered_gm_nv = 30\n" in result.stdout
+    assert "out_balanced_fold_source_nv = 40\n" in result.stdout
 
 
 def test_script_refuses_a_total_that_does_not_add_up(tmp_path):

@@ -12,7 +12,7 @@ FIGURES = {
     "noise_parts": "out_steered_gm_nv = 44.0\nout_steered_cmfb_nv = 0\n",
     "cmfb": "ota_tail_ua = 41.5\nugb_mhz = 12.5\npm_deg = 63.25\n",
     "wake": "t_cm_out_us = 0.19\nt_wake_us = 0.21\n",
-    "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\nrf_in_mv = 10.0\n",
+    "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\npower_mw = 3.5\nrf_in_mv = 10.0\n",
     "dcop": "i_gm_ua = 1048.0\nv_na = 0.81\n",
 }
 
@@ -37,9 +37,9 @@ def test_record_lists_each_figure(tmp_path):
     result = run(tmp_path / "out.md", tmp_path / "runs")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.md").read_text()
-    assert "| R1 | steer | tt | steer_n_pct | 98.25 |" in text
-    assert "| R4 | cmfb | tt | pm_deg | 63.25 |" in text
-    assert "out_steered_gm_nv | 44 |" in text
+    assert "| steer_n_pct | 98.25 |" in text
+    assert "| pm_deg | 63.25 |" in text
+    assert "| out_steered_gm_nv | 44 |" in text
     assert "out_steered_cmfb_nv" not in text
     assert "| gain | at least 12 |" in text
 

@@ -35,25 +35,26 @@ gated by EN.
 
 The table gives each row of the specification at the typical corner and at its worst
 corner. Every figure is from the schematic of mixer_core (no layout is drawn yet), in the
-sign-off run `signoff run signoff/mixer.toml` that `make test` makes. The noise figure is an
-estimate from .noise at 32 static LO states, since ngspice has no periodic noise analysis.
+runs of `make review`, which doc/review_runs.md records. `make test` runs the same benches
+at the same corners and seeds through `signoff run`. The noise figure is an estimate from
+.noise at 32 static LO states, since ngspice has no periodic noise analysis.
 
-| Row                               | Limit           | tt     | Worst  | Worst corner | Source    |
-|-----------------------------------|-----------------|--------|--------|--------------|-----------|
-| Conversion gain at 2 MHz (dB)     | at least 12     | 17.43  | 15.23  | ff_hot       | schematic |
-| Input-referred noise (nV/rtHz)    | at most 12      | 7.75   | 9.19   | ff_hot       | schematic |
-| IIP3 (dBm)                        | at least 0      | open   | open   |              | model, not built |
-| Model gain error (dB)             | at most 0.5     | open   | open   |              | model, not built |
-| Wake-up (us)                      | at most 0.5     | 0.206  | 0.208  | ff_hot       | schematic |
-| CMFB phase margin (deg)           | at least 55     | 73.0   | 61.5   | sf_cold      | schematic |
-| Supply power (mW)                 | at most 6       | 3.51   |        | tt only      | schematic |
-| Power-down current (uA)           | at most 1       |        | 0.58   | ff_hot only  | schematic |
-| Offset sigma, stretch (mV)        | at most 10      | 10.15  |        | tt, 30 samples | schematic |
-| Noise, stretch (nV/rtHz)          | at most 9       | 7.75   | 9.19   | ff_hot       | schematic |
+| Row                             | Limit       | tt     | Worst  | Worst corner | Source           |
+|---------------------------------|-------------|--------|--------|--------------|------------------|
+| Conversion gain at 2 MHz (dB)   | at least 12 | 17.83  | 15.62  | ff_hot       | schematic        |
+| Input-referred noise (nV/rtHz)  | at most 12  | 6.61   | 7.89   | ff_hot       | schematic        |
+| IIP3 (dBm)                      | at least 0  | open   | open   |              | model, not built |
+| Model gain error (dB)           | at most 0.5 | open   | open   |              | model, not built |
+| Wake-up (us)                    | at most 0.5 | 0.205  | 0.212  | ss_cold      | schematic        |
+| CMFB phase margin (deg)         | at least 55 | 72.3   | 60.0   | ss_cold      | schematic        |
+| Supply power (mW)               | at most 6   | 3.54   |        | tt only      | schematic        |
+| Power-down current (uA)         | at most 1   |        | 0.59   | ff_hot only  | schematic        |
+| Offset sigma, stretch (mV)      | at most 10  | 8.00   |        | tt, 30 samples | schematic      |
+| Noise, stretch (nV/rtHz)        | at most 9   | 6.61   | 7.89   | ff_hot       | schematic        |
 
 The gain, wake-up and CMFB rows ask for the extracted layout, which does not exist yet, so
-they are met on the schematic only. Both stretch rows are missed by a small margin and are
-printed unmet. signoff/pending lists every row, cell and planted fault not met or not built.
+they are met on the schematic only. signoff/pending lists every row, cell and planted fault
+that is not met or not built yet. doc/datasheet.md gives the full characterisation.
 
 ## 2. Ports
 
