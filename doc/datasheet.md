@@ -90,8 +90,10 @@ corners, where the OTA's transconductance is highest.
 
 ![CMFB loop gain](plots/cmfb_loop.png)
 
-At wake-up the IF common mode overshoots while the fold current comes up ahead of the
-transconductor current, and settles within 0.22 us at every corner.
+At wake-up the fold current comes up ahead of the transconductor current, so the IF common
+mode rises to between 0.8 and 0.95 V for about 60 ns before the Gm current and the CMFB take
+over. It settles within 0.22 us of EN at every corner. A following IF filter must tolerate
+this excursion, or be enabled after it.
 
 ![Wake-up](plots/wake.png)
 

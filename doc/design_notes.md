@@ -67,3 +67,11 @@ sources to 340 um2 and the switches to 32 um2, each replica with them. This firs
 gave 7.89 nV/rtHz at ff_hot and 8.0 mV sigma at tt, and raised the gain at ff_hot to
 15.6 dB. The phase margin at the cold corners fell to 60 degrees, because the trim current
 and with it G rose to 0.1 mA.
+
+## 7. Open behaviour
+
+**IF common mode excursion at wake-up.** After the stretch-row changes the IF common mode
+rises to 0.95 V for about 60 ns at wake-up, against 0.55 V before, because vbf now settles
+ahead of vgm and the whole fold current flows into the loads until the transconductor is
+on. The wake-up row is met with 0.21 us, so this was left as it is and is stated in the
+datasheet. Holding vbf back until vgm is up would remove it.
