@@ -61,7 +61,7 @@ xrc10 r9 vss vss rppd w=2u l=13.3u
 
 * power-down switches
 * vbc is left to float up through its replica, because a pull-down would draw
-* current from vdd through the 16.5k
+* current from vdd through the 21k
 xmd1 vbp eni vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmd2 vbf eni vdd vdd sg13_lv_pmos w=2u l=0.5u
 xmd3 vgm enb vss vss sg13_lv_nmos w=2u l=0.5u

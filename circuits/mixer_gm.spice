@@ -9,7 +9,7 @@ xm1 sp rfp vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
 xm2 sn rfn vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
 
 * pin bias, centre-tapped from vgm
-* 5k keeps the differential load under 1 % of the source and settles a 2 pF coupling cap in 12 ns
+* 5k loads the 100 ohm source by 1 % and settles a 2 pF coupling cap in 13 ns
 xr1 vgm rfp vss rppd w=0.5u l=9u
 xr2 vgm rfn vss rppd w=0.5u l=9u
 

@@ -9,9 +9,9 @@ Design Review
 1. Findings
 ===========
 
-The plan was read by reviewers who had no part in it, working cases by hand from the kit's
-model files. A second reading added C1 to C3. Every finding below held for the plan. The
-table gives the failing case, its severity, the fix and the test or run that covers it.
+The architecture was reviewed before any design work, by working concrete cases through it
+by hand from the kit's model files, and a second reading added C1 to C3. Every finding below
+held for the architecture as first written. The table gives the failing case, its severity, the fix and the test or run that covers it.
 Figures quoted here come from the schematic of mixer_core, in the runs named, and
 doc/review_runs.md holds the ``make review`` record.
 

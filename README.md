@@ -76,7 +76,7 @@ AC-coupled driver. A coupling capacitor of at most 2 pF is allowed on each RF an
 since the pin resistors must charge it at wake-up, and the wake testbench includes it.
 
 The blocks are one subcircuit each in circuits/. mixer_fold carries cm_sense as a port
-beyond the plan, because its sense resistors feed the OTA in mixer_cmfb.
+beyond its first-cut port list, because its sense resistors feed the OTA in mixer_cmfb.
 
 | Subcircuit | Ports                                                         |
 |------------|---------------------------------------------------------------|
