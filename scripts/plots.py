@@ -40,36 +40,40 @@ def conv_plot():
     save(figure, "conv_if_tt.png")
 
 
-def wake_plot():
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+def two_panel(title, xlabel, ylabels, curves, log=False):
+    """Top and bottom panels sharing the x axis, one curve per corner in each."""
+    figure, axes = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     for corner in CORNERS:
+        x, top, bottom = curves(corner)
+        for axis, y in zip(axes, (top, bottom)):
+            (axis.semilogx if log else axis.plot)(x, y, label=corner)
+    for axis, ylabel in zip(axes, ylabels):
+        axis.set_ylabel(ylabel)
+        axis.grid(True, which="both", linewidth=0.3)
+    axes[0].set_title(title)
+    axes[0].legend(fontsize=7)
+    axes[1].set_xlabel(xlabel)
+    return figure, axes
+
+
+def wake_plot():
+    def curves(corner):
         time, (ifp, ifn, i_gm, _) = mixmeas.read_wrdata(run_file("wake", corner, "wake_tran.txt"), 4)
-        top.plot(time * 1e6, (ifp + ifn) / 2, label=corner)
-        bottom.plot(time * 1e6, i_gm * 1e3, label=corner)
-    top.set_ylabel("IF common mode (V)")
-    bottom.set_ylabel("Gm current (mA)")
-    bottom.set_xlabel("time (us)")
-    top.set_title("Wake-up, EN rising at 0.1 us, schematic")
-    top.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(True)
-        axis.set_xlim(0, 0.6)
+        return time * 1e6, (ifp + ifn) / 2, i_gm * 1e3
+
+    figure, axes = two_panel("Wake-up, EN rising at 0.1 us, schematic", "time (us)",
+                             ["IF common mode (V)", "Gm current (mA)"], curves)
+    axes[1].set_xlim(0, 0.6)
     save(figure, "wake.png")
 
 
 def cmfb_plot():
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
-    for corner in CORNERS:
+    def curves(corner):
         frequency, (magnitude, phase) = mixmeas.read_wrdata(run_file("cmfb", corner, "cmfb_loop.txt"), 2)
-        top.semilogx(frequency, 20 * np.log10(magnitude), label=corner)
-        bottom.semilogx(frequency, phase, label=corner)
-    top.set_ylabel("loop gain (dB)")
-    bottom.set_ylabel("phase (deg)")
-    bottom.set_xlabel("frequency (Hz)")
-    top.set_title("CMFB loop gain, schematic")
-    top.legend(fontsize=7)
-    for axis in (top, bottom):
-        axis.grid(True, which="both", linewidth=0.3)
+        return frequency, 20 * np.log10(magnitude), phase
+
+    figure, _ = two_panel("CMFB loop gain, schematic", "frequency (Hz)",
+                          ["loop gain (dB)", "phase (deg)"], curves, log=True)
     save(figure, "cmfb_loop.png")
 
 
