@@ -76,6 +76,8 @@ stays near 0.1 mA at every corner.
 
 ## 5. Typical Curves
 
+The plots are drawn by scripts/plots.py (`make plots`) from the runs of `make review`.
+
 The IF output at tt with the RF at -30 dBm is a clean 2 MHz tone of about 75 mV peak.
 
 ![IF output at tt](plots/conv_if_tt.png)
