@@ -38,9 +38,9 @@ doc/review_runs.md holds the ``make review`` record.
      - critical
      - DC coupling as in R1, two LO gate nodes, 5k pin resistors shorted differentially by
        the source, 50 ohm source resistors noiseless in the noise loop of conv.
-     - noise_parts bench at tt and ff_hot: the RF pin-bias resistors add 2.0 nV/rtHz at the
-       output in the steered state, against a total of 54, and the LO pin-bias resistors
-       cancel between the two switch pairs.
+     - noise_parts bench at tt and ff_hot, by block and per device: the RF pin-bias
+       resistors add 2.0 nV/rtHz at the output in the steered state, against a total of
+       54, and the LO pin-bias resistors cancel between the two switch pairs.
    * - R3
      - An NMOS-input OTA cannot take a 0.35 V common mode, so its tail collapses to about
        1.5 uA at ss_cold and wake-up exceeds 1 us.
@@ -63,8 +63,9 @@ doc/review_runs.md holds the ``make review`` record.
        estimate passes Gm flicker noise straight to the output.
      - major
      - Gm WL of 63 um2, fold-source WL of 340 um2, 32 static states evenly spaced in time.
-     - noise_parts bench at tt and ff_hot (steered: Gm 38 and fold sources 37 nV/rtHz at
-       the output at tt), noise row at every corner: 7.9 nV/rtHz at ff_hot.
+     - noise_parts bench at tt and ff_hot, by block and per device (steered at tt: 26.9
+       nV/rtHz from each of M1 and M2 and 26.0 from each fold source, at the output), noise
+       row at every corner: 7.9 nV/rtHz at ff_hot.
    * - R6
      - A Gm replica diode at Vds 0.65 V sets M1 15 to 25 % below its 1 mA at Vds 0.3 V.
      - major

@@ -57,6 +57,14 @@ def group_totals(totals):
     return {name: math.sqrt(power) for name, power in powers.items()}
 
 
+def short_name(device):
+    """xdut.xcore.xgm.xm1 and its model suffix become xgm_xm1."""
+    parts = device.split(".")
+    if len(parts) >= 4 and parts[0] in ("n", "r") and parts[1] == "xdut":
+        parts = parts[3:-1] if parts[0] == "n" else parts[3:]
+    return "_".join(parts)
+
+
 def main():
     folder = mixmeas.run_dir()
     for state in ("steered", "balanced"):
@@ -69,6 +77,11 @@ def main():
         print(f"out_{state}_nv = {total * 1e9:.4g}")
         for name, value in grouped.items():
             print(f"out_{state}_{name}_nv = {value * 1e9:.4g}")
+
+        # devices above 1 % of the total, by name
+        for device, value in sorted(totals.items()):
+            if value >= 0.01 * total:
+                print(f"dev_{state}_{short_name(device)}_nv = {value * 1e9:.4g}")
 
 
 if __name__ == "__main__":

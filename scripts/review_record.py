@@ -58,8 +58,9 @@ HEADER = """\
 
 The figures below come from the schematic of mixer_core, simulated by `make review` through
 `signoff sim`. The operating point is that of one side with the LO at balance (currents in
-uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz, by
-block, with the LO held static either fully steered (steered) or at balance (balanced).
+uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
+the LO held static either fully steered (steered) or at balance (balanced), by block
+(out_) and for each device above 1 % of the total (dev_).
 
 """
 
@@ -83,7 +84,9 @@ def main(output, roots):
         for corner in corners:
             if not results[(bench, corner)]:
                 sys.exit(f"review_record: {bench} at {corner} printed no figure")
-        if names is None:
+        # a bench without a list prints what it finds, so a figure may be absent at a corner
+        listed = names is not None
+        if not listed:
             names = sorted({name for corner in corners
                             for name, value in results[(bench, corner)].items() if value})
         lines = [f"{finding}, bench {bench}:", "",
@@ -93,9 +96,12 @@ def main(output, roots):
             row = []
             for corner in corners:
                 found = results[(bench, corner)]
-                if name not in found:
+                if name in found:
+                    row.append(f"{found[name]:.4g}")
+                elif listed:
                     sys.exit(f"review_record: {bench} at {corner} printed no {name}")
-                row.append(f"{found[name]:.4g}")
+                else:
+                    row.append("not printed")
             lines.append(f"| {name} | " + " | ".join(row) + " |")
         sections.append("\n".join(lines))
 

@@ -37,6 +37,14 @@ def test_script_prints_groups(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "out_steered_gm_nv = 30\n" in result.stdout
     assert "out_balanced_fold_source_nv = 40\n" in result.stdout
+    assert "dev_steered_xgm_xm1_nv = 30\n" in result.stdout
+    assert "dev_steered_xfold_xrl1" not in result.stdout
+
+
+def test_short_names():
+    assert noise_parts_post.short_name("n.xdut.xcore.xgm.xm1.nsg13_lv_nmos") == "xgm_xm1"
+    assert noise_parts_post.short_name("n.xdut.xcore.xfold.xrl1.nr1") == "xfold_xrl1"
+    assert noise_parts_post.short_name("rib") == "rib"
 
 
 def test_script_refuses_a_total_that_does_not_add_up(tmp_path):

@@ -44,6 +44,24 @@ def test_record_lists_each_figure(tmp_path):
     assert "| gain | at least 12 |" in text
 
 
+def test_record_marks_a_device_printed_at_one_corner_only(tmp_path):
+    make_tree(tmp_path / "runs")
+    folder = tmp_path / "runs" / "spec" / "noise_parts" / "ff_hot"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("out_steered_gm_nv = 40.5\ndev_steered_xgm_xm1_nv = 28.5\n")
+    result = run(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert "| dev_steered_xgm_xm1_nv | not printed | 28.5 |" in text
+
+
+def test_record_fails_on_a_listed_figure_missing(tmp_path):
+    make_tree(tmp_path / "runs")
+    (tmp_path / "runs" / "spec" / "cmfb" / "tt" / "post.log").write_text("ugb_mhz = 12.5\n")
+    result = run(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode != 0
+
+
 def test_record_fails_on_a_bench_with_no_figures(tmp_path):
     make_tree(tmp_path / "runs", skip="cmfb")
     result = run(tmp_path / "out.md", tmp_path / "runs")

@@ -5,8 +5,9 @@
 
 The figures below come from the schematic of mixer_core, simulated by `make review` through
 `signoff sim`. The operating point is that of one side with the LO at balance (currents in
-uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz, by
-block, with the LO held static either fully steered (steered) or at balance (balanced).
+uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
+the LO held static either fully steered (steered) or at balance (balanced), by block
+(out_) and for each device above 1 % of the total (dev_).
 
 Operating point, bench dcop:
 
@@ -38,6 +39,38 @@ R2, R5, bench noise_parts:
 
 | Figure | tt | ff_hot |
 |---|---|---|
+| dev_balanced_xfold_xmc1_nv | 6.158 | 5.785 |
+| dev_balanced_xfold_xmc2_nv | 6.158 | 5.785 |
+| dev_balanced_xfold_xmf1_nv | 20.09 | 19.67 |
+| dev_balanced_xfold_xmf2_nv | 20.09 | 19.67 |
+| dev_balanced_xfold_xmt1_nv | 4.857 | 4.407 |
+| dev_balanced_xfold_xmt2_nv | 4.857 | 4.407 |
+| dev_balanced_xfold_xrl1_nv | 4.921 | 5.183 |
+| dev_balanced_xfold_xrl2_nv | 4.921 | 5.183 |
+| dev_balanced_xfold_xrs1_nv | 1.181 | 1.245 |
+| dev_balanced_xfold_xrs2_nv | 1.181 | 1.245 |
+| dev_balanced_xquad_xms1_nv | 19.26 | 17.82 |
+| dev_balanced_xquad_xms2_nv | 19.26 | 17.82 |
+| dev_balanced_xquad_xms3_nv | 19.26 | 17.82 |
+| dev_balanced_xquad_xms4_nv | 19.26 | 17.82 |
+| dev_steered_xfold_xmc1_nv | 1.802 | 2.057 |
+| dev_steered_xfold_xmc2_nv | 1.802 | 2.057 |
+| dev_steered_xfold_xmf1_nv | 26.03 | 24.74 |
+| dev_steered_xfold_xmf2_nv | 26.03 | 24.74 |
+| dev_steered_xfold_xmt1_nv | 4.981 | 4.546 |
+| dev_steered_xfold_xmt2_nv | 4.981 | 4.546 |
+| dev_steered_xfold_xrl1_nv | 5.064 | 5.282 |
+| dev_steered_xfold_xrl2_nv | 5.064 | 5.282 |
+| dev_steered_xfold_xrs1_nv | 1.215 | 1.269 |
+| dev_steered_xfold_xrs2_nv | 1.215 | 1.269 |
+| dev_steered_xgm_xm1_nv | 26.86 | 23.76 |
+| dev_steered_xgm_xm2_nv | 26.86 | 23.76 |
+| dev_steered_xgm_xr1_nv | 1.415 | 1.284 |
+| dev_steered_xgm_xr2_nv | 1.415 | 1.284 |
+| dev_steered_xquad_xms1_nv | 1.294 | 1.511 |
+| dev_steered_xquad_xms2_nv | 1.439 | 2.5 |
+| dev_steered_xquad_xms3_nv | 1.439 | 2.5 |
+| dev_steered_xquad_xms4_nv | 1.294 | 1.511 |
 | out_balanced_bias_nv | 3.852e-13 | 4.255e-13 |
 | out_balanced_cascode_nv | 8.708 | 8.181 |
 | out_balanced_cmfb_nv | 3.605e-14 | 2.936e-14 |
