@@ -74,4 +74,8 @@ and with it G rose to 0.1 mA.
 rises to 0.95 V for about 60 ns at wake-up, against 0.55 V before, because vbf now settles
 ahead of vgm and the whole fold current flows into the loads until the transconductor is
 on. The wake-up row is met with 0.21 us, so this was left as it is and is stated in the
-datasheet. Holding vbf back until vgm is up would remove it.
+datasheet. Parking cm_out at vdd instead, so that the trim sinks take the early fold current, was
+tried at every corner. The peak only fell to 0.8 V, and in power-down the parking switch
+found a path to vss through the OTA pair and its mirror diode, because vcmref and cm_sense
+both sit at 0 V there. It was reverted. Holding vbf back until vgm is up would remove the
+excursion.
