@@ -10,12 +10,8 @@ ven enx 0 {vdd}
 ren enx en 1k
 
 * RF idle, LO static at balance
-vrf rfa rfb 0
-rrfp rfa rfp 50
-rrfn rfb rfn 50
-vlo loa lob 0
-rlop loa lop 50
-rlon lob lon 50
+.param lo_static=0
+.include static_drive.inc
 
 * loop probe, closed at DC
 vprobe cm_ctl cm_out dc 0 ac 1

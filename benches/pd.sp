@@ -10,12 +10,8 @@ ven enx 0 0
 ren enx en 1k
 
 * RF and LO idle
-vrf rfa rfb 0
-rrfp rfa rfp 50
-rrfn rfb rfn 50
-vlo loa lob 0
-rlop loa lop 50
-rlon lob lon 50
+.param lo_static=0
+.include static_drive.inc
 
 xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 

@@ -11,12 +11,8 @@ ven enx 0 {vdd}
 ren enx en 1k
 
 * RF idle, LO static at its positive peak
-vrf rfa rfb 0
-rrfp rfa rfp 50
-rrfn rfb rfn 50
-vlo loa lob {alo}
-rlop loa lop 50
-rlon lob lon 50
+.param lo_static={alo}
+.include static_drive.inc
 
 xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
