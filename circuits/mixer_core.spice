@@ -12,5 +12,5 @@ xgm   rfp rfn sp sn vgm vss_rf vss                          mixer_gm
 xquad sp sn lop lon na nb vlo vss                           mixer_quad
 xfold na nb ifp ifn cm_ctl cm_sense vbf vbc vdd vss         mixer_fold
 xcmfb cm_sense vcmref cm_out vbp en vdd vss                 mixer_cmfb
-xbias ibias en vgm vlo vbc vbf vbp vcmref vdd vss           mixer_bias
+xbias ibias en rfp rfn vgm vlo vbc vbf vbp vcmref vdd vss   mixer_bias
 .ends mixer_core

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 import os
 
+import numpy as np
+
 import mixmeas
 
 EN_RISE = 0.1e-6
@@ -10,6 +12,7 @@ FINAL = (1.3e-6, 1.5e-6)
 CM_BAND = 10e-3
 GM_BAND = 0.02
 CM_OUT_BAND = 20e-3
+CM_REACHED = 0.3
 
 
 def settle_time(time, signal, band):
@@ -19,8 +22,19 @@ def settle_time(time, signal, band):
     return mixmeas.last_exit(time[after], signal[after], final, band(final)) - EN_RISE
 
 
+def excursion(time, cm):
+    """Highest common mode after EN, and lowest once it has first reached CM_REACHED."""
+    after = time >= EN_RISE
+    reached = np.flatnonzero(after & (cm >= CM_REACHED))
+    if reached.size == 0:
+        raise mixmeas.MeasurementError(f"the IF common mode never reaches {CM_REACHED} V")
+    return float(np.max(cm[after])), float(np.min(cm[reached[0]:]))
+
+
 def wake_figures(time, ifp, ifn, i_gm, cm_out):
-    t_cm = settle_time(time, (ifp + ifn) / 2, lambda final: CM_BAND)
+    cm = (ifp + ifn) / 2
+    peak, dip = excursion(time, cm)
+    t_cm = settle_time(time, cm, lambda final: CM_BAND)
     t_gm = settle_time(time, i_gm, lambda final: GM_BAND * abs(final))
     t_cm_out = settle_time(time, cm_out, lambda final: CM_OUT_BAND)
     return {
@@ -28,6 +42,8 @@ def wake_figures(time, ifp, ifn, i_gm, cm_out):
         "t_gm_us": t_gm * 1e6,
         "t_cm_out_us": t_cm_out * 1e6,
         "t_wake_us": max(t_cm, t_gm) * 1e6,
+        "cm_peak_v": peak,
+        "cm_dip_v": dip,
     }
 
 

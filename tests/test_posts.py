@@ -101,6 +101,29 @@ def test_wake_takes_the_later_settling(cm_tau, gm_tau):
                                   abs=2e-4)
 
 
+def test_wake_peak_and_dip():
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    # overshoot to 0.6 V, then a dip to 0.25 V after the common mode has passed 0.3 V
+    bump = 0.23 * np.exp(-((time - 0.3e-6) / 20e-9) ** 2)
+    sag = 0.12 * np.exp(-((time - 0.5e-6) / 20e-9) ** 2)
+    figures = wake_post.wake_figures(time, cm + bump - sag, cm + bump - sag, i_gm, cm_out)
+    assert figures["cm_peak_v"] == pytest.approx(0.60, abs=2e-3)
+    assert figures["cm_dip_v"] == pytest.approx(0.25, abs=2e-3)
+
+
+def test_wake_dip_ignores_the_rise():
+    # the common mode starts at zero, which is no dip
+    figures = wake_post.wake_figures(*wake_signals(20e-9, 10e-9))
+    assert figures["cm_peak_v"] == pytest.approx(0.37, abs=1e-3)
+    assert figures["cm_dip_v"] > 0.3
+
+
+def test_wake_fails_when_the_common_mode_stays_low():
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    with pytest.raises(wake_post.mixmeas.MeasurementError):
+        wake_post.wake_figures(time, cm / 2, cm / 2, i_gm, cm_out)
+
+
 def test_wake_script_fails_on_missing_file(tmp_path):
     result = run_script("wake_post.py", tmp_path)
     assert result.returncode != 0
