@@ -4,9 +4,10 @@
 .subckt mixer_gm rfp rfn sp sn vgm vss_rf vss
 
 * transconductor pair
-* 32 fingers of 3.5u against the two-finger bias replica, 1:16; WL 63 um2 for flicker
-xm1 sp rfp vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
-xm2 sn rfn vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=32
+* sixteen 7u fingers against the one-finger bias replica; WL 63 um2 for flicker
+* fingers stay at 10u or less, where the kit's model holds its width scaling
+xm1 sp rfp vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=16
+xm2 sn rfn vss_rf vss sg13_lv_nmos w=112u l=0.56u ng=16
 
 * pin bias, centre-tapped from vgm
 * 5k loads the 100 ohm source by 1 % and settles a 2 pF coupling cap in 13 ns

@@ -4,7 +4,7 @@
 .subckt mixer_quad sp sn lop lon na nb vlo vss
 
 * switches, MS1/MS4 on lop, MS2/MS3 on lon
-* 16 fingers of 8u, 32 um2 for offset and flicker; two fingers form the bias replica
+* sixteen 8u fingers, 32 um2 for offset and flicker
 xms1 na lop sp vss sg13_lv_nmos w=128u l=0.25u ng=16
 xms2 nb lon sp vss sg13_lv_nmos w=128u l=0.25u ng=16
 xms3 na lon sn vss sg13_lv_nmos w=128u l=0.25u ng=16
