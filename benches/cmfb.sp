@@ -19,10 +19,6 @@ vprobe cm_ctl cm_out dc 0 ac 1
 xdut rfp rfn lop lon ifp ifn en ibias cm_out cm_ctl vdd 0 vss_rf mixer_core
 
 .control
-op
-let ota_tail_ua = 1e6 * @n.xdut.xcmfb.xm5.nsg13_lv_pmos[ids]
-print ota_tail_ua
-
 ac dec 40 10k 1g
 let loop = -v(cm_out) / v(cm_ctl)
 let mag = abs(loop)

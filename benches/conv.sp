@@ -27,7 +27,7 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrt)
-tran 10p 1.1u 0 10p
+tran 10p 0.6u 0 10p
 wrdata conv_tran.txt v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vrt)
 set tranplot = $curplot
 

@@ -21,6 +21,7 @@ let i_gm_ua = 1e6 * @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]
 let i_fold_ua = 1e6 * @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[ids]
 let i_cascode_ua = 1e6 * @n.xdut.xcore.xfold.xmc1.nsg13_lv_pmos[ids]
 let i_trim_ua = 1e6 * @n.xdut.xcore.xfold.xmt1.nsg13_lv_nmos[ids]
+let ota_tail_ua = 1e6 * @n.xdut.xcore.xcmfb.xm5.nsg13_lv_pmos[ids]
 let gm_ms = 1e3 * @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[gm]
 let v_sp = v(xdut.xcore.sp)
 let v_na = v(xdut.xcore.na)
@@ -31,7 +32,7 @@ let v_vbc = v(xdut.xcore.vbc)
 let v_vcmref = v(xdut.xcore.vcmref)
 let v_cm_ctl = v(xdut.cm)
 let i_vdd_ma = -1e3 * i(vdd)
-print i_gm_ua i_fold_ua i_cascode_ua i_trim_ua gm_ms
+print i_gm_ua i_fold_ua i_cascode_ua i_trim_ua ota_tail_ua gm_ms
 print v_sp v_na v_if_cm v_vgm v_vlo v_vbc v_vcmref v_cm_ctl i_vdd_ma
 .endc
 .end

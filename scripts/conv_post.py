@@ -8,7 +8,7 @@ import mixmeas
 
 IF_HZ = 2.0e6
 RF_HZ = 2.402e9
-WINDOW = (0.1e-6, 1.1e-6)
+WINDOW = (0.1e-6, 0.6e-6)
 STATES = 32
 
 

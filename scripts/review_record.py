@@ -12,7 +12,7 @@ RECORD = [
     ("Operating point", "dcop", None),
     ("R1", "steer", ["steer_p_pct", "steer_n_pct"]),
     ("R2, R5", "noise_parts", None),
-    ("R3", "cmfb", ["ota_tail_ua"]),
+    ("R3", "dcop", ["ota_tail_ua"]),
     ("R4", "cmfb", ["ugb_mhz", "pm_deg"]),
     ("R4", "wake", ["t_cm_out_us", "t_wake_us"]),
     ("R6", "conv", ["i_gm_ma"]),
