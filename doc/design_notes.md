@@ -68,7 +68,7 @@ gave 7.89 nV/rtHz at ff_hot and 8.0 mV sigma at tt, and raised the gain at ff_ho
 15.6 dB. The phase margin at the cold corners fell to 60 degrees, because the trim current
 and with it G rose to 0.1 mA.
 
-## 7. Open behaviour
+## 7. Wake-up sequence
 
 **IF common mode excursion at wake-up.** After the stretch-row changes the IF common mode
 rises to 0.95 V for about 60 ns at wake-up, against 0.55 V before, because vbf now settles
@@ -79,3 +79,24 @@ tried at every corner. The peak only fell to 0.8 V, and in power-down the parkin
 found a path to vss through the OTA pair and its mirror diode, because vcmref and cm_sense
 both sit at 0 V there. It was reverted. Holding vbf back until vgm is up would remove the
 excursion.
+
+**Fold current keyed to the RF pins.** A fold bias taken from the Gm replica would still run
+ahead, because the pins lag vgm through their 5 kOhm resistors and 2 pF coupling
+capacitors. The vbf diode is now fed by two Gm fingers whose gates sit on rfp and rfn,
+stacked under a switch finger at vlo so that their Vds equals that of M1. The fold current
+is therefore 1.25 times the real Gm current at every instant, and the cascodes see only
+the cascode and trim share while the CMFB is still parked. The wake bench gives an IF
+common-mode peak of 0.40 to 0.46 V, a dip of at least 0.30 V and a wake-up of 0.25 to
+0.28 us over the four corners (`signoff sim signoff/mixer.toml wake`, schematic). The trim
+current falls to about 45 uA at tt, which lowers the CMFB loop gain and raises its phase
+margin to between 74 and 85 degrees.
+
+## 8. Finger width
+
+**Wide fingers leave the model's range.** Cutting the finger count for extraction was
+tried first with 40u fold fingers and 14u to 16u NMOS fingers. The fold current fell from
+1.3 mA to 0.28 mA at the same gate voltage and the core latched with na at 25 mV. An
+operating point of single devices at tt showed why: the kit's PMOS model gives 3.5 uA/um
+up to 15u per finger, 3.0 uA/um at 20u and a quarter of that at 40u, and its NMOS current
+density rises by about 20 % for each doubling of the finger width above 3.5u. Fingers now
+stay at 10u or less, and each replica uses the finger width of the device it mirrors.
