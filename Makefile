@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff review plots clean
+.PHONY: setup sim test pytest signoff layout review twotone plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -31,13 +31,33 @@ signoff: setup
 	@sed 's/^/    /' signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
+# layout from the Magic scripts, GDS and .mag in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BLOCKS := mixer_gm mixer_quad mixer_fold mixer_cmfb mixer_bias
+layout:
+	@test -f "$(MAGICRC)" || { echo "layout: $(MAGICRC) not found"; exit 1; }
+	rm -rf build/layout && mkdir -p build/layout
+	@for top in mixer_core mixer; do \
+		cells="$(LAYOUT_BLOCKS) mixer_core"; test $$top = mixer && cells="$$cells mixer"; \
+		( cd build/layout && LAYOUT_CELLS="$$cells" magic -dnull -noconsole -rcfile $(MAGICRC) \
+			../../layout/build.tcl > $$top.log 2>&1 ) && test -s build/layout/$$top.gds \
+			|| { echo "layout: $$top failed"; tail -20 build/layout/$$top.log; exit 1; }; \
+	done
+
 # design review runs, recorded in doc/review_runs.md
 REVIEW := build/review
 review: setup
-	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot -j 8 --out $(REVIEW)/parts
-	signoff sim signoff/mixer.toml conv wake cmfb dcop --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
+	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
+	signoff sim signoff/mixer.toml dcop --corner tt,ss_cold,sf_cold,ff_hot --schematic -j 8 --out $(REVIEW)/probes
+	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
 	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
-	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/corners $(REVIEW)/rows
+	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
+
+# transistor two-tone at every corner, too long for CI; failures are recorded too
+TWOTONE := build/twotone
+twotone: setup
+	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)
+	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)
 
 plots: setup
 	$(PYTHON) scripts/plots.py
