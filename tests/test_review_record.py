@@ -10,10 +10,10 @@ SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "review_record
 FIGURES = {
     "steer": "steer_p_pct = 99.5\nsteer_n_pct = 98.25\n",
     "noise_parts": "out_steered_gm_nv = 44.0\nout_steered_cmfb_nv = 0\n",
-    "cmfb": "ota_tail_ua = 41.5\nugb_mhz = 12.5\npm_deg = 63.25\n",
+    "cmfb": "ugb_mhz = 12.5\npm_deg = 63.25\n",
     "wake": "t_cm_out_us = 0.19\nt_wake_us = 0.21\n",
     "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\npower_mw = 3.5\nrf_in_mv = 10.0\n",
-    "dcop": "i_gm_ua = 1048.0\nv_na = 0.81\n",
+    "dcop": "i_gm_ua = 1048.0\nv_na = 0.81\nota_tail_ua = 41.5\n",
 }
 
 

@@ -1,0 +1,42 @@
+* ----------------------------------------------------------------------------
+* twotone.sp    Two-tone third-order intercept at two RF levels
+* ----------------------------------------------------------------------------
+.include ../circuits/mixer.spice
+
+.param vdd=1.2
+.param flo=2.400e9 f1=2.402e9 f2=2.405e9
+.param alo=0.3
+* -30 and -25 dBm per tone at the pins, as at -24 and -19 dBm a fifth-order part bends the slope to 3.3
+.param arf=11m
+
+.include supplies.inc
+ven enx 0 {vdd}
+ren enx en 1k
+
+* RF, both tones from one floating source, 50 ohm per side
+vrf1 rfa rfm dc 0 sin(0 {arf} {f1})
+vrf2 rfm rfb dc 0 sin(0 {arf} {f2})
+rrfp rfa rfp 50
+rrfn rfb rfn 50
+
+* LO, floating
+vlo loa lob dc 0 sin(0 {alo} {flo})
+rlop loa lop 50
+rlon lob lon 50
+
+xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
+
+.control
+* 0.1 us to settle, then a 1 us window on a 1 MHz grid
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 10p 1.1u 0 10p
+wrdata twotone_low.txt v(rfp) v(rfn) v(ifp) v(ifn)
+
+* 5 dB up
+alterparam arf = 19.6m
+reset
+save v(rfp) v(rfn) v(ifp) v(ifn)
+tran 10p 1.1u 0 10p
+wrdata twotone_high.txt v(rfp) v(rfn) v(ifp) v(ifn)
+.endc
+.end

@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------------
+# test_twotone.py    Known-answer tests of the two-tone measurement
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import mixmeas
+import twotone
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "twotone.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+LO = 2.400e9
+TONES = (2.402e9, 2.405e9)
+START, STOP = twotone.WINDOW
+
+
+def peak(dbm):
+    return math.sqrt(10 ** (dbm / 10) * 1e-3 * 100)
+
+
+def uneven_time(stop=STOP, shortest=2e-12, longest=10e-12, seed=7):
+    """Sample times with random steps, as ngspice writes them."""
+    generator = np.random.default_rng(seed)
+    steps = generator.uniform(shortest, longest, int(stop / shortest) + 10)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
+def rf_tones(time, amplitude, tones=TONES):
+    return sum(amplitude * np.cos(2 * math.pi * tone * time + phase)
+               for tone, phase in zip(tones, (0.3, 1.1)))
+
+
+def if_signal(time, parts):
+    """Sum of cosines at IF, parts mapping frequency to peak amplitude."""
+    return sum(amplitude * np.cos(2 * math.pi * frequency * time + 0.01 * frequency / 1e6)
+               for frequency, amplitude in parts.items())
+
+
+def cubic_run(time, pin_dbm, gain=10.0, iip3_dbm=-10.0):
+    """RF two tones through a * x + b * x^3, then ideal mixing with the LO."""
+    amplitude = peak(pin_dbm)
+    # A_iip3^2 = 4 a / (3 |b|), compressive
+    cube = -4 * gain / (3 * peak(iip3_dbm) ** 2)
+    rf = rf_tones(time, amplitude)
+    out = (gain * rf + cube * rf ** 3) * 2 * np.cos(2 * math.pi * LO * time)
+    return rf, out
+
+
+# ============================================================================
+# Amplitudes
+# ============================================================================
+
+def test_tone_amplitudes_of_uneven_samples():
+    time = uneven_time()
+    signal = if_signal(time, {1e6: 1e-3, 2e6: 0.2, 8e6: 3e-4}) + 0.5
+    found = twotone.tone_amplitudes(time, signal, START, STOP, [1e6, 2e6, 8e6])
+    assert found == pytest.approx([1e-3, 0.2, 3e-4], rel=1e-4)
+
+
+def test_known_products_read_within_a_tenth_of_a_decibel():
+    time = uneven_time()
+    rf = rf_tones(time, peak(-25.0))
+    out = if_signal(time, {2e6: 0.15, 5e6: 0.14, 1e6: 2e-3, 8e6: 1e-3})
+    level = twotone.tone_level(time, rf, out, LO, TONES, START, STOP)
+    assert level.pin_dbm == pytest.approx(-25.0, abs=0.1)
+    assert level.fund_db[2_000_000] == pytest.approx(20 * math.log10(0.15), abs=0.1)
+    assert level.fund_db[5_000_000] == pytest.approx(20 * math.log10(0.14), abs=0.1)
+    assert level.im3_db[1_000_000] == pytest.approx(20 * math.log10(2e-3), abs=0.1)
+    assert level.im3_db[8_000_000] == pytest.approx(20 * math.log10(1e-3), abs=0.1)
+    assert level.beside == {1_000_000: 2_000_000, 8_000_000: 5_000_000}
+
+
+def test_input_power_is_over_one_hundred_ohm():
+    assert twotone.power_dbm(10e-3) == pytest.approx(-30.0, abs=1e-9)
+
+
+def test_short_window_fails():
+    time = uneven_time(stop=0.9e-6)
+    signal = if_signal(time, {2e6: 0.1})
+    with pytest.raises(mixmeas.MeasurementError, match="short of the window"):
+        twotone.tone_amplitudes(time, signal, START, STOP, [2e6])
+
+
+def test_frequency_off_the_grid_fails():
+    time = uneven_time()
+    with pytest.raises(mixmeas.MeasurementError, match="whole number"):
+        twotone.tone_amplitudes(time, np.zeros_like(time), START, STOP, [2.5e5])
+
+
+# ============================================================================
+# Tone order and the worse product
+# ============================================================================
+
+@pytest.mark.parametrize("tones", [TONES, TONES[::-1]])
+def test_tone_order_gives_the_same_answer(tones):
+    time = uneven_time()
+    rf = rf_tones(time, peak(-40.0))
+    out = if_signal(time, {2e6: 0.1, 5e6: 0.1, 1e6: 1e-4, 8e6: 1e-4})
+    level = twotone.tone_level(time, rf, out, LO, tones, START, STOP)
+    found = twotone.intercepts(level)
+    # 60 dB below the tones at -40 dBm puts the intercept at -10 dBm
+    assert found == pytest.approx({1_000_000: -10.0, 8_000_000: -10.0}, abs=0.05)
+
+
+@pytest.mark.parametrize("tones", [TONES, TONES[::-1]])
+@pytest.mark.parametrize("worse", [1e6, 8e6])
+def test_worse_product_sets_the_intercept(tones, worse):
+    time = uneven_time()
+    products = {1e6: 1e-4, 8e6: 1e-4}
+    products[worse] = 4e-4
+    levels = []
+    for pin_dbm, scale in ((-40.0, 1.0), (-35.0, 10 ** (15 / 20))):
+        rf = rf_tones(time, peak(pin_dbm))
+        parts = {2e6: 0.1 * peak(pin_dbm) / peak(-40.0), 5e6: 0.1 * peak(pin_dbm) / peak(-40.0)}
+        parts.update({key: value * scale for key, value in products.items()})
+        out = if_signal(time, parts)
+        levels.append(twotone.tone_level(time, rf, out, LO, tones, START, STOP))
+    figures = twotone.twotone_figures(*levels)
+    better = 9e6 - worse
+    # four times the product is 12 dB more, so 6 dB off the intercept
+    assert figures[f"iip3_{twotone.megahertz(worse)}_dbm"] == pytest.approx(-16.02, abs=0.05)
+    assert figures[f"iip3_{twotone.megahertz(better)}_dbm"] == pytest.approx(-10.0, abs=0.05)
+    assert figures["iip3_dbm"] == figures[f"iip3_{twotone.megahertz(worse)}_dbm"]
+
+
+# ============================================================================
+# Cubic nonlinearity
+# ============================================================================
+
+@pytest.mark.parametrize("iip3_dbm", [-10.0, 5.0])
+def test_cubic_intercept_and_slope(iip3_dbm):
+    time = uneven_time()
+    levels = []
+    for pin_dbm in (iip3_dbm - 35, iip3_dbm - 30):
+        rf, out = cubic_run(time, pin_dbm, iip3_dbm=iip3_dbm)
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+    figures = twotone.twotone_figures(*levels)
+    assert figures["pin_low_dbm"] == pytest.approx(iip3_dbm - 35, abs=0.01)
+    assert figures["pin_high_dbm"] == pytest.approx(iip3_dbm - 30, abs=0.01)
+    assert figures["iip3_1mhz_dbm"] == pytest.approx(iip3_dbm, abs=0.2)
+    assert figures["iip3_8mhz_dbm"] == pytest.approx(iip3_dbm, abs=0.2)
+    assert figures["iip3_dbm"] == pytest.approx(iip3_dbm, abs=0.2)
+    assert figures["slope_1mhz"] == pytest.approx(3.0, abs=0.02)
+    assert figures["slope_8mhz"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_slope_of_three_from_two_levels():
+    time = uneven_time()
+    levels = []
+    for pin_dbm in (-30.0, -25.0):
+        rise = 10 ** ((pin_dbm + 30.0) / 20)
+        out = if_signal(time, {2e6: 0.1 * rise, 5e6: 0.1 * rise,
+                               1e6: 1e-4 * rise ** 3, 8e6: 2e-4 * rise ** 3})
+        rf = rf_tones(time, peak(pin_dbm))
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+    found = twotone.slopes(*levels)
+    assert found == pytest.approx({1_000_000: 3.0, 8_000_000: 3.0}, abs=0.01)
+
+
+def test_intercept_is_taken_at_the_lower_level():
+    time = uneven_time()
+    levels = []
+    for pin_dbm, fund, product in ((-40.0, 0.1, 1e-4), (-35.0, 0.1 * 10 ** (5 / 20), 1e-3)):
+        rf = rf_tones(time, peak(pin_dbm))
+        out = if_signal(time, {2e6: fund, 5e6: fund, 1e6: product, 8e6: product})
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+    figures = twotone.twotone_figures(*levels)
+    assert figures["slope_1mhz"] == pytest.approx(4.0, abs=0.01)
+    assert figures["iip3_high_1mhz_dbm"] == pytest.approx(-12.5, abs=0.05)
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.05)
+
+
+def test_levels_in_the_wrong_order_fail():
+    time = uneven_time()
+    levels = []
+    for pin_dbm in (-40.0, -45.0):
+        rf, out = cubic_run(time, pin_dbm)
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+    with pytest.raises(mixmeas.MeasurementError, match="not rising"):
+        twotone.slopes(*levels)
+
+
+def test_product_in_the_floor_fails():
+    time = uneven_time()
+    generator = np.random.default_rng(3)
+    rf = rf_tones(time, peak(-40.0))
+    out = if_signal(time, {2e6: 0.1, 5e6: 0.1, 1e6: 1e-6, 8e6: 1e-6})
+    out += generator.normal(0, 1e-4, len(time))
+    with pytest.raises(mixmeas.MeasurementError, match="floor"):
+        twotone.tone_level(time, rf, out, LO, TONES, START, STOP)
+
+
+# ============================================================================
+# Post-processor
+# ============================================================================
+
+def write_run(folder, time, rf, out, name):
+    columns = []
+    for signal in (0.5 + rf / 2, 0.5 - rf / 2, 0.35 + out / 2, 0.35 - out / 2):
+        columns += [time, signal]
+    np.savetxt(folder / f"twotone_{name}.txt", np.column_stack(columns), fmt="%.10e")
+
+
+def write_cubic_runs(folder):
+    time = uneven_time(shortest=4e-12, longest=10e-12)
+    for name, pin_dbm in (("low", -45.0), ("high", -40.0)):
+        write_run(folder, time, *cubic_run(time, pin_dbm), name)
+
+
+def run_script(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, SCRIPT], env=environment,
+                          capture_output=True, text=True)
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            figures[name] = float(value)
+    return figures
+
+
+@pytest.fixture(scope="module")
+def cubic_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cubic")
+    write_cubic_runs(folder)
+    return folder
+
+
+def test_script_end_to_end(cubic_folder):
+    result = run_script(cubic_folder)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    assert figures["iip3_dbm"] == pytest.approx(-10.0, abs=0.2)
+    assert figures["slope_8mhz"] == pytest.approx(3.0, abs=0.02)
+    assert figures["pin_low_dbm"] == pytest.approx(-45.0, abs=0.01)
+    for name in ("fund_low_2mhz_db", "fund_high_5mhz_db", "im3_low_1mhz_db",
+                 "im3_high_8mhz_db", "iip3_high_1mhz_dbm", "iip3_8mhz_dbm"):
+        assert name in figures
+
+
+def test_script_fails_on_a_missing_file(cubic_folder, tmp_path):
+    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "twotone_high.txt: no such file" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_script_fails_on_a_truncated_waveform(cubic_folder, tmp_path):
+    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    lines = (cubic_folder / "twotone_high.txt").read_text().splitlines(keepends=True)
+    (tmp_path / "twotone_high.txt").write_text("".join(lines[:len(lines) * 4 // 5]))
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "short of the window" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_script_fails_on_a_torn_last_line(cubic_folder, tmp_path):
+    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    text = (cubic_folder / "twotone_high.txt").read_text()
+    (tmp_path / "twotone_high.txt").write_text(text[:len(text) - 40])
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_script_fails_on_a_garbled_file(cubic_folder, tmp_path):
+    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    with open(os.path.join(CASES, "twotone_garbled.txt")) as handle:
+        (tmp_path / "twotone_high.txt").write_text(handle.read())
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "unreadable" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+# ============================================================================
+# Record of make twotone
+# ============================================================================
+
+RECORD = os.path.join(os.path.dirname(__file__), "..", "scripts", "twotone_record.py")
+
+CORNER_FIGURES = """\
+note: output levels are dBV of the differential peak amplitude
+pin_low_dbm = -24.5000
+pin_high_dbm = -19.5000
+fund_low_2mhz_db = -20.1000
+fund_low_5mhz_db = -20.2000
+im3_low_1mhz_db = -75.1000
+im3_low_8mhz_db = -76.2000
+fund_high_2mhz_db = -15.1000
+fund_high_5mhz_db = -15.2000
+im3_high_1mhz_db = -60.3000
+im3_high_8mhz_db = -61.4000
+slope_1mhz = 2.9600
+slope_8mhz = 2.9600
+iip3_1mhz_dbm = 3.0000
+iip3_8mhz_dbm = 3.5000
+iip3_dbm = 3.0000
+"""
+
+
+def make_corners(root, corners):
+    for corner, text in corners.items():
+        folder = root / "spec" / "twotone" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text("* The cells of bench twotone\n.subckt mixer_core a b\n")
+        (folder / "post.log").write_text(text)
+
+
+def run_record(*arguments):
+    return subprocess.run([sys.executable, RECORD, *map(str, arguments)],
+                          capture_output=True, text=True)
+
+
+def test_record_rows_and_failed_corners(tmp_path):
+    failed = "twotone: twotone_high.txt: no such file\n"
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES, "ss_cold": failed,
+                                     "ff_hot": CORNER_FIGURES.replace("iip3_dbm = 3.0000\n", "")})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert text.startswith("<!-- Generated by scripts/twotone_record.py from `make twotone`")
+    assert "on the schematic" in text
+    assert ("| tt | schematic | -24.50 / -19.50 | -20.10 / -15.10 | -20.20 / -15.20 | "
+            "-75.10 / -60.30 | -76.20 / -61.40 | 2.96 | 2.96 | 3.00 | 3.50 | 3.00 |") in text
+    assert "| ss_cold | failed: post.log: twotone: twotone_high.txt: no such file |" in text
+    assert "| sf_cold | failed: not run |" in text
+    assert "| ff_hot | failed: printed no iip3_dbm |" in text
+
+
+def test_record_names_an_extracted_run(tmp_path):
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
+    cells = tmp_path / "runs" / "spec" / "twotone" / "tt" / "cells.spice"
+    cells.write_text("* The cells of bench twotone\n* mixer_core, extracted by Magic\n")
+    result = run_record(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode == 0, result.stderr
+    assert "| tt | extracted |" in (tmp_path / "out.md").read_text()
+
+
+def test_record_fails_when_no_corner_has_figures(tmp_path):
+    make_corners(tmp_path / "runs", {"tt": "twotone: product in the floor\n"})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_record_fails_on_a_missing_folder(tmp_path):
+    result = run_record(tmp_path / "out.md", tmp_path / "absent")
+    assert result.returncode != 0
