@@ -32,7 +32,7 @@ xmp3 vcmref vbp vdd vdd sg13_lv_pmos w=32u l=2u ng=4
 * vgm: one Gm finger under two switch fingers, both at the core's current density
 * the stack holds the replica's Vds equal to that of M1
 xmrs vgm vlo xg vss sg13_lv_nmos w=16u l=0.25u ng=2
-xmrg xg vgm vss vss sg13_lv_nmos w=7u l=0.56u
+xmrg xg vgm vss vss sg13_lv_nmos w=4u l=0.56u
 
 * vlo: two switch fingers on 5k, so sp sits near 0.3 V
 xmrl vlo vlo yl vss sg13_lv_nmos w=16u l=0.25u ng=2
@@ -41,8 +41,8 @@ xrl yl vss vss rppd w=0.5u l=9.6u
 * vbf: the fold sources copy a replica of the transconductor that sits on the
 * RF pins, so the fold current rises with the real Gm current at wake-up and
 * never ahead of it; the switch finger stacked on top matches the Vds of M1
-xmrp1 xf rfp vss vss sg13_lv_nmos w=7u l=0.56u
-xmrp2 xf rfn vss vss sg13_lv_nmos w=7u l=0.56u
+xmrp1 xf rfp vss vss sg13_lv_nmos w=4u l=0.56u
+xmrp2 xf rfn vss vss sg13_lv_nmos w=4u l=0.56u
 xmrq vbf vlo xf vss sg13_lv_nmos w=32u l=0.25u ng=4
 xmrf vbf vbf vdd vdd sg13_lv_pmos w=30u l=1u ng=3
 

@@ -27,7 +27,4 @@ xrl2 ifn vss vss rppd w=2u l=13.3u
 xrs1 ifp cm_sense vss rppd w=0.5u l=59u
 xrs2 ifn cm_sense vss rppd w=0.5u l=59u
 
-* wire loads
-xc1 ifp vss cparasitic c=10f
-xc2 ifn vss cparasitic c=10f
 .ends mixer_fold

@@ -14,9 +14,4 @@ xms4 nb lop sn vss sg13_lv_nmos w=128u l=0.25u ng=16
 xr1 vlo lop vss rppd w=0.5u l=9u
 xr2 vlo lon vss rppd w=0.5u l=9u
 
-* wire loads
-xc1 lop vss cparasitic c=10f
-xc2 lon vss cparasitic c=10f
-xc3 na  vss cparasitic c=10f
-xc4 nb  vss cparasitic c=10f
 .ends mixer_quad

@@ -22,14 +22,11 @@ proc device {name type x y args} {
     select clear
 }
 
-# Instance of a cell drawn earlier, lower-left corner of its box at x y
+# Instance of a cell drawn earlier, its origin at x y
 proc place {name cell x y} {
-    box 0 0 0 0
+    box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell child 0 0
-    select cell [lindex [what -list] 2 0 0]
     identify $name
-    select cell $name
-    move to ${x}um ${y}um
     select clear
 }
 

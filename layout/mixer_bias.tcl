@@ -49,6 +49,7 @@ set buffer_low  19.0
 set buffer_high 20.4
 set stack_low   5.0
 set stack_high  13.0
+set gm_finger   4
 set down_y      15.3
 set band_y      24.6
 set row_y       35.7
@@ -283,7 +284,7 @@ device md34 sg13_lv_nmos $down_x $down_y w 2 l 0.5 nf 2 \
 
 # vgm stack, xmrs over xmrg with the xg strip running straight between them
 set rs_x        63.0
-device mrg sg13_lv_nmos [expr {$rs_x - 0.31}] $stack_low w 7 l 0.56 nf 1 \
+device mrg sg13_lv_nmos [expr {$rs_x - 0.31}] $stack_low w $gm_finger l 0.56 nf 1 \
     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 doports 0
 device mrs sg13_lv_nmos $rs_x $stack_high w 8 l 0.25 nf 2 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
@@ -301,12 +302,12 @@ device mrl sg13_lv_nmos $rl_x $stack_high w 8 l 0.25 nf 2 \
 # gate left, rfn gate right) under the four fingers of xmrq
 set rq_x        80.0
 set rp_x        [expr {$rq_x + 0.32}]
-device mrp sg13_lv_nmos $rp_x $stack_low w 7 l 0.56 nf 2 \
+device mrp sg13_lv_nmos $rp_x $stack_low w $gm_finger l 0.56 nf 2 \
     topc 0 botc 1 viagate 0 viasrc 0 viadrn 0 doports 0
 device mrq sg13_lv_nmos $rq_x $stack_high w 8 l 0.25 nf 4 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
 
-set low_strip   [expr {$stack_low + 7.30}]
+set low_strip   [expr {$stack_low + $gm_finger + 0.30}]
 set high_strip  [expr {$stack_high + 0.25}]
 set head_strip  [expr {$stack_high + 8.11}]
 

@@ -7,7 +7,7 @@ start_cell mixer_gm
 # fingers counts one device and must be a multiple of 4, and a multiple of 8
 # keeps the centroid exact. The least width is that of mixer_quad, so the
 # vss rails of the two cells line up.
-set finger_width 7
+set finger_width 4
 set fingers      16
 set gate_length  0.56
 set least_width  52.44
@@ -84,16 +84,27 @@ device gm_bias rppd [expr {$centre - $bias_width / 2.0}] $bias_y w 0.5 l 9 nx 2 
 # Limits from the SG13G2 Process Specification, section 2.15. The strips
 # keep Metal1 alone and reach their own Metal3 track through one via stack,
 # which halves their wiring capacitance against full-length Metal2.
-set vss_low      [expr {$finger_mid - 2.4}]
-set vss_high     [expr {$finger_mid - 0.4}]
-set drain_low    [expr {$finger_mid + 0.5}]
-set drain_high   [expr {$finger_mid + 1.9}]
+# Fingers under 6 um leave no room for the 2 um source track, so the tracks
+# narrow to 1.3 um and 0.9 um and stack from the strip bottom.
+if {$finger_width >= 6} {
+    set vss_low      [expr {$finger_mid - 2.4}]
+    set vss_high     [expr {$finger_mid - 0.4}]
+    set drain_low    [expr {$finger_mid + 0.5}]
+    set drain_high   [expr {$finger_mid + 1.9}]
+    set drain_height 1.0
+} else {
+    set vss_low      [expr {$device_y + 0.50}]
+    set vss_high     [expr {$device_y + 1.80}]
+    set drain_low    [expr {$device_y + 2.55}]
+    set drain_high   [expr {$device_y + 3.75}]
+    set drain_height 0.9
+}
 
-# vss_rf track 2.0 um, 2 mA against 2 mA/um (JMAXM3)
+# vss_rf track 2.0 um (1.3 um), 2 mA against 2 mA/um (JMAXM3)
 draw metal3 $left_x $vss_low $right_end $vss_high
 
-# drain tracks 1.0 um for 1 mA, twist pieces 0.6 um for 0.5 mA (JMAXM2, JMAXM3)
-twist 2 $centre $left_x $right_end $drain_low $drain_high 1.0 0.6 0.3
+# drain tracks 1.0 um (0.9 um) for 1 mA, twist pieces 0.6 um for 0.5 mA (JMAXM2, JMAXM3)
+twist 2 $centre $left_x $right_end $drain_low $drain_high $drain_height 0.6 0.3
 
 # gate tracks
 twist 1 $centre $left_x $right_end $low_track $high_track 0.4 0.4 0.3
