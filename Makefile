@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
