@@ -22,9 +22,9 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn)
-tran 10p 0.3u 0 10p
+tran 10p 0.2u 0 10p
 let vdiff = v(ifp) - v(ifn)
-meas tran vos avg vdiff from=0.1u to=0.3u
+meas tran vos avg vdiff from=0.1u to=0.2u
 let vos_mv = 1e3 * vos
 print vos_mv
 .endc
