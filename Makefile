@@ -59,8 +59,12 @@ twotone: setup
 	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)
 
+# the layout picture needs the klayout module, which the kit's Python has
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: setup
 	$(PYTHON) scripts/plots.py
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "plots: set PYTHON_EXE to a Python with klayout"; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py
 
 clean:
 	rm -rf build

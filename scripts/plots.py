@@ -35,7 +35,7 @@ def conv_plot():
     axis.plot(time * 1e6, (ifp - ifn) * 1e3, linewidth=0.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("IF, differential (mV)")
-    axis.set_title("IF output, RF -30 dBm at 2.402 GHz, tt, schematic")
+    axis.set_title("IF output, RF -30 dBm at 2.402 GHz, tt, extracted")
     axis.grid(True)
     save(figure, "conv_if_tt.png")
 
@@ -61,7 +61,7 @@ def wake_plot():
         time, (ifp, ifn, i_gm, _) = mixmeas.read_wrdata(run_file("wake", corner, "wake_tran.txt"), 4)
         return time * 1e6, (ifp + ifn) / 2, i_gm * 1e3
 
-    figure, axes = two_panel("Wake-up, EN rising at 0.1 us, schematic", "time (us)",
+    figure, axes = two_panel("Wake-up, EN rising at 0.1 us, extracted", "time (us)",
                              ["IF common mode (V)", "Gm current (mA)"], curves)
     axes[1].set_xlim(0, 0.6)
     save(figure, "wake.png")
@@ -72,7 +72,7 @@ def cmfb_plot():
         frequency, (magnitude, phase) = mixmeas.read_wrdata(run_file("cmfb", corner, "cmfb_loop.txt"), 2)
         return frequency, 20 * np.log10(magnitude), phase
 
-    figure, _ = two_panel("CMFB loop gain, schematic", "frequency (Hz)",
+    figure, _ = two_panel("CMFB loop gain, extracted", "frequency (Hz)",
                           ["loop gain (dB)", "phase (deg)"], curves, log=True)
     save(figure, "cmfb_loop.png")
 
@@ -84,7 +84,7 @@ def noise_plot():
         axis.plot(np.arange(32), density * 1e9, marker=".", label=corner)
     axis.set_xlabel("static LO state (1/32 of a period)")
     axis.set_ylabel("output noise (nV/rtHz)")
-    axis.set_title("Output noise at 2 MHz by LO state, schematic")
+    axis.set_title("Output noise at 2 MHz by LO state, extracted")
     axis.legend(fontsize=7)
     axis.grid(True)
     save(figure, "noise_states.png")

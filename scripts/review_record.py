@@ -56,9 +56,11 @@ HEADER = """\
 
 ## Review figures
 
-The figures below come from the schematic of mixer_core, simulated by `make review` through
-`signoff sim`. The operating point is that of one side with the LO at balance (currents in
-uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
+The figures below come from `make review` through `signoff sim`. The benches that read
+device currents (dcop, steer, noise_parts) run on the schematic of mixer_core, because
+extraction renumbers the devices. Every other bench runs on the extracted layout. The
+operating point is that of one side with the LO at balance (currents in uA, gm in mS,
+voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
 the LO held static either fully steered (steered) or at balance (balanced), by block
 (out_) and for each device above 1 % of the total (dev_).
 
