@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # main job: conversion bench at the typical corner
-sim: setup
+sim: setup layout
 	signoff sim signoff/mixer.toml conv --corner tt
 
 test: pytest signoff
@@ -46,7 +46,7 @@ layout:
 
 # design review runs, recorded in doc/review_runs.md
 REVIEW := build/review
-review: setup
+review: setup layout
 	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
 	signoff sim signoff/mixer.toml dcop --corner tt,ss_cold,sf_cold,ff_hot --schematic -j 8 --out $(REVIEW)/probes
 	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
@@ -55,7 +55,7 @@ review: setup
 
 # transistor two-tone at every corner, too long for CI; failures are recorded too
 TWOTONE := build/twotone
-twotone: setup
+twotone: setup layout
 	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)
 

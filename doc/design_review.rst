@@ -9,8 +9,8 @@ Design Review
 1. Findings
 ===========
 
-The architecture was reviewed before any design work, by working concrete cases through it
-by hand from the kit's model files, and a second reading added C1 to C3. Every finding below
+The architecture was reviewed before any design work. The plan was read and concrete cases
+were worked through it from the kit's model files, and a second reading added C1 to C3. Every finding below
 held for the architecture as first written. The table gives the failing case, its severity, the fix and the test or run that covers it.
 Figures quoted here come from the schematic of mixer_core, in the runs named, and
 doc/review_runs.md holds the ``make review`` record.
@@ -117,7 +117,85 @@ doc/review_runs.md holds the ``make review`` record.
        run at 60 uA to slew vgm and vlo with that load.
      - wake bench at every corner: t_wake_us 0.212 at ss_cold.
 
-2. Budgets
+2. Findings on the Layout and Model Plan
+=========================================
+
+The plans for drawing the core and for the model were read against the landed netlists,
+and the waveforms of the first circuit and a transistor two-tone added D1 to D3. The table
+gives each finding with its failing case, severity, fix and the test or run that covers it.
+Figures come from `make review` and `make twotone` on the extracted core unless the run
+names the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - At every corner the IF common mode rose to 0.8 to 0.95 V for about 60 ns after EN,
+       because the fold current came up before the transconductor current.
+     - major
+     - The vbf diode is fed by two transconductor fingers whose gates sit on the RF pins,
+       stacked under a switch finger, so the fold current is 1.25 times the real Gm
+       current at every instant.
+     - wake bench at every corner, rows wake_cm_peak (at most 0.55 V) and wake_cm_dip (at
+       least 0.2 V): peak 0.40 to 0.46 V, dip at least 0.30 V, wake-up 0.30 us at
+       ss_cold. tests/test_posts.py holds the peak and dip measures.
+   * - D2
+     - The cmfb row bench read the OTA tail by a device probe, which extraction renumbers.
+     - major
+     - Device probes moved to the dcop, steer and noise_parts benches, which `make review`
+       runs with ``--schematic``. Row benches read nets and source currents only.
+     - every row bench runs on the extracted core in ``signoff run``; dcop prints
+       ota_tail_ua on the schematic.
+   * - D3
+     - The transistor two-tone gave +0.87 dBm at sf_cold and +1.52 dBm at ss_cold against
+       the 0 dBm row, before any model error.
+     - major
+     - Transconductor W from 112 to 64 um, for more overdrive against the same current
+       (design notes, section 9).
+     - ``make twotone`` at every corner, recorded in doc/twotone.md.
+   * - L1
+     - Once the core is drawn every bench simulates the extraction, so a circuit fault in
+       circuits/ alone moves nothing.
+     - critical
+     - fault_circuit is planted in both circuits/mixer_cmfb.spice and
+       layout/mixer_cmfb.tcl and rebuilt by ``make layout``. fault_layout is a strap of
+       the layout script landing on the wrong pad.
+     - [[fault]] entries in signoff/mixer.toml (spec:cmfb_phase_margin) and
+       signoff/mixer_core.toml (lvs), run in every ``signoff run``.
+   * - L2
+     - 49 instances extract as about 390 fingers, which would slow CI about eightfold.
+     - critical
+     - Fingers stay at 10 um or less, because the kit's model loses its width scaling
+       beyond that (design notes, section 8), which leaves 299 transistors (28 of them
+       shorted dummies) in the extraction. The conv transient was cut to 0.6 us and the
+       offset transient to 0.2 us.
+     - CPU times in doc/design_notes.md, section 10; CI time in the closing run.
+   * - L3
+     - A node-S loss read at the fold node or the IF puts the model 4.6 to 5.7 dB low.
+     - critical
+     - The model reads the loss at sp and sn from an AC run with the LO steered.
+     - open: the model is not built, and model_bench in signoff/pending carries the rule.
+   * - L4
+     - A fold bias taken from the Gm replica still runs ahead of the pins, which lag vgm by
+       up to 92 mV through 5 kOhm and 2 pF.
+     - major
+     - The fold replica sits on the RF pins themselves (D1).
+     - wake bench with 2 pF on every pin, as D1.
+   * - L5
+     - A command deck that includes circuits/mixer.spice before $SIGNOFF_NETLIST compares
+       the model with the schematic.
+     - major
+     - The model bench includes $SIGNOFF_NETLIST first and fails on schematic instance
+       names.
+     - open: the model is not built, and model_bench in signoff/pending carries the rule.
+
+3. Budgets
 ==========
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed

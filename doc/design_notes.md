@@ -100,3 +100,48 @@ operating point of single devices at tt showed why: the kit's PMOS model gives 3
 up to 15u per finger, 3.0 uA/um at 20u and a quarter of that at 40u, and its NMOS current
 density rises by about 20 % for each doubling of the finger width above 3.5u. Fingers now
 stay at 10u or less, and each replica uses the finger width of the device it mirrors.
+
+## 9. Linearity
+
+**IIP3 of +0.87 dBm at sf_cold.** The transistor two-tone of the first circuit, with tones
+of -30 and -25 dBm at the pins, gave +3.22 dBm at tt, +1.52 dBm at ss_cold, +0.87 dBm at
+sf_cold and +4.45 dBm at ff_hot (`make twotone`, schematic, transconductor W = 112 um).
+A DC sweep of the transconductor alone gave an intercept above +15 dBm at every corner, so
+the pair itself was not the limit. Each variant below was run with `signoff sim` on the
+schematic at the named corner.
+
+| Variant                                  | Corner  | IIP3 (dBm) | Note                               |
+|------------------------------------------|---------|------------|------------------------------------|
+| transconductor W 112 um (first circuit)  | sf_cold | 0.87       |                                    |
+| transconductor current 1.25 times        | sf_cold | -0.59      | more IF current, worse             |
+| quad W doubled                           | sf_cold | 0.97       | switching is not the limit         |
+| loads 1.4 kOhm instead of 1.75 kOhm      | ss_cold | 2.30       | against 1.52, for 2 dB less gain   |
+| transconductor W 80 um                   | sf_cold | 2.20       |                                    |
+| transconductor W 64 um                   | sf_cold | 3.10       | ss_cold 3.75                       |
+
+The IM3 follows the IF signal current against the 0.2 mA cascode bias, so the cold corners,
+where the gain is highest, are the worst. The transconductor went to W = 64 um in sixteen
+4 um fingers, with its replicas at the same finger width. This costs gain and noise: on the
+schematic the gain at ff_hot fell from 15.6 to 13.5 dB and the noise estimate there rose
+from 7.9 to 9.9 nV/rtHz, so the noise stretch row of 9 nV/rtHz is no longer met. W = 56 um
+and 48 um were also run at ff_hot and gave 12.9 and 12.3 dB, too close to the 12 dB row.
+
+## 10. Layout
+
+**Resistors lost their pSD.** Magic writes no EXTBlock for rppd, and it drops the pSD of a
+resistor cell that it has already written once in the same session. Writing the blocks and
+then mixer_core in one session gave resistors that the kit's DRC refused. The block scripts
+now add EXTBlock (and pSD where needed) from a small GDS cell read back as read-only, and
+`make layout` writes each GDS, mixer_core and mixer, in a session of its own.
+
+**Narrow transconductor fingers broke DRC.** At 4 um the source and drain tracks of the
+transconductor no longer fitted across the middle of the fingers, and Metal1 spacing and
+Via1 enclosure failed. Below 6 um the tracks now narrow to 1.3 and 0.9 um and stack up from
+the bottom of the strips.
+
+**CPU time of the extracted core.** With mixer_fold alone extracted (108 devices where the
+schematic has 10), the conv bench at tt took 2.4 to 2.9 times as long as on the schematic.
+With the whole core extracted, the conv bench (0.6 us transient and 32 noise states) took
+6.8 minutes at tt, against about 1.1 minutes on the schematic, on a loaded machine. The conv
+transient was cut from 1.1 us to 0.6 us (one IF period after 0.1 us of settling) and the
+offset transient from 0.3 us to 0.2 us before the layout was drawn.
