@@ -12,8 +12,10 @@ Design Review
 The architecture was reviewed before any design work. The plan was read and concrete cases
 were worked through it from the kit's model files, and a second reading added C1 to C3. Every finding below
 held for the architecture as first written. The table gives the failing case, its severity, the fix and the test or run that covers it.
-Figures quoted here come from the schematic of mixer_core, in the runs named, and
-doc/review_runs.md holds the ``make review`` record.
+Figures quoted here come from the runs named, in the record of ``make review``
+(doc/review_runs.md). The dcop, steer and noise_parts benches read device currents and
+noise and run on the schematic of mixer_core. Every other bench runs on the extracted
+layout.
 
 .. list-table::
    :header-rows: 1
@@ -39,33 +41,34 @@ doc/review_runs.md holds the ``make review`` record.
      - DC coupling as in R1, two LO gate nodes, 5k pin resistors shorted differentially by
        the source, 50 ohm source resistors noiseless in the noise loop of conv.
      - noise_parts bench at tt and ff_hot, by block and per device: the RF pin-bias
-       resistors add 2.0 nV/rtHz at the output in the steered state, against a total of
-       54, and the LO pin-bias resistors cancel between the two switch pairs.
+       resistors add 1.6 nV/rtHz at the output in the steered state, against a total of
+       53, and the LO pin-bias resistors cancel between the two switch pairs.
    * - R3
      - An NMOS-input OTA cannot take a 0.35 V common mode, so its tail collapses to about
        1.5 uA at ss_cold and wake-up exceeds 1 us.
      - critical
      - PMOS input pair in its own well with a PMOS tail from vbp, NMOS mirror load. The
        OTA drives NMOS trim sinks at na and nb.
-     - cmfb bench prints ota_tail_ua at every corner: 37.5 uA at ss_cold to 44.3 uA at
+     - dcop bench prints ota_tail_ua at every corner: 37.9 uA at ss_cold to 44.6 uA at
        ff_hot.
    * - R4
      - Slew rate and loop bandwidth of the CMFB are tied. With a 30 % trim the 0.8 V slew
        from a pulled-up cm_out takes 0.3 to 0.6 us at ss_cold.
      - critical
-     - Trim of about 0.1 mA in 1.34 mA (7 %), UGB of 9 to 19 MHz from a PMOS capacitor
+     - Trim of 24 to 53 uA in 1.2 to 1.4 mA, UGB of 7 to 13 MHz from a PMOS capacitor
        on cm_out. cm_out is parked at vss while disabled, not near its operating level,
-       because no bias exists in power-down. The slew to 0.5 V then takes about 60 ns.
-     - wake and cmfb benches at every corner: t_cm_out_us 0.208 and ugb_mhz 19.2 at
+       because no bias exists in power-down.
+     - wake and cmfb benches at every corner: t_cm_out_us 0.288 and ugb_mhz 9.4 at
        ss_cold, wakeup row.
    * - R5
      - The white-noise budget left out the fold sources and the quad, and the static-LO
        estimate passes Gm flicker noise straight to the output.
      - major
-     - Gm WL of 63 um2, fold-source WL of 340 um2, 32 static states evenly spaced in time.
-     - noise_parts bench at tt and ff_hot, by block and per device (steered at tt: 26.9
-       nV/rtHz from each of M1 and M2 and 26.0 from each fold source, at the output), noise
-       row at every corner: 7.9 nV/rtHz at ff_hot.
+     - Gm WL of 36 um2 (narrowed from 63 um2 for IIP3, D3), fold-source WL of 310 um2, 32
+       static states evenly spaced in time.
+     - noise_parts bench at tt and ff_hot, by block and per device (steered at tt: 27.3
+       nV/rtHz from each of M1 and M2 and 25.4 from each fold source, at the output), noise
+       row at every corner: 10.5 nV/rtHz at ff_hot.
    * - R6
      - A Gm replica diode at Vds 0.65 V sets M1 15 to 25 % below its 1 mA at Vds 0.3 V.
      - major
@@ -85,7 +88,8 @@ doc/review_runs.md holds the ``make review`` record.
        switches of 5.7 um2.
      - minor
      - Switches of 32 um2 with the full 0.3 V LO at the gates.
-     - offset bench, 30 samples at tt: sigma 8.0 mV against the stretch limit of 10 mV.
+     - offset bench, 30 samples at tt on the extracted core: sigma 7.0 mV against the
+       stretch limit of 10 mV.
    * - R9
      - A first crossing of the wake-up band reads 20 to 40 ns early after overshoot, and a
        failed measure keeps an older value.
@@ -99,7 +103,8 @@ doc/review_runs.md holds the ``make review`` record.
      - major
      - DRC and LVS must also run on the layout cell mixer against subcircuit mixer in the
        same CI run, with mixer_core kept as the extracted cell for the loop probe.
-     - not built yet: both layouts stand in signoff/pending with this rule.
+     - signoff/mixer_core.toml lists mixer_core and mixer: DRC and LVS pass on both in every
+       ``signoff run``.
    * - C2
      - A model scaled by the transistor conversion gain that it is then compared with can
        never miss the 0.5 dB row, whatever its block fits say.
@@ -115,7 +120,7 @@ doc/review_runs.md holds the ``make review`` record.
      - The largest coupling capacitor allowed is 2 pF on every RF and LO pin. The wake
        bench drives each pin from ground through 50 ohm and 2 pF, and the replica stacks
        run at 60 uA to slew vgm and vlo with that load.
-     - wake bench at every corner: t_wake_us 0.212 at ss_cold.
+     - wake bench at every corner: t_wake_us 0.297 at ss_cold.
 
 2. Findings on the Layout and Model Plan
 =========================================
@@ -158,7 +163,8 @@ names the schematic.
      - major
      - Transconductor W from 112 to 64 um, for more overdrive against the same current
        (design notes, section 9).
-     - ``make twotone`` at every corner, recorded in doc/twotone.md.
+     - ``make twotone`` at every corner on the extracted core, recorded in
+       doc/twotone.md: +5.52 dBm at tt, +3.89 dBm at ss_cold and +3.16 dBm at sf_cold.
    * - L1
      - Once the core is drawn every bench simulates the extraction, so a circuit fault in
        circuits/ alone moves nothing.

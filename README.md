@@ -11,7 +11,9 @@ cascodes into rppd loads returned to ground. Because the load drop no longer sit
 the transconductor and the quad, the cell works from 1.08 V. The IF leaves at 2 MHz on a
 differential pair loaded by 1 pF per pin. A five-transistor OTA holds the IF common mode
 through NMOS trim sinks at the fold nodes, and one bench current biases the whole cell,
-gated by EN.
+gated by EN. The fold sources copy a replica of the transconductor whose gates sit on the RF
+pins, so the fold current follows the real Gm current at wake-up. The whole cell is drawn in
+Magic from the kit's device generators, and every bench simulates the extracted core.
 
 ```
             VDD                                      VDD
@@ -28,32 +30,39 @@ gated by EN.
      |
    Gm M1,M2, gates rfp/rfn (vgm through rppd), sources on VSS_RF
 
-   bias: IBIAS 20 uA -> reference diode -> vgm vlo vbc vbf vbp vcmref, EN -> switches
+   bias: IBIAS 20 uA -> reference diode -> vgm vlo vbc vbp vcmref, EN -> switches
+         replica on rfp/rfn under a switch finger -> vbf
 ```
 
 ## 1. Results
 
 The table gives each row of the specification at the typical corner and at its worst
-corner. Every figure is from the schematic of mixer_core (no layout is drawn yet), in the
-runs of `make review`, which doc/review_runs.md records. `make test` runs the same benches
-at the same corners and seeds through `signoff run`. The noise figure is an estimate from
+corner. The transistor figures come from the extracted layout of mixer_core (Magic, C only),
+in the runs of `make review`, which doc/review_runs.md records, and `make test` runs the same
+benches at the same corners and seeds through `signoff run`. The IIP3 row is judged on the
+Verilog-A model, which is not built yet; the transistor two-tone of `make twotone`
+(doc/twotone.md) stands in and is not the row's figure. The noise figure is an estimate from
 .noise at 32 static LO states, since ngspice has no periodic noise analysis.
 
-| Row                             | Limit       | tt     | Worst  | Worst corner | Source           |
-|---------------------------------|-------------|--------|--------|--------------|------------------|
-| Conversion gain at 2 MHz (dB)   | at least 12 | 17.83  | 15.62  | ff_hot       | schematic        |
-| Input-referred noise (nV/rtHz)  | at most 12  | 6.61   | 7.89   | ff_hot       | schematic        |
-| IIP3 (dBm)                      | at least 0  | open   | open   |              | model, not built |
-| Model gain error (dB)           | at most 0.5 | open   | open   |              | model, not built |
-| Wake-up (us)                    | at most 0.5 | 0.205  | 0.212  | ss_cold      | schematic        |
-| CMFB phase margin (deg)         | at least 55 | 72.3   | 60.0   | ss_cold      | schematic        |
-| Supply power (mW)               | at most 6   | 3.54   |        | tt only      | schematic        |
-| Power-down current (uA)         | at most 1   |        | 0.59   | ff_hot only  | schematic        |
-| Offset sigma, stretch (mV)      | at most 10  | 8.00   |        | tt, 30 samples | schematic      |
-| Noise, stretch (nV/rtHz)        | at most 9   | 6.61   | 7.89   | ff_hot       | schematic        |
+| Row                             | Limit       | tt     | Worst  | Worst corner   | Source    | Run          |
+|---------------------------------|-------------|--------|--------|----------------|-----------|--------------|
+| Conversion gain at 2 MHz (dB)   | at least 12 | 15.37  | 13.03  | ff_hot         | extracted | make review  |
+| Input-referred noise (nV/rtHz)  | at most 12  | 8.70   | 10.52  | ff_hot         | extracted | make review  |
+| IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
+| IIP3, model (dBm)               | at least 0  | open   | open   |                | model, not built |       |
+| Model gain error (dB)           | at most 0.5 | open   | open   |                | model, not built |       |
+| Wake-up (us)                    | at most 0.5 | 0.275  | 0.297  | ss_cold        | extracted | make review  |
+| IF common-mode peak at wake (V) | at most 0.55 | 0.430 | 0.462  | sf_cold        | extracted | make review  |
+| IF common-mode dip at wake (V)  | at least 0.2 | 0.304 | 0.301  | ff_hot         | extracted | make review  |
+| CMFB phase margin (deg)         | at least 55 | 80.3   | 73.1   | sf_cold        | extracted | make review  |
+| Supply power (mW)               | at most 6   | 3.53   |        | tt only        | extracted | make review  |
+| Power-down current (uA)         | at most 1   |        | 0.55   | ff_hot only    | extracted | make review  |
+| Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | make review  |
+| Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
-The gain, wake-up and CMFB rows ask for the extracted layout, which does not exist yet, so
-they are met on the schematic only. signoff/pending lists every row, cell and planted fault
+The two wake-up common-mode rows are the project's own, held in signoff/mixer.toml. The
+noise stretch row is missed at ff_hot, because the transconductor was narrowed for IIP3
+(doc/design_notes.md, section 9). signoff/pending lists every row, cell and planted fault
 that is not met or not built yet. doc/datasheet.md gives the full characterisation.
 
 ## 2. Ports
@@ -76,7 +85,9 @@ AC-coupled driver. A coupling capacitor of at most 2 pF is allowed on each RF an
 since the pin resistors must charge it at wake-up, and the wake testbench includes it.
 
 The blocks are one subcircuit each in circuits/. mixer_fold carries cm_sense as a port
-beyond its first-cut port list, because its sense resistors feed the OTA in mixer_cmfb.
+beyond its first-cut port list, because its sense resistors feed the OTA in mixer_cmfb, and
+mixer_bias carries rfp and rfn, because the replica that sets the fold current sits on the
+RF pins.
 
 | Subcircuit | Ports                                                         |
 |------------|---------------------------------------------------------------|
@@ -84,33 +95,46 @@ beyond its first-cut port list, because its sense resistors feed the OTA in mixe
 | mixer_quad | sp sn lop lon na nb vlo vss                                   |
 | mixer_fold | na nb ifp ifn cm_ctl cm_sense vbf vbc vdd vss                 |
 | mixer_cmfb | cm_sense vcmref cm_out vbp en vdd vss                         |
-| mixer_bias | ibias en vgm vlo vbc vbf vbp vcmref vdd vss                   |
+| mixer_bias | ibias en rfp rfn vgm vlo vbc vbf vbp vcmref vdd vss           |
 | mixer_core | rfp rfn lop lon ifp ifn en ibias cm_out cm_ctl vdd vss vss_rf |
 | mixer      | rfp rfn lop lon ifp ifn en ibias vdd vss vss_rf               |
 
-## 3. Use
+## 3. Layout
 
-The project needs ngspice, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3 with venv, and the
-sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS is signed off. On a
-fresh machine two commands do all the set-up:
+Cell mixer measures 193 by 135 um (26036 um2, from `signoff run signoff/mixer_core.toml`).
+Each block is a Magic Tcl script in layout/, drawn from the kit's device generators, and
+mixer_core places the five blocks and joins them on Metal4 and Metal5. signoff/mixer_core.toml
+runs DRC and LVS on both mixer_core and mixer, and its planted layout fault must fail LVS.
+The picture is drawn from the built GDS by scripts/layout_plot.py (`make plots`).
+
+![Layout of cell mixer](doc/plots/layout.png)
+
+## 4. Use
+
+The project needs ngspice, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
+with venv, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS
+is signed off. On a fresh machine two commands do all the set-up:
 
 ```
-make sim     # the conversion testbench at the typical corner
+make sim     # the conversion testbench at the typical corner, on the extracted core
 make test    # the measurement tests, then signoff run on every configuration
 ```
 
-Both create a Python environment in build/venv from requirements.txt. `.ci/run` installs
-the system packages and then calls `make test`. `make review` repeats the runs behind the
-design review and writes doc/review_runs.md, and `make plots` draws the datasheet plots
-from them.
+Both create a Python environment in build/venv from requirements.txt and draw the layout
+into build/layout (`make layout`). `.ci/run` installs the system packages and then calls
+`make test`. `make review` repeats the runs behind the design review and writes
+doc/review_runs.md, `make twotone` runs the transistor two-tone at every corner and writes
+doc/twotone.md, and `make plots` draws the datasheet plots from those runs. The last two
+take too long for CI.
 
-## 4. Contents
+## 5. Contents
 
 | Folder    | Contents                                                          |
 |-----------|-------------------------------------------------------------------|
 | circuits/ | hand-written SPICE, one block a file                              |
-| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, steer, noise_parts |
-| scripts/  | measurement code in Python (sine fit, noise average, settling time) |
-| tests/    | tests of the measurement code, inputs in tests/cases/             |
+| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop |
+| scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept) |
+| layout/   | Magic Tcl, one script a cell, and the shared drawing steps         |
+| tests/    | tests of the measurement code, inputs and planted faults in tests/cases/ |
 | signoff/  | sign-off configuration, locked limits and the pending list        |
 | doc/      | datasheet, design review, design notes and review runs            |

@@ -145,3 +145,18 @@ With the whole core extracted, the conv bench (0.6 us transient and 32 noise sta
 6.8 minutes at tt, against about 1.1 minutes on the schematic, on a loaded machine. The conv
 transient was cut from 1.1 us to 0.6 us (one IF period after 0.1 us of settling) and the
 offset transient from 0.3 us to 0.2 us before the layout was drawn.
+
+**Extracted against schematic.** On the extracted core the conversion gain is 0.45 to
+0.47 dB below the schematic at every corner (15.37 against 15.84 dB at tt, 13.03 against
+13.50 dB at ff_hot), the wake-up moves by less than 2 ns and the phase margin by less than
+1.1 degrees (`make review` against `signoff sim ... --schematic`). No figure moved past the
+0.5 dB, 10 ns or 3 degree marks. The largest rises over the schematic's wire-load estimates
+are on na and nb (150 fF against 10 fF) and on sp and sn (57 fF against 5 fF), counted from
+the capacitors of the extracted netlist. The node-S capacitance takes signal current during
+the LO transitions and is the likelier cause of the gain step.
+
+**Trim range at ss_cold.** With the fold current keyed to the RF-pin replica, the trim sinks
+run at 24 uA at ss_cold against 43 uA at tt (dcop, schematic), because the replica's
+current tracks the transconductor more closely than the fold ratio assumes there. The
+offset row and the wake rows hold, but the trim has little range left below its operating
+point at that corner.

@@ -3,9 +3,11 @@
 
 ## Review figures
 
-The figures below come from the schematic of mixer_core, simulated by `make review` through
-`signoff sim`. The operating point is that of one side with the LO at balance (currents in
-uA, gm in mS, voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
+The figures below come from `make review` through `signoff sim`. The benches that read
+device currents (dcop, steer, noise_parts) run on the schematic of mixer_core, because
+extraction renumbers the devices. Every other bench runs on the extracted layout. The
+operating point is that of one side with the LO at balance (currents in uA, gm in mS,
+voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
 the LO held static either fully steered (steered) or at balance (balanced), by block
 (out_) and for each device above 1 % of the total (dev_).
 
@@ -13,20 +15,21 @@ Operating point, bench dcop:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| gm_ms | 10.13 | 11.4 | 11.7 | 9.081 |
-| i_cascode_ua | 212.2 | 198 | 204.2 | 223.1 |
-| i_fold_ua | 1338 | 1237 | 1288 | 1414 |
-| i_gm_ua | 1030 | 951.6 | 982.1 | 1096 |
-| i_trim_ua | 95.91 | 86.89 | 101.5 | 95.87 |
-| i_vdd_ma | 2.946 | 2.72 | 2.832 | 3.115 |
-| v_cm_ctl | 0.4798 | 0.5247 | 0.517 | 0.4264 |
-| v_if_cm | 0.3722 | 0.3782 | 0.39 | 0.3563 |
-| v_na | 0.8188 | 0.735 | 0.7051 | 0.9351 |
-| v_sp | 0.3189 | 0.3099 | 0.3191 | 0.3197 |
-| v_vbc | 0.2636 | 0.1109 | 0.1465 | 0.4632 |
-| v_vcmref | 0.373 | 0.3786 | 0.3901 | 0.3579 |
-| v_vgm | 0.4488 | 0.5093 | 0.4864 | 0.3923 |
-| v_vlo | 0.7236 | 0.8034 | 0.7918 | 0.6347 |
+| gm_ms | 8.013 | 9.046 | 9.302 | 7.092 |
+| i_cascode_ua | 212.2 | 198.2 | 204.7 | 222.3 |
+| i_fold_ua | 1289 | 1180 | 1234 | 1372 |
+| i_gm_ua | 1034 | 957.1 | 987.8 | 1097 |
+| i_trim_ua | 42.98 | 24.26 | 41.36 | 52.5 |
+| i_vdd_ma | 2.937 | 2.689 | 2.81 | 3.124 |
+| ota_tail_ua | 41.96 | 37.86 | 39.68 | 44.62 |
+| v_cm_ctl | 0.3775 | 0.4053 | 0.4192 | 0.3351 |
+| v_if_cm | 0.3721 | 0.3785 | 0.3909 | 0.3551 |
+| v_na | 0.8155 | 0.7333 | 0.7026 | 0.9318 |
+| v_sp | 0.3217 | 0.3132 | 0.3224 | 0.3221 |
+| v_vbc | 0.2597 | 0.1088 | 0.1434 | 0.4596 |
+| v_vcmref | 0.3764 | 0.3828 | 0.3944 | 0.3606 |
+| v_vgm | 0.5105 | 0.5594 | 0.5369 | 0.4665 |
+| v_vlo | 0.7273 | 0.8075 | 0.7961 | 0.6377 |
 
 R1, bench steer:
 
@@ -39,99 +42,99 @@ R2, R5, bench noise_parts:
 
 | Figure | tt | ff_hot |
 |---|---|---|
-| dev_balanced_xfold_xmc1_nv | 6.158 | 5.785 |
-| dev_balanced_xfold_xmc2_nv | 6.158 | 5.785 |
-| dev_balanced_xfold_xmf1_nv | 20.09 | 19.67 |
-| dev_balanced_xfold_xmf2_nv | 20.09 | 19.67 |
-| dev_balanced_xfold_xmt1_nv | 4.857 | 4.407 |
-| dev_balanced_xfold_xmt2_nv | 4.857 | 4.407 |
-| dev_balanced_xfold_xrl1_nv | 4.921 | 5.183 |
-| dev_balanced_xfold_xrl2_nv | 4.921 | 5.183 |
-| dev_balanced_xfold_xrs1_nv | 1.181 | 1.245 |
-| dev_balanced_xfold_xrs2_nv | 1.181 | 1.245 |
-| dev_balanced_xquad_xms1_nv | 19.26 | 17.82 |
-| dev_balanced_xquad_xms2_nv | 19.26 | 17.82 |
-| dev_balanced_xquad_xms3_nv | 19.26 | 17.82 |
-| dev_balanced_xquad_xms4_nv | 19.26 | 17.82 |
-| dev_steered_xfold_xmc1_nv | 1.802 | 2.057 |
-| dev_steered_xfold_xmc2_nv | 1.802 | 2.057 |
-| dev_steered_xfold_xmf1_nv | 26.03 | 24.74 |
-| dev_steered_xfold_xmf2_nv | 26.03 | 24.74 |
-| dev_steered_xfold_xmt1_nv | 4.981 | 4.546 |
-| dev_steered_xfold_xmt2_nv | 4.981 | 4.546 |
-| dev_steered_xfold_xrl1_nv | 5.064 | 5.282 |
-| dev_steered_xfold_xrl2_nv | 5.064 | 5.282 |
-| dev_steered_xfold_xrs1_nv | 1.215 | 1.269 |
-| dev_steered_xfold_xrs2_nv | 1.215 | 1.269 |
-| dev_steered_xgm_xm1_nv | 26.86 | 23.76 |
-| dev_steered_xgm_xm2_nv | 26.86 | 23.76 |
-| dev_steered_xgm_xr1_nv | 1.415 | 1.284 |
-| dev_steered_xgm_xr2_nv | 1.415 | 1.284 |
-| dev_steered_xquad_xms1_nv | 1.294 | 1.511 |
-| dev_steered_xquad_xms2_nv | 1.439 | 2.5 |
-| dev_steered_xquad_xms3_nv | 1.439 | 2.5 |
-| dev_steered_xquad_xms4_nv | 1.294 | 1.511 |
-| out_balanced_bias_nv | 3.852e-13 | 4.255e-13 |
-| out_balanced_cascode_nv | 8.708 | 8.181 |
-| out_balanced_cmfb_nv | 3.605e-14 | 2.936e-14 |
-| out_balanced_fold_source_nv | 28.42 | 27.82 |
-| out_balanced_gm_nv | 2.022e-14 | 2.287e-12 |
-| out_balanced_gm_pin_bias_nv | 9.942e-14 | 2.289e-13 |
-| out_balanced_lo_pin_bias_nv | 2.219e-14 | 2.589e-14 |
-| out_balanced_load_nv | 6.959 | 7.33 |
-| out_balanced_nv | 49.66 | 46.98 |
-| out_balanced_other_nv | 1.733e-14 | 4.841e-15 |
-| out_balanced_quad_nv | 38.53 | 35.64 |
-| out_balanced_sense_nv | 1.67 | 1.761 |
-| out_balanced_trim_sink_nv | 6.868 | 6.232 |
-| out_steered_bias_nv | 3.68e-11 | 3.412e-13 |
-| out_steered_cascode_nv | 2.548 | 2.909 |
-| out_steered_cmfb_nv | 4.634e-13 | 1.2e-14 |
-| out_steered_fold_source_nv | 36.82 | 34.99 |
-| out_steered_gm_nv | 37.99 | 33.6 |
-| out_steered_gm_pin_bias_nv | 2.002 | 1.816 |
-| out_steered_lo_pin_bias_nv | 6.369e-13 | 3.172e-14 |
-| out_steered_load_nv | 7.162 | 7.469 |
-| out_steered_nv | 54.04 | 49.82 |
-| out_steered_other_nv | 1.13e-12 | 1.702e-14 |
-| out_steered_quad_nv | 2.736 | 4.131 |
-| out_steered_sense_nv | 1.719 | 1.795 |
-| out_steered_trim_sink_nv | 7.044 | 6.43 |
+| dev_balanced_xfold_xmc1_nv | 6.164 | 5.821 |
+| dev_balanced_xfold_xmc2_nv | 6.164 | 5.821 |
+| dev_balanced_xfold_xmf1_nv | 19.5 | 19.12 |
+| dev_balanced_xfold_xmf2_nv | 19.5 | 19.12 |
+| dev_balanced_xfold_xmt1_nv | 3.478 | 3.444 |
+| dev_balanced_xfold_xmt2_nv | 3.478 | 3.444 |
+| dev_balanced_xfold_xrl1_nv | 4.919 | 5.182 |
+| dev_balanced_xfold_xrl2_nv | 4.919 | 5.182 |
+| dev_balanced_xfold_xrs1_nv | 1.18 | 1.245 |
+| dev_balanced_xfold_xrs2_nv | 1.18 | 1.245 |
+| dev_balanced_xquad_xms1_nv | 19.31 | 17.79 |
+| dev_balanced_xquad_xms2_nv | 19.31 | 17.79 |
+| dev_balanced_xquad_xms3_nv | 19.31 | 17.79 |
+| dev_balanced_xquad_xms4_nv | 19.31 | 17.79 |
+| dev_steered_xfold_xmc1_nv | 1.715 | 2.05 |
+| dev_steered_xfold_xmc2_nv | 1.715 | 2.05 |
+| dev_steered_xfold_xmf1_nv | 25.4 | 24.11 |
+| dev_steered_xfold_xmf2_nv | 25.4 | 24.11 |
+| dev_steered_xfold_xmt1_nv | 2.374 | 2.962 |
+| dev_steered_xfold_xmt2_nv | 2.374 | 2.962 |
+| dev_steered_xfold_xrl1_nv | 5.067 | 5.281 |
+| dev_steered_xfold_xrl2_nv | 5.067 | 5.281 |
+| dev_steered_xfold_xrs1_nv | 1.216 | 1.269 |
+| dev_steered_xfold_xrs2_nv | 1.216 | 1.269 |
+| dev_steered_xgm_xm1_nv | 27.26 | 23.77 |
+| dev_steered_xgm_xm2_nv | 27.26 | 23.77 |
+| dev_steered_xgm_xr1_nv | 1.13 | 1.014 |
+| dev_steered_xgm_xr2_nv | 1.13 | 1.014 |
+| dev_steered_xquad_xms1_nv | 1.113 | 1.385 |
+| dev_steered_xquad_xms2_nv | 1.446 | 2.502 |
+| dev_steered_xquad_xms3_nv | 1.446 | 2.502 |
+| dev_steered_xquad_xms4_nv | 1.113 | 1.385 |
+| out_balanced_bias_nv | 5.847e-13 | 4.324e-13 |
+| out_balanced_cascode_nv | 8.718 | 8.232 |
+| out_balanced_cmfb_nv | 1.648e-13 | 5.977e-14 |
+| out_balanced_fold_source_nv | 27.58 | 27.04 |
+| out_balanced_gm_nv | 6.396e-14 | 4.2e-12 |
+| out_balanced_gm_pin_bias_nv | 6.348e-14 | 1.79e-13 |
+| out_balanced_lo_pin_bias_nv | 4.842e-14 | 7.397e-14 |
+| out_balanced_load_nv | 6.957 | 7.328 |
+| out_balanced_nv | 49.02 | 46.31 |
+| out_balanced_other_nv | 9.902e-15 | 2.108e-14 |
+| out_balanced_quad_nv | 38.61 | 35.57 |
+| out_balanced_sense_nv | 1.669 | 1.761 |
+| out_balanced_trim_sink_nv | 4.919 | 4.871 |
+| out_steered_bias_nv | 0.001221 | 0.001816 |
+| out_steered_cascode_nv | 2.425 | 2.899 |
+| out_steered_cmfb_nv | 1.795e-13 | 2.007e-14 |
+| out_steered_fold_source_nv | 35.92 | 34.1 |
+| out_steered_gm_nv | 38.55 | 33.61 |
+| out_steered_gm_pin_bias_nv | 1.598 | 1.434 |
+| out_steered_lo_pin_bias_nv | 2.299e-13 | 8.305e-15 |
+| out_steered_load_nv | 7.165 | 7.469 |
+| out_steered_nv | 53.45 | 48.95 |
+| out_steered_other_nv | 4.416e-13 | 1.044e-14 |
+| out_steered_quad_nv | 2.581 | 4.045 |
+| out_steered_sense_nv | 1.72 | 1.795 |
+| out_steered_trim_sink_nv | 3.358 | 4.189 |
 
-R3, bench cmfb:
+R3, bench dcop:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| ota_tail_ua | 41.57 | 37.48 | 39.26 | 44.28 |
+| ota_tail_ua | 41.96 | 37.86 | 39.68 | 44.62 |
 
 R4, bench cmfb:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| ugb_mhz | 13.2 | 19.22 | 19.42 | 9.249 |
-| pm_deg | 72.32 | 60.01 | 60.08 | 79.64 |
+| ugb_mhz | 9.018 | 9.366 | 12.76 | 7.111 |
+| pm_deg | 80.28 | 79.76 | 73.13 | 84.56 |
 
 R4, bench wake:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| t_cm_out_us | 0.1954 | 0.2083 | 0.1986 | 0.1806 |
-| t_wake_us | 0.2054 | 0.2123 | 0.2046 | 0.1966 |
+| t_cm_out_us | 0.268 | 0.2877 | 0.2545 | 0.264 |
+| t_wake_us | 0.275 | 0.2967 | 0.2635 | 0.267 |
 
 R6, bench conv:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| i_gm_ma | 2.105 | 1.955 | 2.016 | 2.231 |
+| i_gm_ma | 2.105 | 1.956 | 2.017 | 2.228 |
 
 Conversion, bench conv:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| cg_db | 17.83 | 20 | 20.21 | 15.62 |
-| vn_nv | 6.607 | 5.366 | 5.305 | 7.89 |
-| power_mw | 3.535 | 2.938 | 3.059 | 4.111 |
-| rf_in_mv | 10.01 | 10.03 | 10.01 | 9.967 |
+| cg_db | 15.37 | 17.61 | 17.83 | 13.03 |
+| vn_nv | 8.7 | 7.006 | 6.921 | 10.52 |
+| power_mw | 3.532 | 2.907 | 3.039 | 4.133 |
+| rf_in_mv | 10.41 | 10.42 | 10.41 | 10.37 |
 
 ## Specification rows
 
@@ -140,15 +143,17 @@ benches, with the corners and samples of the specification unless the run named 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 15.624 | dB | ff_hot | 15.624 | 20.21 | met on the schematic |
-| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 15.624 | dB | ff_hot | 15.624 | 20.21 | met on the schematic |
-| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 7.8897 | nV/rtHz | ff_hot | 5.305 | 7.8897 | met on the schematic |
-| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.2123 | us | ss_cold | 0.1966 | 0.2123 | met on the schematic |
-| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 60.011 | deg | ss_cold | 60.011 | 79.636 | met on the schematic |
-| Supply power, transistors, typical corner | at most 6 | 4.1114 | mW | ff_hot | 2.9381 | 4.1114 | met on the schematic |
-| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 7.8897 | nV/rtHz | ff_hot | 5.305 | 7.8897 | met on the schematic (stretch) |
+| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.833 | met |
+| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.833 | met |
+| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 10.52 | nV/rtHz | ff_hot | 6.9206 | 10.52 | met |
+| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.2967 | us | ss_cold | 0.2635 | 0.2967 | met |
+| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 73.134 | deg | sf_cold | 73.134 | 84.562 | met |
+| Supply power, transistors, typical corner | at most 6 | 4.1326 | mW | ff_hot | 2.9068 | 4.1326 | met |
+| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 10.52 | nV/rtHz | ff_hot | 6.9206 | 10.52 | missed (stretch) |
+| Highest IF common mode after EN rises, transistors, every corner | at most 0.55 | 0.4615 | V | sf_cold | 0.4038 | 0.4615 | met |
+| Lowest IF common mode after it first reaches 0.3 V at wake-up, transistors, every corner | at least 0.2 | 0.3006 | V | ff_hot | 0.3006 | 0.3134 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Power-down supply current, bench bias excluded, transistors, fast corner at 85 C | at most 1 | 0.58691 | uA | ff_hot | 0.58691 | 0.58691 | met on the schematic |
-| Stretch: untrimmed differential IF output offset, sigma under fixed-seed mismatch, typical corner | at most 10 | 7.9958 | mV | tt, sigma of 30 samples | 7.9958 | 7.9958 | met on the schematic (stretch) |
+| Power-down supply current, bench bias excluded, transistors, fast corner at 85 C | at most 1 | 0.55117 | uA | ff_hot | 0.55117 | 0.55117 | met |
+| Stretch: untrimmed differential IF output offset, sigma under fixed-seed mismatch, typical corner | at most 10 | 7.0325 | mV | tt, sigma of 30 samples | 7.0325 | 7.0325 | met (stretch) |
