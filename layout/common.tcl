@@ -167,6 +167,18 @@ proc marker_cell {parent name boxes} {
     select clear
 }
 
+# Strip and gate centres of a generated multi-finger device, from the left
+# edge of its diffusion, at the gate pitch that the cell script sets
+proc strip_x {origin index} {
+    global pitch
+    expr {$origin + 0.15 + $index * $pitch}
+}
+
+proc gate_x {origin index} {
+    global pitch
+    expr {$origin + 0.15 + ($index + 0.5) * $pitch}
+}
+
 # Save the edit cell into the current folder
 proc finish_cell {name} {
     select top cell

@@ -52,16 +52,6 @@ set bar_bottom   [expr {$device_y - 0.07}]
 set strip_bottom [expr {$device_y + 0.44}]
 set finger_mid   [expr {$device_y + 0.37 + $finger_width / 2.0}]
 
-proc strip_x {origin index} {
-    global pitch
-    expr {$origin + 0.15 + $index * $pitch}
-}
-
-proc gate_x {origin index} {
-    global pitch
-    expr {$origin + 0.15 + ($index + 0.5) * $pitch}
-}
-
 # ---------------------------------------------------------------- devices
 # M1 (A) and M2 (B) in units of two fingers round a shared drain, in the
 # cycle ABBA on the left island and its mirror image with A and B exchanged

@@ -49,16 +49,6 @@ set pad_top      [expr {$device_y + $finger_width + 0.48}]
 set strip_top    [expr {$device_y + $finger_width + 0.11}]
 set finger_mid   [expr {$device_y + 0.18 + $finger_width / 2.0}]
 
-proc strip_x {origin index} {
-    global pitch
-    expr {$origin + 0.15 + $index * $pitch}
-}
-
-proc gate_x {origin index} {
-    global pitch
-    expr {$origin + 0.15 + ($index + 0.5) * $pitch}
-}
-
 # ---------------------------------------------------------------- devices
 # Each island holds half of every switch, in the cycle MS1 MS3 MS4 MS2
 # mirrored about the island centre, so the four switches share the island's
