@@ -205,5 +205,7 @@ names the schematic.
 ==========
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
-from the runs: conv takes about 3 minutes a corner, and the 30 offset samples take about
-23 CPU minutes, so one whole ``signoff run`` takes about 6 minutes on 8 cores.
+from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:
+conv took 8 minutes a corner at tt and the cold corners and 21 minutes at ff_hot, and each
+offset sample about 2 minutes. A transistor two-tone takes 20 to 60 minutes a corner on the
+extracted core, so it stays in ``make twotone``, outside CI.
