@@ -65,14 +65,15 @@ transient conversion gain.
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
 The conversion gain of the extracted core lies 0.45 to 0.47 dB below that of the schematic
-at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees. The
+at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees (the
+schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic`). The
 noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
 IIP3 at the cold corners.
 
 ## 4. Operating Point
 
 The operating point of one side with the LO at balance is given below, from the dcop
-bench on the schematic, which reads device currents. The fold current covers the quad, the
+bench of `make review`, which reads device currents and so runs on the schematic. The fold current covers the quad, the
 cascode and the trim sink. The trim current is smallest at ss_cold, where it leaves about
 24 uA of range below it.
 
