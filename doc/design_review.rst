@@ -164,7 +164,8 @@ names the schematic.
      - Transconductor W from 112 to 64 um, for more overdrive against the same current
        (design notes, section 9).
      - ``make twotone`` at every corner on the extracted core, recorded in
-       doc/twotone.md: +5.52 dBm at tt, +3.89 dBm at ss_cold and +3.16 dBm at sf_cold.
+       doc/twotone.md: +5.52 dBm at tt, +3.89 dBm at ss_cold, +3.16 dBm at sf_cold and
+       +6.67 dBm at ff_hot.
    * - L1
      - Once the core is drawn every bench simulates the extraction, so a circuit fault in
        circuits/ alone moves nothing.
