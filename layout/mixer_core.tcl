@@ -90,12 +90,17 @@ proc turn {x y {w 1.5}} {
 }
 
 # Pad to pad: up from the first pad on Metal4, across on Metal5 at y, and
-# down on Metal4 to the second pad
-proc link {from to y {w 1.5}} {
+# down on Metal4 to the second pad. With a step, the first pad reaches out
+# on Metal4 to x = step and turns there.
+proc link {from to y {w 1.5} {step {}}} {
     land $from
     land $to
     set x1 [centre_x $from]
     set x2 [centre_x $to]
+    if {$step ne ""} {
+        draw metal4 [lindex $from 0] [lindex $from 1] [expr {$step + $w / 2.0}] [lindex $from 3]
+        set x1 $step
+    }
     rise $x1 [centre_y $from] $y $w
     rise $x2 [centre_y $to] $y $w
     turn $x1 $y $w
@@ -239,29 +244,12 @@ core_port vdd metal5 0 [expr {$vdd_y - 1.5}] 3.0 [expr {$vdd_y + 1.5}]
 # rfp and rfn pads sit one above the other on the bias block's right edge,
 # so rfn steps out into the gap before it turns down
 link [pad bias 84.5 1.95 86.0 3.45] [pad gm 22.87 0 24.37 1.5] -8.0
-set pad [pad bias 84.5 3.85 86.0 5.35]
-land $pad
-set step [expr {$bias_x2 + 1.5}]
-draw metal4 [lindex $pad 0] [lindex $pad 1] [expr {$step + 0.75}] [lindex $pad 3]
-rise $step [centre_y $pad] -10.0
-turn $step -10.0
-set to [pad gm 28.07 0 29.57 1.5]
-rise [centre_x $to] [centre_y $to] -10.0
-turn [centre_x $to] -10.0
-run -10.0 $step [centre_x $to]
+link [pad bias 84.5 3.85 86.0 5.35] [pad gm 28.07 0 29.57 1.5] -10.0 1.5 \
+    [expr {$bias_x2 + 1.5}]
 
 # vgm likewise steps out, further than rfn, and runs under the transconductor
-set pad [pad bias 84.5 36.15 86.0 37.65]
-land $pad
-set step [expr {$gm_x - 2.25}]
-draw metal4 [lindex $pad 0] [lindex $pad 1] [expr {$step + 0.75}] [lindex $pad 3]
-rise $step [centre_y $pad] -6.0
-turn $step -6.0
-set to [pad gm 25.47 0 26.97 1.75]
-land $to
-rise [centre_x $to] [centre_y $to] -6.0
-turn [centre_x $to] -6.0
-run -6.0 $step [centre_x $to]
+link [pad bias 84.5 36.15 86.0 37.65] [pad gm 25.47 0 26.97 1.75] -6.0 1.5 \
+    [expr {$gm_x - 2.25}]
 
 link [pad bias 84.5 38.15 86.0 39.65] [pad quad 25.47 24.19 26.97 25.95] [expr {$quad_top - 1.06}]
 
