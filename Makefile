@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff layout review twotone plots clean
+.PHONY: setup sim test pytest signoff layout model review twotone plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -17,7 +17,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # main job: conversion bench at the typical corner
-sim: setup layout
+sim: setup layout model
 	signoff sim signoff/mixer.toml conv --corner tt
 
 test: pytest signoff
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup layout
+signoff: setup layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
@@ -44,20 +44,31 @@ layout:
 			|| { echo "layout: $$top failed"; tail -20 build/layout/$$top.log; exit 1; }; \
 	done
 
+# Verilog-A model, compiled for ngspice
+MODEL_OSDI := build/model/mixer.osdi
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/mixer.va
+	@command -v openvaf >/dev/null || { echo "model: openvaf is not installed"; exit 1; }
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # design review runs, recorded in doc/review_runs.md
 REVIEW := build/review
 review: setup layout
-	signoff sim signoff/mixer.toml steer noise_parts --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
+	signoff sim signoff/mixer.toml steer noise_parts node_probe --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
 	signoff sim signoff/mixer.toml dcop --corner tt,ss_cold,sf_cold,ff_hot --schematic -j 8 --out $(REVIEW)/probes
 	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
 	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
 	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
 
-# transistor two-tone at every corner, too long for CI; failures are recorded too
+# transistor and model two-tone at every corner, the former too long for CI;
+# failures are recorded too
 TWOTONE := build/twotone
-twotone: setup layout
-	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)
-	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)
+twotone: setup layout model
+	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/transistor
+	-signoff sim signoff/mixer.toml model_twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/model
+	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model
 
 # the layout picture needs the klayout module, which the kit's Python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

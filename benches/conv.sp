@@ -12,16 +12,7 @@
 ven enx 0 {vdd}
 ren enx en 1k
 
-* RF, floating, 50 ohm per side, noiseless for the noise estimate
-vrf rfa rfb dc 0 ac 1 sin(0 {arf} {frf})
-rrfp rfa rfp 50 noisy=0
-rrfn rfb rfn 50 noisy=0
-
-* LO, floating; vlos holds the static states of the noise estimate
-vlo loa lom dc 0 sin(0 {alo} {flo})
-vlos lom lob dc 0
-rlop loa lop 50 noisy=0
-rlon lob lon 50 noisy=0
+.include conv_drive.inc
 
 xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 

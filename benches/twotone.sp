@@ -13,16 +13,7 @@
 ven enx 0 {vdd}
 ren enx en 1k
 
-* RF, both tones from one floating source, 50 ohm per side
-vrf1 rfa rfm dc 0 sin(0 {arf} {f1})
-vrf2 rfm rfb dc 0 sin(0 {arf} {f2})
-rrfp rfa rfp 50
-rrfn rfb rfn 50
-
-* LO, floating
-vlo loa lob dc 0 sin(0 {alo} {flo})
-rlop loa lop 50
-rlon lob lon 50
+.include twotone_drive.inc
 
 xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 

@@ -12,14 +12,16 @@ WINDOW = (0.1e-6, 0.6e-6)
 STATES = 32
 
 
+def conversion(time, ifp, ifn, rfp, rfn):
+    """RF amplitude at the pins and the voltage gain to the IF pins."""
+    inp = mixmeas.sine_amplitude(time, rfp - rfn, RF_HZ)
+    return inp, mixmeas.sine_amplitude(time, ifp - ifn, IF_HZ) / inp
+
+
 def conv_figures(vdd, time, ifp, ifn, rfp, rfn, i_vdd, i_rt, density):
     time, ifp, ifn, rfp, rfn, i_vdd, i_rt = mixmeas.select(
         time, *WINDOW, ifp, ifn, rfp, rfn, i_vdd, i_rt)
-
-    # gain from the RF pins to the IF pins
-    out = mixmeas.sine_amplitude(time, ifp - ifn, IF_HZ)
-    inp = mixmeas.sine_amplitude(time, rfp - rfn, RF_HZ)
-    gain = out / inp
+    inp, gain = conversion(time, ifp, ifn, rfp, rfn)
 
     # ngspice gives the current into the supply's positive node
     return {

@@ -8,7 +8,7 @@ import textwrap
 
 from review_record import CORNER_ORDER, figures
 
-BENCH = "twotone"
+BENCHES = {"extracted": "twotone", "model": "model_twotone"}
 
 # column heading, figure at the low level, figure at the high level
 COLUMNS = [
@@ -37,7 +37,7 @@ def netlist(folder):
 def failure(folder):
     if not os.path.isdir(folder):
         return "not run"
-    for log in ("post.log", "run.log"):
+    for log in ("post.log", "run.log", "command.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             with open(path) as handle:
@@ -47,17 +47,19 @@ def failure(folder):
     return "no log"
 
 
-def row(corner, folder):
+def row(corner, folder, source):
     found = figures(folder) if os.path.isdir(folder) else {}
     needed = [name for _, *pair in COLUMNS for name in pair if name]
     missing = [name for name in needed if name not in found]
     if missing:
         reason = failure(folder) if not found else f"printed no {missing[0]}"
-        return False, f"| {corner} | failed: {reason.replace('|', '/')} |" + " |" * len(COLUMNS)
+        return None, f"| {corner} | failed: {reason.replace('|', '/')} |" + " |" * len(COLUMNS)
     cells = []
     for _, low, high in COLUMNS:
         cells.append(f"{found[low]:.2f}" + (f" / {found[high]:.2f}" if high else ""))
-    return True, f"| {corner} | {netlist(folder)} | " + " | ".join(cells) + " |"
+    if source == "extracted":
+        source = netlist(folder)
+    return found["iip3_dbm"], f"| {corner} | {source} | " + " | ".join(cells) + " |"
 
 
 TITLE = """\
@@ -79,44 +81,72 @@ TABLE = ("The table gives each corner, with pairs of figures at the low and the 
          "last line of its log.")
 
 
+COMPARE = ("The model must follow the transistors within 2 dB in IIP3. The last table sets "
+           "the two IIP3 figures side by side at each corner that both ran.")
+
+MODEL = ("The model rows run the Verilog-A model with the parameters that its fits took from "
+         "the extracted core at the same corner, in the bench model_twotone.")
+
+
 def source_sentence(kinds):
     kinds = sorted(set(kinds))
     if kinds == ["not recorded"] or not kinds:
-        return ("These are transistor runs of mixer_core on whatever netlist `signoff sim` "
+        return ("The transistor rows are runs of mixer_core on whatever netlist `signoff sim` "
                 "simulated, since the runs do not record it.")
     named = " and ".join("the extracted netlist" if kind == "extracted" else
                          "the schematic" if kind == "schematic" else "an unrecorded netlist"
                          for kind in kinds)
-    return f"These are transistor runs of mixer_core in `signoff sim`, on {named} as each row names."
+    return (f"The transistor rows are runs of mixer_core in `signoff sim`, on {named} as each "
+            "row names.")
 
 
-def main(output, root):
-    bench_dir = os.path.join(root, "spec", BENCH)
+def corners_of(bench_dir):
     corners = list(CORNER_ORDER)
     if os.path.isdir(bench_dir):
         corners += sorted(name for name in os.listdir(bench_dir)
                           if name not in corners and os.path.isdir(os.path.join(bench_dir, name)))
-    rows, kinds = [], []
-    for corner in corners:
-        folder = os.path.join(bench_dir, corner)
-        ok, text = row(corner, folder)
-        rows.append(text)
-        if ok:
-            kinds.append(netlist(folder))
-    if not kinds:
-        sys.exit(f"twotone_record: no corner in {bench_dir} printed its figures")
+    return corners
 
-    heading = "| Corner | Netlist | " + " | ".join(name for name, *_ in COLUMNS) + " |"
+
+def main(output, transistor_root, model_root):
+    rows, kinds, intercepts = [], [], {}
+    for source, root in (("extracted", transistor_root), ("model", model_root)):
+        bench = BENCHES[source]
+        bench_dir = os.path.join(root, "spec", bench)
+        for corner in corners_of(bench_dir):
+            folder = os.path.join(bench_dir, corner)
+            if source == "model" and not os.path.isdir(folder):
+                continue
+            iip3, text = row(corner, folder, source)
+            rows.append(text)
+            if iip3 is not None:
+                intercepts[(source, corner)] = iip3
+                if source == "extracted":
+                    kinds.append(netlist(folder))
+        if not any(key[0] == source for key in intercepts):
+            sys.exit(f"twotone_record: no corner in {bench_dir} printed its figures")
+
+    heading = "| Corner | Source | " + " | ".join(name for name, *_ in COLUMNS) + " |"
     rule = "|---" * (len(COLUMNS) + 2) + "|"
+    comparison = ["| Corner | Transistors (dBm) | Model (dBm) | Model less transistors (dB) | Within 2 dB |",
+                  "|---|---|---|---|---|"]
+    for corner in CORNER_ORDER + sorted({key[1] for key in intercepts} - set(CORNER_ORDER)):
+        if ("extracted", corner) in intercepts and ("model", corner) in intercepts:
+            transistor, model = intercepts[("extracted", corner)], intercepts[("model", corner)]
+            comparison.append(f"| {corner} | {transistor:.2f} | {model:.2f} | "
+                              f"{model - transistor:+.2f} | "
+                              f"{'yes' if abs(model - transistor) <= 2 else 'no'} |")
     with open(output, "w") as handle:
         handle.write(TITLE)
-        for paragraph in (source_sentence(kinds) + " " + DESIGN, TABLE):
+        for paragraph in (source_sentence(kinds) + " " + MODEL + " " + DESIGN, TABLE):
             handle.write("\n" + textwrap.fill(paragraph, 92) + "\n")
         handle.write("\n")
         handle.write("\n".join([heading, rule] + rows) + "\n")
+        handle.write("\n" + textwrap.fill(COMPARE, 92) + "\n\n")
+        handle.write("\n".join(comparison) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        sys.exit("usage: twotone_record.py OUTPUT SIM_FOLDER")
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) != 4:
+        sys.exit("usage: twotone_record.py OUTPUT TRANSISTOR_FOLDER MODEL_FOLDER")
+    main(sys.argv[1], sys.argv[2], sys.argv[3])

@@ -10,6 +10,8 @@ import numpy as np
 import pytest
 
 import conv_post
+import mixmeas
+import node_probe_post
 import wake_post
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
@@ -128,3 +130,44 @@ def test_wake_script_fails_on_missing_file(tmp_path):
     result = run_script("wake_post.py", tmp_path)
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
+
+
+# ============================================================================
+# node_probe
+# ============================================================================
+
+def node_signals(gm=8e-3, conversion=0.5):
+    time = np.linspace(0, 0.6e-6, 240001)
+    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
+    gm_current = gm * rf
+    quad = conversion * 0.01 * gm * np.sin(2 * math.pi * 2e6 * time + 0.4)
+    return [time, 0.5 + rf / 2, 0.5 - rf / 2, 1e-3 + gm_current / 2, 1e-3 - gm_current / 2,
+            1e-3 + quad / 2, 1e-3 - quad / 2]
+
+
+def test_node_probe_known_losses_and_conversion():
+    figures = node_probe_post.node_figures([0.32, 1.0, 0.24, 0.72], *node_signals())
+    assert figures["node_loss_sp"] == pytest.approx(0.75)
+    assert figures["node_loss_probe"] == pytest.approx(0.72)
+    assert figures["node_sp_error_db"] == pytest.approx(20 * math.log10(0.75 / 0.72))
+    assert figures["gm_rf_ms"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["quad_conversion"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_node_probe_sp_below_probe_gives_a_negative_error():
+    figures = node_probe_post.node_figures([0.32, 1.0, 0.20, 0.72], *node_signals())
+    assert figures["node_sp_error_db"] == pytest.approx(20 * math.log10(0.625 / 0.72))
+
+
+@pytest.mark.parametrize("text", ["", "0.3 1.0 0.2\n", "0.3 1.0 x 0.7\n", "0.3 1.0 0.2 -0.7\n"])
+def test_node_probe_garbled_ac_fails(tmp_path, text):
+    path = tmp_path / "node_probe_ac.txt"
+    path.write_text(text)
+    with pytest.raises(mixmeas.MeasurementError):
+        node_probe_post.read_ac(str(path))
+
+
+def test_node_probe_missing_files_fail(tmp_path):
+    result = run_script("node_probe_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr

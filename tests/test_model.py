@@ -1,0 +1,300 @@
+# ----------------------------------------------------------------------------
+# test_model.py    Known-answer tests of the model fits and the model bench
+# ----------------------------------------------------------------------------
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+import mixmeas
+import model_bench
+import model_fit
+
+SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "model_bench.py")
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ============================================================================
+# Transconductor
+# ============================================================================
+
+def test_transconductor_known_cubic():
+    offset = np.arange(-0.35, 0.3501, 0.002)
+    current = 8e-3 * offset + 16e-3 * offset ** 2 - 4e-3 * offset ** 3
+    gm1, gm2, gm3 = model_fit.transconductor(offset, current, 0.04)
+    assert gm1 == pytest.approx(8e-3, rel=1e-6)
+    assert gm2 == pytest.approx(16e-3, rel=1e-6)
+    assert gm3 == pytest.approx(-4e-3, rel=1e-4)
+
+
+def test_live_span_keeps_the_current_within_half_the_cascode():
+    offset = np.arange(-0.35, 0.3501, 0.0005)
+    assert model_fit.live_span(offset, 8e-3 * offset, 200e-6) == pytest.approx(0.0125)
+    assert model_fit.live_span(offset, 1e-3 * offset, 200e-6) == model_fit.GM_SPAN
+
+
+def test_transconductor_falling_current_fails():
+    offset = np.arange(-0.1, 0.1001, 0.002)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.transconductor(offset, -8e-3 * offset, 0.1)
+
+
+def test_transconductor_too_few_points_fails():
+    offset = np.array([-0.02, 0.0, 0.02])
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.transconductor(offset, 8e-3 * offset, 0.04)
+
+
+# ============================================================================
+# Commutation
+# ============================================================================
+
+def test_fundamental_of_a_square_wave():
+    assert model_fit.fundamental(np.sign, 0.3) == pytest.approx(4 / math.pi, rel=1e-3)
+
+
+def test_lo_swing_of_known_pins():
+    # pins of 5 kOhm and 0.4 pF against 100 ohm at 2.4 GHz
+    pin = 5e3 / (1 + 2j * math.pi * 2.4e9 * 5e3 * 0.4e-12)
+    expected = 0.3 * abs(2 * pin / (2 * pin + 100))
+    assert model_fit.lo_swing(5e3, 0.4e-12) == pytest.approx(expected, rel=1e-9)
+    assert model_fit.lo_swing(5e3, 0.0) == pytest.approx(0.3 * 1e4 / (1e4 + 100), rel=1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_steering_keeps_the_peak_and_the_fundamental(sign):
+    # a ramp that saturates at 0.1 V, sampled every 10 mV as the bias deck does
+    v_lo = np.linspace(-0.36, 0.36, 73)
+    gain = -sign * 12.0 * np.clip(v_lo / 0.1, -1, 1)
+    width, peak = model_fit.steering(v_lo, gain, 0.28)
+    assert peak == pytest.approx(12.0)
+
+    # fundamental of the ramp over the swing, integrated on its own
+    theta = np.linspace(0, 2 * math.pi, 200001)
+    ramp = np.clip(0.28 * np.sin(theta) / 0.1, -1, 1)
+    expected = 2 * np.trapezoid(ramp * np.sin(theta), theta) / (2 * math.pi)
+    assert model_fit.fundamental(lambda v: np.tanh(v / width), 0.28) == pytest.approx(expected, rel=2e-3)
+    assert 0.05 < width < 0.1
+
+
+def test_steering_of_a_tanh_sampled_at_its_peak():
+    v_lo = np.linspace(-0.36, 0.36, 73)
+    width, peak = model_fit.steering(v_lo, 12.0 * np.tanh(v_lo / 0.03), 0.28)
+    assert width == pytest.approx(0.03, rel=2e-2)
+    assert peak == pytest.approx(12.0, rel=1e-6)
+
+
+def test_steering_sweep_narrower_than_the_lo_fails():
+    v_lo = np.linspace(-0.2, 0.2, 49)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.steering(v_lo, 12.0 * np.tanh(v_lo / 0.12), 0.28)
+
+
+# ============================================================================
+# Node S
+# ============================================================================
+
+def test_node_capacitance_and_share_agree():
+    capacitance = model_fit.node_capacitance(0.75, 12e-3)
+    assert 2 * math.pi * 2.402e9 * capacitance / 12e-3 == pytest.approx(math.sqrt(1 / 0.75 ** 2 - 1))
+    assert model_fit.node_share(capacitance, 12e-3) == pytest.approx(0.75)
+    assert model_fit.node_share(0.0, 12e-3) == 1.0
+
+
+@pytest.mark.parametrize("loss", [0.0, 1.0, 1.2])
+def test_node_capacitance_outside_range_fails(loss):
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.node_capacitance(loss, 12e-3)
+
+
+def test_node_share_negative_capacitance_fails():
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.node_share(-1e-15, 12e-3)
+
+
+@pytest.mark.parametrize("exponent", [0.5, 1.0])
+def test_switch_exponent_of_a_power_law(exponent):
+    # current = k (v0 - v)^(1 / (1 - exponent)) has conductance ~ current^exponent
+    bias = 1e-3
+    node = np.linspace(0.30, 0.45, 301)
+    if exponent == 1.0:
+        total = bias * np.exp((0.4 - node) / 0.05)
+    else:
+        total = bias * ((0.6 - node) / 0.2) ** (1 / (1 - exponent))
+    assert model_fit.switch_exponent(total - bias, node, bias, 0.3 * bias) == pytest.approx(exponent, rel=1e-2)
+
+
+def test_switch_exponent_with_rising_node_fails():
+    node = np.linspace(0.30, 0.45, 301)
+    total = 1e-3 * ((node - 0.2) / 0.2) ** 2
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.switch_exponent(total - 1e-3, node, 1e-3, 0.3e-3)
+
+
+# ============================================================================
+# Fold and load
+# ============================================================================
+
+def test_cascode_current_solves_its_equation():
+    drive = np.array([-100e-6, 0.0, 50e-6, 200e-6, 600e-6])
+    current = model_fit.cascode_current(drive, 200e-6, 20e-6)
+    assert np.allclose(current + 20e-6 * np.log(current / 200e-6), drive, atol=1e-12)
+    assert current[0] < 2e-6
+    assert current[3] == pytest.approx(200e-6)
+    assert current[4] < 600e-6
+
+
+def test_fold_recovers_its_parameters():
+    i_cascode, small_signal, shunt = 200e-6, 0.92, 18e-6
+    share = small_signal * (i_cascode + shunt) / i_cascode
+    switch = np.linspace(-500e-6, 500e-6, 401)
+    inner = model_fit.cascode_current(i_cascode - share * switch, i_cascode, shunt)
+    output = model_fit.knee(inner, 500e-6, 25e-6)
+    stage = model_fit.fold(switch, output, i_cascode, small_signal)
+    assert stage["i_shunt"] == pytest.approx(shunt, rel=1e-3)
+    assert stage["i_knee"] == pytest.approx(500e-6, rel=1e-3)
+    assert stage["fold_gain"] == pytest.approx(share, rel=1e-3)
+
+
+def test_fold_pole_of_a_single_pole():
+    frequency = np.logspace(6, 9.7, 38)
+    ratio = 0.8 / np.sqrt(1 + (frequency / 1e9) ** 2)
+    assert model_fit.fold_pole(frequency, ratio) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_fold_pole_without_roll_off_fails():
+    frequency = np.logspace(6, 9.7, 38)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.fold_pole(frequency, np.full_like(frequency, 0.8))
+
+
+def test_output_network_of_known_loads():
+    r_load, r_sense, c_out = 1.75e3, 30e3, 0.1e-12
+    frequency = np.logspace(6, 9, 61)
+    r_side = 1 / (1 / r_load + 1 / r_sense)
+    z = 2 / (1 / r_side + 2j * math.pi * frequency * (c_out + 1e-12))
+    network = model_fit.output_network(frequency, z.real, z.imag, r_load)
+    assert network["r_load"] == pytest.approx(r_load)
+    assert network["r_sense"] == pytest.approx(r_sense, rel=1e-3)
+    assert network["c_out"] == pytest.approx(c_out, rel=1e-2)
+
+
+def test_output_network_with_common_mode_below_side_fails():
+    frequency = np.logspace(6, 9, 61)
+    z = np.full(frequency.shape, 3300.0)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.output_network(frequency, z, 0 * z, 1000.0)
+
+
+def test_fold_points_put_the_switch_current_on_the_steered_side():
+    offset = np.linspace(-0.35, 0.35, 351)
+    current = 8e-3 * offset
+    diff = np.linspace(-0.7, 0.7, 281)
+    switch, output = model_fit.fold_points(offset, current, diff, np.full(281, 0.4),
+                                           np.full(281, 0.3), 1.0, 2e3, 30e3)
+    assert np.allclose(switch[:281], 8e-3 * diff / 2)
+    assert np.allclose(switch[281:], -8e-3 * diff / 2)
+    assert output[0] == pytest.approx(0.4 / 2e3 + 0.1 / 60e3)
+    assert output[281] == pytest.approx(0.3 / 2e3 - 0.1 / 60e3)
+
+
+# ============================================================================
+# Files
+# ============================================================================
+
+def test_read_values_known_file(tmp_path):
+    path = tmp_path / "values.txt"
+    path.write_text("v_rf 0.51\ngain_if -12.2\n")
+    assert model_fit.read_values(str(path), ["v_rf", "gain_if"]) == {"v_rf": 0.51, "gain_if": -12.2}
+
+
+@pytest.mark.parametrize("text", ["v_rf 0.51\n", "v_rf 0.51\ngain_if \n", "v_rf 0.51\ngain_if x\n",
+                                  "v_rf 0.51\ngain_if 1 2\n", "v_rf 0.51\nv_rf 0.52\ngain_if 1\n",
+                                  "v_rf nan\ngain_if 1\n"])
+def test_read_values_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "values.txt"
+    path.write_text(text)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.read_values(str(path), ["v_rf", "gain_if"])
+
+
+def test_check_netlist_takes_the_extracted_core():
+    model_fit.check_netlist(os.path.join(CASES, "core_extracted.spice"))
+
+
+@pytest.mark.parametrize("name", ["core_schematic.spice", "core_missing.spice"])
+def test_check_netlist_refuses_a_schematic_or_no_core(name):
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.check_netlist(os.path.join(CASES, name))
+
+
+def test_simulation_errors_are_found_and_warnings_pass():
+    assert model_fit.SIMULATION_ERROR.search("Error: no such vector lop\n")
+    assert model_fit.SIMULATION_ERROR.search(
+        "doAnalyses: TRAN:  Timestep too small; time = 8e-11\n")
+    assert not model_fit.SIMULATION_ERROR.search(
+        "Warning: singular matrix:  check node xdut.net_1\nNote: Dynamic gmin stepping completed\n")
+
+
+# ============================================================================
+# Model bench
+# ============================================================================
+
+def conv_table(path, gain, phase=0.7):
+    time = np.linspace(0, 0.6e-6, 240001)
+    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
+    out = gain * 0.01 * np.sin(2 * math.pi * 2e6 * time + phase)
+    columns = [0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2]
+    np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+
+
+def test_gain_db_known_gain(tmp_path):
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
+    assert model_bench.gain_db(str(tmp_path), "conv.txt") == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("transistor, model", [(15.4, 15.1), (15.1, 15.4)])
+def test_gain_error_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, transistor, model):
+    conv_table(tmp_path / "conv_transistor.txt", 10 ** (transistor / 20))
+    conv_table(tmp_path / "conv_model.txt", 10 ** (model / 20))
+    monkeypatch.setattr(model_fit, "simulate", lambda *arguments: None)
+    figures = model_bench.gain_match(str(tmp_path), "header", "netlist", "card")
+    assert figures["cg_transistor_db"] == pytest.approx(transistor, abs=0.01)
+    assert figures["cg_model_db"] == pytest.approx(model, abs=0.01)
+    assert figures["cg_error_db"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_gain_db_garbled_table_fails(tmp_path):
+    (tmp_path / "conv.txt").write_text("0 0.1 0 0.2\n1e-9 x 1e-9 0.3\n")
+    with pytest.raises(mixmeas.MeasurementError):
+        model_bench.gain_db(str(tmp_path), "conv.txt")
+
+
+def test_bench_without_signoff_environment_fails(tmp_path):
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    result = subprocess.run([sys.executable, SCRIPT, "model"], env=environment,
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 1
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_bench_with_a_schematic_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
+                       SIGNOFF_NETLIST=os.path.join(CASES, "core_schematic.spice"))
+    result = subprocess.run([sys.executable, SCRIPT, "model_twotone"], env=environment,
+                            capture_output=True, text=True, cwd=tmp_path)
+    assert result.returncode == 1
+    assert "schematic instance xgm" in result.stderr
+
+
+def test_switch_exponent_of_a_switch_in_triode_fails():
+    # node S against current with a constant conductance, as a switch in triode
+    node = np.linspace(0.30, 0.45, 301)
+    total = 1e-3 + 10e-3 * (0.375 - node)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.switch_exponent(total - 1e-3, node, 1e-3, 0.3e-3)
