@@ -55,12 +55,13 @@ $(MODEL_OSDI): model/mixer.va
 
 # design review runs, recorded in doc/review_runs.md
 REVIEW := build/review
-review: setup layout
+review: setup layout model
 	signoff sim signoff/mixer.toml steer noise_parts node_probe --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
+	signoff sim signoff/mixer.toml lo_sweep --corner tt --schematic --out $(REVIEW)/lo
 	signoff sim signoff/mixer.toml dcop --corner tt,ss_cold,sf_cold,ff_hot --schematic -j 8 --out $(REVIEW)/probes
 	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
 	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
-	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
+	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/lo $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
 
 # transistor and model two-tone at every corner, the former too long for CI;
 # failures are recorded too

@@ -17,6 +17,7 @@ RECORD = [
     ("R4", "wake", ["t_cm_out_us", "t_wake_us"]),
     ("R6", "conv", ["i_gm_ma"]),
     ("Conversion", "conv", ["cg_db", "vn_nv", "power_mw", "rf_in_mv"]),
+    ("LO drive", "lo_sweep", None),
     ("L3", "node_probe", ["node_loss_sp", "node_loss_probe", "node_sp_error_db",
                           "quad_conversion"]),
 ]
@@ -59,7 +60,7 @@ HEADER = """\
 ## Review figures
 
 The figures below come from `make review` through `signoff sim`. The benches that read
-device currents (dcop, steer, noise_parts, node_probe) run on the schematic of mixer_core, because
+device currents (dcop, steer, noise_parts, node_probe) and the LO sweep run on the schematic of mixer_core, because
 extraction renumbers the devices. Every other bench runs on the extracted layout. The
 operating point is that of one side with the LO at balance (currents in uA, gm in mS,
 voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with

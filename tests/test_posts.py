@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 import conv_post
+import lo_sweep_post
 import mixmeas
 import node_probe_post
 import wake_post
@@ -171,3 +172,28 @@ def test_node_probe_missing_files_fail(tmp_path):
     result = run_script("node_probe_post.py", tmp_path)
     assert result.returncode == 1
     assert "no such file" in result.stderr
+
+
+# ============================================================================
+# lo_sweep
+# ============================================================================
+
+def test_lo_sweep_gain_at_each_amplitude(tmp_path):
+    time = np.linspace(0, 0.6e-6, 240001)
+    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
+    for index, amplitude in enumerate(lo_sweep_post.AMPLITUDES_MV):
+        gain = 2.0 + index
+        out = gain * 0.01 * np.sin(2 * math.pi * 2e6 * time)
+        columns = [0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2]
+        np.savetxt(tmp_path / f"lo_sweep_{amplitude / 1000:g}",
+                   np.column_stack([value for column in columns for value in (time, column)]))
+    result = run_script("lo_sweep_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cg_lo_100mv_db = 6.0206" in result.stdout
+    assert "cg_lo_500mv_db = 18.0618" in result.stdout
+
+
+def test_lo_sweep_missing_amplitude_fails(tmp_path):
+    result = run_script("lo_sweep_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "lo_sweep_0.1: no such file" in result.stderr

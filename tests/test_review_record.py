@@ -14,6 +14,7 @@ FIGURES = {
     "wake": "t_cm_out_us = 0.19\nt_wake_us = 0.21\n",
     "conv": "i_gm_ma = 2.1\ncg_db = 17.5\nvn_nv = 7.75\npower_mw = 3.5\nrf_in_mv = 10.0\n",
     "dcop": "i_gm_ua = 1048.0\nv_na = 0.81\nota_tail_ua = 41.5\n",
+    "lo_sweep": "cg_lo_100mv_db = 7.84\ncg_lo_300mv_db = 15.87\n",
     "node_probe": ("node_loss_sp = 0.7965\nnode_loss_probe = 0.7168\nnode_sp_error_db = 0.916\n"
                    "quad_conversion = 0.5063\n"),
 }
