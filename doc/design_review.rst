@@ -80,9 +80,14 @@ layout.
      - A model with a linear output stage reports only the Gm's IM3 and hides output
        compression near -24 dBm per tone at 1.08 V.
      - major
-     - The model must carry the cascode's cut-off and knee from a fold sweep, and run two
-       tones at -30 and -35 dBm with a 3 to 1 slope check.
-     - open: the model is not built yet and stands in signoff/pending.
+     - The model's fold node follows the law of a cascode in weak inversion, fitted to a
+       two-pin sweep with the LO steered, so each side cuts off as the switch current
+       passes the cascode bias, and its current is limited at a fitted knee. The two tones
+       run at -30 and -25 dBm, the levels of the transistor two-tone, so that the two can
+       be compared level for level, and the slope rows check the 3 to 1 rise there.
+     - model_twotone at every corner in ``signoff run``, rows model_im3_slope_1mhz and
+       model_im3_slope_8mhz (2.7 to 3.3): slopes 3.03 to 3.11. ``make twotone`` sets the
+       model beside the transistors at every corner (doc/twotone.md).
    * - R8
      - The offset budget left out the quad's duty-cycle offset, about 16 mV alone with
        switches of 5.7 um2.
@@ -112,7 +117,10 @@ layout.
      - The node-S loss must come from a block simulation (an AC run at 2.402 GHz with the LO
        steered), never from the compared transient gain. The bench prints the magnitude of
        the error.
-     - not built yet: the model bench stands in signoff/pending with this rule.
+     - scripts/model_fit.py takes every parameter from DC sweeps and AC runs of the
+       extracted core at the bench's corner, and the node-S loss from v(sp) and v(sn) at
+       2.402 GHz with the LO steered and from the LO pin admittance. The bench model prints
+       cg_error_db, the magnitude of the difference (0.18 dB at tt, 0.38 dB at sf_cold).
    * - C3
      - AC-coupled drivers, which the pins allow, add their coupling capacitors to what the
        pin resistors must charge at wake-up. With 10 pF the charge alone takes about 0.4 us.
@@ -186,8 +194,14 @@ names the schematic.
    * - L3
      - A node-S loss read at the fold node or the IF puts the model 4.6 to 5.7 dB low.
      - critical
-     - The model reads the loss at sp and sn from an AC run with the LO steered.
-     - open: the model is not built, and model_bench in signoff/pending carries the rule.
+     - The model reads the loss at sp and sn from an AC run with the LO steered. The
+       node_probe bench showed that this reading alone leaves the model 1.1 dB low, because
+       half of the switches' gate charge reaches the drain at turn-off, so half of the gate
+       capacitance is counted as not lost (design notes, section 11).
+     - node_probe bench on the schematic in ``make review``: v(sp) reads a steered loss of
+       0.797 against 0.717 from the current probes (0.9 dB), and with the LO running the
+       quad passes 0.506 of the transconductor's RF current to the IF. The model's gain
+       error, which holds these terms, is at most 0.38 dB (bench model, every corner).
    * - L4
      - A fold bias taken from the Gm replica still runs ahead of the pins, which lag vgm by
        up to 92 mV through 5 kOhm and 2 pF.
@@ -200,10 +214,20 @@ names the schematic.
      - major
      - The model bench includes $SIGNOFF_NETLIST first and fails on schematic instance
        names.
-     - open: the model is not built, and model_bench in signoff/pending carries the rule.
+     - every transistor deck of scripts/model_bench.py and scripts/model_fit.py includes
+       the header and $SIGNOFF_NETLIST first and joins cm_out to cm_ctl in its own top
+       instance of mixer_core. tests/test_model.py runs the bench on a schematic netlist
+       and expects it to fail.
 
 3. Budgets
 ==========
+
+The model's gain budget of 0.5 dB was spent as the runs below show. The node-S reading at sp
+differs from the current probes by 0.9 dB on the schematic, more than the whole budget, so
+the loss term is not a reading alone but the reading with half of the gate capacitance
+counted as not lost. The remaining terms (steering fundamental, fold gain, load) are fitted
+on the same netlist and corner. The bench model measures their sum against the transistor
+transient: -0.18, -0.31, -0.38 and +0.01 dB at tt, ss_cold, sf_cold and ff_hot.
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
 from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:

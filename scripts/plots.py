@@ -9,18 +9,31 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import lo_sweep_post
 import mixmeas
+import twotone
+from review_record import figures
 
 RUNS = "build/review/corners/spec"
+LO_RUNS = "build/review/lo/spec"
+TWOTONE_RUNS = {"transistors, extracted": ("build/twotone/transistor/spec", "twotone"),
+                "model": ("build/twotone/model/spec", "model_twotone")}
 OUT = "doc/plots"
 CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot"]
 
 
-def run_file(bench, corner, name):
-    path = os.path.join(RUNS, bench, corner, name)
+def run_file(bench, corner, name, runs=RUNS, make="make review"):
+    path = os.path.join(runs, bench, corner, name)
     if not os.path.isfile(path):
-        raise mixmeas.MeasurementError(f"{path}: missing, run make review first")
+        raise mixmeas.MeasurementError(f"{path}: missing, run {make} first")
     return path
+
+
+def printed(bench, corner, runs, make, log):
+    found = figures(os.path.dirname(run_file(bench, corner, log, runs, make)))
+    if not found:
+        raise mixmeas.MeasurementError(f"{bench} at {corner} printed no figure")
+    return found
 
 
 def save(figure, name):
@@ -90,12 +103,66 @@ def noise_plot():
     save(figure, "noise_states.png")
 
 
+def lo_plot():
+    found = printed("lo_sweep", "tt", LO_RUNS, "make review", "post.log")
+    amplitude = np.array(lo_sweep_post.AMPLITUDES_MV)
+    gain = [found[f"cg_lo_{value}mv_db"] for value in amplitude]
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(amplitude, gain, marker="o")
+    axis.axvline(300, color="grey", linewidth=0.8, linestyle="--")
+    axis.set_xlabel("LO amplitude, differential peak at the source (mV)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("Conversion gain against LO amplitude, tt, schematic")
+    axis.grid(True)
+    save(figure, "gain_lo.png")
+
+
+def twotone_plot():
+    figure, (spectrum_axis, intercept_axis) = plt.subplots(2, 1, figsize=(6, 6))
+    for label, (runs, bench) in TWOTONE_RUNS.items():
+        prefix = bench if bench == "model_twotone" else "twotone"
+        log = "command.log" if bench == "model_twotone" else "post.log"
+        path = run_file(bench, "tt", f"{prefix}_low.txt", runs, "make twotone")
+        time, (rfp, rfn, ifp, ifn) = mixmeas.read_wrdata(path, 4)
+        frequency, amplitude = twotone.spectrum(time, ifp - ifn, *twotone.WINDOW)
+        keep = frequency <= 10e6
+        spectrum_axis.plot(frequency[keep] / 1e6, 20 * np.log10(amplitude[keep] + 1e-12),
+                           marker=".", linewidth=0.6, label=label)
+
+        # fundamental and product against the tones, extrapolated to the intercept
+        found = printed(bench, "tt", runs, "make twotone", log)
+        pin = np.array([found["pin_low_dbm"], found["pin_high_dbm"]])
+        fund = np.array([found["fund_low_2mhz_db"], found["fund_high_2mhz_db"]])
+        im3 = np.array([found["im3_low_1mhz_db"], found["im3_high_1mhz_db"]])
+        iip3 = found["iip3_1mhz_dbm"]
+        line = np.array([pin[0] - 5, iip3])
+        intercept_axis.plot(pin, fund, "o", pin, im3, "s", color=spectrum_axis.lines[-1].get_color())
+        intercept_axis.plot(line, fund[0] + (line - pin[0]), "--", linewidth=0.8,
+                            color=spectrum_axis.lines[-1].get_color())
+        intercept_axis.plot(line, im3[0] + 3 * (line - pin[0]), ":", linewidth=0.8,
+                            color=spectrum_axis.lines[-1].get_color(),
+                            label=f"{label}, IIP3 {iip3:+.1f} dBm")
+    spectrum_axis.set_xlabel("IF frequency (MHz)")
+    spectrum_axis.set_ylabel("IF output (dBV)")
+    spectrum_axis.set_title("Two tones at -30 dBm each, tt: IF 2 and 5 MHz, IM3 at 1 and 8 MHz")
+    spectrum_axis.set_ylim(-160, 0)
+    spectrum_axis.legend(fontsize=7)
+    spectrum_axis.grid(True, linewidth=0.3)
+    intercept_axis.set_xlabel("input power per tone (dBm)")
+    intercept_axis.set_ylabel("IF output at 2 and 1 MHz (dBV)")
+    intercept_axis.legend(fontsize=7)
+    intercept_axis.grid(True, linewidth=0.3)
+    save(figure, "twotone_tt.png")
+
+
 def main():
     os.makedirs(OUT, exist_ok=True)
     conv_plot()
     wake_plot()
     cmfb_plot()
     noise_plot()
+    lo_plot()
+    twotone_plot()
 
 
 if __name__ == "__main__":

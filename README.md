@@ -39,18 +39,21 @@ Magic from the kit's device generators, and every bench simulates the extracted 
 The table gives each row of the specification at the typical corner and at its worst
 corner. The transistor figures come from the extracted layout of mixer_core (Magic, C only),
 in the runs of `make review`, which doc/review_runs.md records, and `make test` runs the same
-benches at the same corners and seeds through `signoff run`. The IIP3 row is judged on the
-Verilog-A model, which is not built yet; the transistor two-tone of `make twotone`
-(doc/twotone.md) stands in and is not the row's figure. The noise figure is an estimate from
-.noise at 32 static LO states, since ngspice has no periodic noise analysis.
+benches at the same corners and seeds through `signoff run`. The IIP3 and model-gain rows
+are judged on the Verilog-A model, which the benches model and model_twotone fit on the
+extracted core at each corner in `signoff run`. The transistor two-tone of `make twotone`
+(doc/twotone.md) is the comparison the model must follow within 2 dB. The noise figure is
+an estimate from .noise at 32 static LO states, since ngspice has no periodic noise
+analysis.
 
 | Row                             | Limit       | tt     | Worst  | Worst corner   | Source    | Run          |
 |---------------------------------|-------------|--------|--------|----------------|-----------|--------------|
 | Conversion gain at 2 MHz (dB)   | at least 12 | 15.37  | 13.03  | ff_hot         | extracted | make review  |
 | Input-referred noise (nV/rtHz)  | at most 12  | 8.70   | 10.52  | ff_hot         | extracted | make review  |
+| IIP3, model (dBm)               | at least 0  | 5.95   | 4.23   | ss_cold        | model     | signoff run  |
+| Model gain error (dB)           | at most 0.5 | 0.18   | 0.38   | sf_cold        | model and extracted | signoff run |
+| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.06   | 3.11   | ff_hot         | model     | signoff run  |
 | IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
-| IIP3, model (dBm)               | at least 0  | open   | open   |                | model, not built |       |
-| Model gain error (dB)           | at most 0.5 | open   | open   |                | model, not built |       |
 | Wake-up (us)                    | at most 0.5 | 0.275  | 0.297  | ss_cold        | extracted | make review  |
 | IF common-mode peak at wake (V) | at most 0.55 | 0.430 | 0.462  | sf_cold        | extracted | make review  |
 | IF common-mode dip at wake (V)  | at least 0.2 | 0.304 | 0.301  | ff_hot         | extracted | make review  |
@@ -60,10 +63,11 @@ Verilog-A model, which is not built yet; the transistor two-tone of `make twoton
 | Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | make review  |
 | Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
-The two wake-up common-mode rows are the project's own, held in signoff/mixer.toml. The
-noise stretch row is missed at ff_hot, because the transconductor was narrowed for IIP3
-(doc/design_notes.md, section 9). signoff/pending lists every row, cell and planted fault
-that is not met or not built yet. doc/datasheet.md gives the full characterisation.
+The two wake-up common-mode rows and the two IM3 slope rows are the project's own, held in
+signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
+was narrowed for IIP3 (doc/design_notes.md, section 9). signoff/pending lists every row,
+cell and planted fault that is not met or not built yet. doc/datasheet.md gives the full
+characterisation, with the model's parameters at each corner.
 
 ## 2. Ports
 
@@ -111,8 +115,8 @@ The picture is drawn from the built GDS by scripts/layout_plot.py (`make plots`)
 
 ## 4. Use
 
-The project needs ngspice, Magic, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3
-with venv, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS
+The project needs ngspice, Magic, OpenVAF, KLayout, the IHP SG13G2 kit under `$PDK_ROOT`,
+Python 3 with venv, and the sign-off command `signoff`. Only a run whose last line is SIGNOFF PASS
 is signed off. On a fresh machine two commands do all the set-up:
 
 ```
@@ -120,21 +124,22 @@ make sim     # the conversion testbench at the typical corner, on the extracted 
 make test    # the measurement tests, then signoff run on every configuration
 ```
 
-Both create a Python environment in build/venv from requirements.txt and draw the layout
-into build/layout (`make layout`). `.ci/run` installs the system packages and then calls
-`make test`. `make review` repeats the runs behind the design review and writes
-doc/review_runs.md, `make twotone` runs the transistor two-tone at every corner and writes
-doc/twotone.md, and `make plots` draws the datasheet plots from those runs. The last two
-take too long for CI.
+Both create a Python environment in build/venv from requirements.txt, draw the layout into
+build/layout (`make layout`) and compile the model into build/model (`make model`).
+`.ci/run` installs the system packages and then calls `make test`. `make review` repeats the
+runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
+transistor and model two-tones at every corner and writes doc/twotone.md, and `make plots`
+draws the datasheet plots from those runs. The transistor two-tone takes too long for CI.
 
 ## 5. Contents
 
 | Folder    | Contents                                                          |
 |-----------|-------------------------------------------------------------------|
 | circuits/ | hand-written SPICE, one block a file                              |
-| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop |
-| scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept) |
+| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop, lo_sweep, node_probe |
+| model/    | Verilog-A model of the mixer                                      |
+| scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept), the model fits and the model benches |
 | layout/   | Magic Tcl, one script a cell, and the shared drawing steps         |
-| tests/    | tests of the measurement code, inputs and planted faults in tests/cases/ |
+| tests/    | tests of the measurement and fit code, inputs and planted faults in tests/cases/ |
 | signoff/  | sign-off configuration, locked limits and the pending list        |
 | doc/      | datasheet, design review, design notes and review runs            |

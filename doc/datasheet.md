@@ -1,7 +1,7 @@
 <!-- ------------------------------------------------------------------------
-     datasheet.md    latitude-mix folded-cascode mixer, preliminary datasheet
+     datasheet.md    latitude-mix folded-cascode mixer, datasheet
      ------------------------------------------------------------------------ -->
-# latitude-mix Datasheet (preliminary)
+# latitude-mix Datasheet
 
 ## 1. Description
 
@@ -15,14 +15,46 @@ the fold nodes, and one bench current of 20 uA sets every bias, gated by EN. The
 sources copy a replica of the transconductor that sits on the RF pins, so the fold current
 is 1.25 times the real transconductor current at every instant, at wake-up too.
 
+```
+            VDD                                      VDD
+             |                                        |
+          MF1,MF2 (vbf) fold sources             OTA (PMOS pair, vbp tail)
+             |                                     cm_sense <-> vcmref
+   na,nb ----+---- MC1,MC2 (vbc) ---- ifp,ifn ----+---- RL1,RL2 ---- VSS
+     |       |                                    +---- RS1,RS2 ---- cm_sense
+     |     MT1,MT2 (cm_ctl) trim sinks                   cm_out === cm_ctl
+     |
+   quad MS1..MS4, gates lop/lon (vlo through rppd)
+     |
+   sp,sn
+     |
+   Gm M1,M2, gates rfp/rfn (vgm through rppd), sources on VSS_RF
+```
+
 The cell is drawn in Magic and is DRC- and LVS-clean. Every transistor figure below comes
 from the extracted layout of mixer_core (Magic, capacitance only), in the runs of
-`make review` recorded in doc/review_runs.md, unless a table names the schematic. The IIP3
-figures come from `make twotone` on the extracted core, recorded in doc/twotone.md. The
-Verilog-A model is not built, so no model figure exists yet, and the specification's IIP3
-row, which is judged on the model, is still open.
+`make review` recorded in doc/review_runs.md, unless a table names the schematic. The
+transistor two-tone comes from `make twotone` on the extracted core, recorded in
+doc/twotone.md. The model figures come from the Verilog-A model in model/mixer.va, whose
+parameters the benches model and model_twotone fit on the extracted core at each corner in
+`signoff run signoff/mixer.toml`.
 
-## 2. Operating Conditions
+## 2. Pins
+
+The cell mixer has the pins below. RF and LO are DC-coupled and biased inside the cell.
+
+| Pin      | Direction | Description                                                      |
+|----------|-----------|------------------------------------------------------------------|
+| rfp, rfn | input     | RF at 2.402 GHz, differential, biased from vgm through 5 kOhm each |
+| lop, lon | input     | LO at 2.400 GHz, differential, biased from vlo through 5 kOhm each |
+| ifp, ifn | output    | IF at 2 MHz, common mode 0.35 V                                  |
+| en       | input     | CMOS level, high enables the cell                                |
+| ibias    | input     | 20 uA into a diode to vss, kept flowing while disabled           |
+| vdd      | supply    | 1.08 to 1.32 V                                                   |
+| vss      | supply    | ground and bulk of every NMOS                                    |
+| vss_rf   | supply    | sources of the transconductor only, bonded apart                 |
+
+## 3. Operating Conditions
 
 The cell is specified over the conditions below. The sign-off corners are tt (1.20 V,
 27 C), ss_cold and sf_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C,
@@ -41,18 +73,22 @@ best-case passives).
 The LO amplitude is that of the source before its 50 ohm resistors. The RF input power is
 the differential peak voltage at the pins squared over 100 ohm, so -30 dBm is 10 mV.
 
-## 3. Performance
+## 4. Performance
 
-The table gives the worst figure over the four corners unless a corner is named. The noise
+The table gives each row of the specification at tt and at its worst corner. The noise
 figure is an estimate: ngspice has no periodic noise analysis, so the output noise at 2 MHz
 is averaged over 32 static LO states spaced evenly over one period and divided by the
-transient conversion gain.
+transient conversion gain. The model rows come from `signoff run`, which fits the model
+on the extracted core at each corner before it runs.
 
 | Parameter                                  | tt    | Worst | Corner   | Limit        | Source, run |
 |--------------------------------------------|-------|-------|----------|--------------|-------------|
 | Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 13.03 | ff_hot   | at least 12  | extracted, make review |
 | Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.52 | ff_hot   | at most 12 (stretch 9) | extracted, make review |
-| IIP3, transistors, two tones (dBm)         | 5.52  | 3.16  | sf_cold  | row judged on the model | extracted, make twotone |
+| IIP3, model (dBm)                          | 5.95  | 4.23  | ss_cold  | at least 0   | model, signoff run |
+| Model gain less transistor gain (dB)       | -0.18 | -0.38 | sf_cold  | magnitude at most 0.5 | model and extracted, signoff run |
+| IM3 slope, model (dB/dB)                   | 3.06  | 3.11  | ff_hot   | 2.7 to 3.3   | model, signoff run |
+| IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
 | Wake-up from EN (us)                       | 0.275 | 0.297 | ss_cold  | at most 0.5  | extracted, make review |
 | IF common-mode peak at wake-up (V)         | 0.430 | 0.462 | sf_cold  | at most 0.55 | extracted, make review |
 | IF common-mode dip at wake-up (V)          | 0.304 | 0.301 | ff_hot   | at least 0.2 | extracted, make review |
@@ -61,16 +97,16 @@ transient conversion gain.
 | Supply power (mW)                          | 3.53  | 4.13  | ff_hot   | at most 6, tt | extracted, make review |
 | Power-down supply current (uA)             |       | 0.55  | ff_hot only | at most 1 | extracted, make review |
 | Offset sigma, 30 samples (mV)              | 7.03  |       | tt only  | stretch, 10  | extracted, make review |
-| IIP3, model (dBm)                          | not built |   |          | at least 0   | model |
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
 The conversion gain of the extracted core lies 0.45 to 0.47 dB below that of the schematic
 at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees (the
 schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic`). The
 noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
-IIP3 at the cold corners.
+IIP3 at the cold corners. The model's IIP3 lies 0.3 to 1.6 dB above the transistor
+two-tone at each corner (doc/twotone.md), within the 2 dB that the model must follow.
 
-## 4. Operating Point
+## 5. Operating Point
 
 The operating point of one side with the LO at balance is given below, from the dcop
 bench of `make review`, which reads device currents and so runs on the schematic. The fold current covers the quad, the
@@ -92,32 +128,105 @@ cascode and the trim sink. The trim current is smallest at ss_cold, where it lea
 | vlo (V)                      | 0.73  | 0.81    | 0.80    | 0.64   |
 | cm_ctl (V)                   | 0.38  | 0.41    | 0.42    | 0.34   |
 
-## 5. Typical Curves
+## 6. Model
 
-The plots are drawn by scripts/plots.py (`make plots`) from the runs of `make review` on the
-extracted core.
+model/mixer.va is a continuous-time Verilog-A model for OpenVAF, compiled by `make model`.
+Each transconductor side is a cubic in its own pin voltage about the bias current i_gm. Its
+RF current passes node S with the share node_loss at the bias, and that share rises with the
+side's instantaneous current, since the switch conductance grows as the current to the
+power node_exponent. Each switch pair splits its current as tanh(v_lo / v_sw). Each fold
+node solves i + i_shunt ln(i / i_cascode) = i_cascode - fold_gain i_switch, the law of a
+cascode in weak inversion against the fold node's conductance, so the cascode cuts off as
+the switch current passes its bias, and it has a pole at f_fold. The cascode current is
+limited at i_knee, and it flows into r_load, c_out and a sense resistor r_sense to a common
+node on each side. The pins carry their bias resistors and capacitances.
 
-The IF output at tt with the RF at -30 dBm is a clean 2 MHz tone.
+Every parameter is fitted at each corner, in the same run, on the extracted core of that
+corner (scripts/model_fit.py). The loop is closed for the bias deck and held open at its
+operating point for the sweeps.
+
+| Parameter     | Fitted from                                                                 |
+|---------------|-----------------------------------------------------------------------------|
+| v_rf, v_lo    | operating point, LO steered                                                 |
+| r_rf, c_rf, r_lo, c_lo | pin admittance at 2 MHz and at 2.402 or 2.400 GHz                  |
+| gm1, gm2, gm3, i_gm | one-pin DC sweep of the transconductor current, within half the cascode current |
+| node_loss     | v(sp) and v(sn) at 2.402 GHz over 2 MHz, LO steered, with half of c_lo counted as not lost |
+| node_exponent | node S against the transconductor current in the one-pin sweep            |
+| v_sw          | small-signal IF gain at 73 static LO states, fundamental over the LO swing  |
+| i_cascode, fold_gain, i_shunt, i_knee, round_knee | two-pin DC sweep with the LO steered, and the steered small-signal gain |
+| f_fold        | v(na) over v(sp), 2 MHz to 5 GHz, LO steered                                |
+| r_load, r_sense, c_out | differential output impedance to 1 GHz and the common-mode resistance |
+
+The fitted values are given below for each corner, from the bench model_twotone (the
+`make twotone` runs, which print the same fits as `signoff run`).
+
+| Parameter          | tt     | ss_cold | sf_cold | ff_hot |
+|--------------------|--------|---------|---------|--------|
+| v_rf (V)           | 0.510  | 0.559   | 0.537   | 0.466  |
+| r_rf (kOhm)        | 4.71   | 5.13    | 5.13    | 4.29   |
+| c_rf (fF)          | 368    | 365     | 369     | 377    |
+| v_lo (V)           | 0.737  | 0.816   | 0.805   | 0.647  |
+| c_lo (fF)          | 375    | 372     | 376     | 379    |
+| i_gm (uA)          | 1069   | 996     | 1027    | 1131   |
+| gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   |
+| gm2 (mA/V2)        | 16.3   | 22.6    | 23.4    | 11.6   |
+| gm3 (mA/V3)        | -3.1   | -2.2    | 0.7     | -7.2   |
+| node_loss          | 0.836  | 0.829   | 0.819   | 0.861  |
+| node_exponent      | 0.52   | 0.49    | 0.50    | 0.53   |
+| v_sw (mV)          | 138    | 117     | 120     | 155    |
+| i_cascode (uA)     | 213    | 188     | 207     | 223    |
+| fold_gain          | 0.995  | 0.994   | 0.995   | 0.966  |
+| i_shunt (uA)       | 16.5   | 12.7    | 12.3    | 17.8   |
+| f_fold (MHz)       | 1010   | 1024    | 1057    | 973    |
+| i_knee (uA)        | 510    | 441     | 455     | 569    |
+| r_load (kOhm)      | 1.73   | 1.88    | 1.87    | 1.57   |
+| r_sense (kOhm)     | 33.0   | 34.8    | 35.7    | 30.0   |
+| c_out (fF)         | 110    | 114     | 116     | 105    |
+
+The model's conversion gain is compared with a transient of the extracted core at every
+corner in the bench model, and its two-tone runs in the bench model_twotone with the tones
+of the transistor two-tone (-30 and -25 dBm per tone at the pins).
+
+## 7. Typical Curves
+
+The plots are drawn by scripts/plots.py (`make plots`) from the runs of `make review` and
+`make twotone`. Each names its source.
+
+The gain rises with the LO amplitude until the quad switches fully, and at the specified
+300 mV it lies 0.6 dB below its value at 400 mV (`make review`, lo_sweep, schematic at tt).
+
+![Conversion gain against LO amplitude](plots/gain_lo.png)
+
+With two tones at -30 dBm each, the third-order products at 1 and 8 MHz lie about 70 dB
+below the fundamentals at tt. The lower panel extrapolates the fundamental and the 1 MHz
+product from the two levels to the intercept, for the extracted core and for the model
+(`make twotone` at tt).
+
+![Two-tone output and intercept](plots/twotone_tt.png)
+
+The IF output at tt with the RF at -30 dBm is a clean 2 MHz tone (`make review`, conv,
+extracted).
 
 ![IF output at tt](plots/conv_if_tt.png)
 
 The output noise depends on the static LO state. Near the steered states the
-transconductor and fold sources dominate, and near balance the quad does.
+transconductor and fold sources dominate, and near balance the quad does (`make review`,
+conv, extracted).
 
 ![Output noise by LO state](plots/noise_states.png)
 
 The CMFB loop has a single dominant pole at cm_out. Its phase margin is lowest at sf_cold,
-where the OTA's transconductance is highest.
+where the OTA's transconductance is highest (`make review`, cmfb, extracted).
 
 ![CMFB loop gain](plots/cmfb_loop.png)
 
 At wake-up the fold current follows the transconductor current, so the IF common mode
 rises from ground to at most 0.46 V, and the CMFB then brings it to 0.35 to 0.39 V. It
-settles within 0.30 us of EN at every corner.
+settles within 0.30 us of EN at every corner (`make review`, wake, extracted).
 
 ![Wake-up](plots/wake.png)
 
-## 6. Layout
+## 8. Layout
 
 Cell mixer measures 193 by 135 um. The bias block sits at the lower left, the
 transconductor and the quad are stacked on one centre line, the fold block sits above the
@@ -129,7 +238,7 @@ GDS of `make layout` by scripts/layout_plot.py (`make plots`).
 
 ![Layout of cell mixer](plots/layout.png)
 
-## 7. Power-Down and Wake-Up
+## 9. Power-Down and Wake-Up
 
 EN low turns every bias branch off. vbp and vbf are pulled to VDD, vgm and vlo to ground,
 and cm_out is parked at ground so the trim sinks draw nothing. The bench current keeps
@@ -138,8 +247,10 @@ comes from the bench source, not from VDD. At wake-up the replica stacks slew vg
 at 60 uA each, with a 2 pF coupling capacitor on every pin allowed for, and the fold current
 rises with the real transconductor current, because its replica sits on the RF pins.
 
-## 8. Verification Status
+## 10. Verification Status
 
-Every transistor row is met on the extracted core at every corner in `signoff run`, and
-DRC and LVS pass on mixer_core and mixer. The IIP3 and model-gain rows need the Verilog-A
-model, which is listed in signoff/pending together with its planted fault.
+`signoff run` judges every row at the four corners, on the extracted core for the
+transistor rows and on the model fitted at that corner for the model rows, and DRC and LVS
+pass on mixer_core and mixer. Three planted faults must be caught in every run: a CMFB
+compensation capacitor at a tenth (phase margin row), a vcmref mirror unit wired to the vgm
+replica stack (model IIP3 row) and a strap of the layout on the wrong pad (LVS).

@@ -160,3 +160,61 @@ run at 24 uA at ss_cold against 43 uA at tt (dcop, schematic), because the repli
 current tracks the transconductor more closely than the fold ratio assumes there. The
 offset row and the wake rows hold, but the trim has little range left below its operating
 point at that corner.
+
+## 11. Model
+
+The model and its fits are in model/mixer.va and scripts/model_fit.py. Every figure below
+is from `signoff sim signoff/mixer.toml model` or `model_twotone` on the extracted core, or
+from the node_probe bench on the schematic, at the corner named.
+
+**Gain 1.13 dB low with the steered node-S loss.** With the loss at node S taken as the
+ratio of v(sp) at 2.402 GHz to v(sp) at 2 MHz, LO steered (0.750 at tt), and a tanh
+commutation fitted to the static steering curve, the model gave 14.24 dB at tt against
+15.37 dB on the transistors. The node_probe bench showed why. With the LO running, the
+quad's IF current is 0.506 of the transconductor's RF current, while the steered loss and
+the static steering curve predict 0.41. At 240 MHz the same bench gives 0.570, which the
+static curve predicts, so the static part holds and the loss at node S is what differs.
+Reading v(sp) is also 0.9 dB above the probes' own AC reading of the steered loss. Two
+changes were tried. An explicit node S, a capacitor against a pair whose conductance
+follows the LO, gave 14.53 dB. Counting half of the switches' gate capacitance at node S as
+not lost gave 15.19 dB at tt and errors of -0.31, -0.38 and +0.01 dB at ss_cold, sf_cold and
+ff_hot. A switch's gate charge is handed on when it turns off, half of it to the drain, so
+that part of the RF current reaches the fold. The gate capacitance per node S is taken as
+the LO pin capacitance from the LO AC run, since each pin and each node S carry one on
+switch and one off switch. This is the model that landed.
+
+**Switching voltage of 183 mV.** A tanh fitted to the static steering curve over +-0.6 V
+followed neither the steep middle nor the flat top, and a fit over the LO swing alone gave
+256 mV and a fold gain above 1. The switching voltage now makes the fundamental of the
+steering over the LO swing equal to that of the samples, with the full-steering gain taken
+at the LO's peak. The fold gain then comes out at 0.99 before its shunt, which is the share
+of the switch current that reaches the fold node.
+
+**IIP3 from the wrong stage.** With the cascode cut off by a rounded clip and a linear fold,
+the model gave +3.5 dBm at tt and a slope of 3.35 against +5.5 dBm and 3.03 on the
+transistors. A DC sweep of the pins with the LO steered gave an intercept of about +5 dBm,
+while the transconductor alone gave +20 dBm, so the fold, not the pair, bends the signal.
+The fold node now follows the law of a cascode in weak inversion with a shunt at the fold
+node, i + i_shunt ln(i / i_cascode) = i_cascode - fold_gain i_switch. Its fit to the fold
+sweep gives i_shunt = 16.5 uA at tt, which predicts a small-signal fold gain of 0.928
+against 0.923 measured. The cascode cuts off as the switch current passes its bias (R7).
+
+**IIP3 too high with the fold pole.** The fold node's pole (1.0 GHz, from v(na) over v(sp))
+filters the RF-rate currents that reach the cascode, and with it the model's IIP3 rose to
++7.5 dBm at tt. The missing mechanism is at node S: the switch conductance grows with its
+current, so the share lost to the node capacitance falls as the current rises. The fit
+takes the exponent of that growth from node S against the transconductor current in the
+DC sweep (0.52 at tt, square law), and the model applies the loss to each side's
+instantaneous current. The model IIP3 is now +5.95, +4.23, +4.73 and +7.45 dBm against
++5.52, +3.89, +3.16 and +6.67 dBm on the transistors.
+
+**A node-S ripple current gave -2.2 dBm.** Charging the whole node-S capacitance with the
+static rise of sp as the LO steers drives about 0.85 mA at 4.8 GHz into the fold nodes and
+nearly cuts the cascodes off every cycle. Most of that capacitance is gate capacitance whose
+charge the LO supplies, so the ripple term was dropped.
+
+**Fits past the cascode cut-off.** In the copy with the planted fault the cascodes run at
+half their current, the one-pin sweep of +-30 % of the transconductor current ran past the
+cut-off, the switch went into triode, and the fitted exponent came out at -0.94, which the
+model refused. The transconductor and switch fits now keep the current change within half
+of the cascode current, and a fitted exponent that is not positive fails the run.
