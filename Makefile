@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff layout model review twotone plots clean
+.PHONY: setup sim test pytest signoff layout model review twotone crossed plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -70,6 +70,14 @@ twotone: setup layout model
 	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/transistor
 	-signoff sim signoff/mixer.toml model_twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/model
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model
+
+# crossed corners, run once outside CI; failures are recorded too
+CROSSED := build/crossed
+CROSSED_CORNERS := ss_hot_low,ff_hot_low,ff_cold_high,fs_cold,ss_cold_bcs,ff_hot_wcs
+crossed: setup layout model
+	-signoff sim signoff/crossed/crossed.toml conv --corner $(CROSSED_CORNERS) --schematic -j 6 --out $(CROSSED)/schematic
+	-signoff sim signoff/crossed/crossed.toml wake cmfb pd model_twotone --corner $(CROSSED_CORNERS) -j 6 --out $(CROSSED)/extracted
+	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/schematic $(CROSSED)/extracted
 
 # the layout picture needs the klayout module, which the kit's Python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

@@ -86,8 +86,9 @@ layout.
        run at -30 and -25 dBm, the levels of the transistor two-tone, so that the two can
        be compared level for level, and the slope rows check the 3 to 1 rise there.
      - model_twotone at every corner in ``signoff run``, rows model_im3_slope_1mhz and
-       model_im3_slope_8mhz (2.7 to 3.3): slopes 3.03 to 3.11. ``make twotone`` sets the
-       model beside the transistors at every corner (doc/twotone.md).
+       model_im3_slope_8mhz (2.7 to 3.3): slopes 3.00 to 3.12. ``make twotone`` sets the
+       model beside the transistors at every corner (doc/twotone.md), where the model reads
+       2.4 to 3.8 dB high (M2).
    * - R8
      - The offset budget left out the quad's duty-cycle offset, about 16 mV alone with
        switches of 5.7 um2.
@@ -119,8 +120,9 @@ layout.
        the error.
      - scripts/model_fit.py takes every parameter from DC sweeps and AC runs of the
        extracted core at the bench's corner, and the node-S loss from v(sp) and v(sn) at
-       2.402 GHz with the LO steered and from the LO pin admittance. The bench model prints
-       cg_error_db, the magnitude of the difference (0.18 dB at tt, 0.38 dB at sf_cold).
+       2.402 GHz with the LO steered. The bench model prints cg_error_db, the magnitude of
+       the difference: 1.12 dB at tt and 1.26 dB at sf_cold, so the row fails and stands
+       in signoff/pending (M1).
    * - C3
      - AC-coupled drivers, which the pins allow, add their coupling capacitors to what the
        pin resistors must charge at wake-up. With 10 pF the charge alone takes about 0.4 us.
@@ -194,14 +196,12 @@ names the schematic.
    * - L3
      - A node-S loss read at the fold node or the IF puts the model 4.6 to 5.7 dB low.
      - critical
-     - The model reads the loss at sp and sn from an AC run with the LO steered. The
-       node_probe bench showed that this reading alone leaves the model 1.1 dB low, because
-       half of the switches' gate charge reaches the drain at turn-off, so half of the gate
-       capacitance is counted as not lost (design notes, section 11).
+     - The model reads the loss at sp and sn from an AC run with the LO steered.
      - node_probe bench on the schematic in ``make review``: v(sp) reads a steered loss of
        0.797 against 0.717 from the current probes (0.9 dB), and with the LO running the
-       quad passes 0.506 of the transconductor's RF current to the IF. The model's gain
-       error, which holds these terms, is at most 0.38 dB (bench model, every corner).
+       quad passes 0.506 of the transconductor's RF current to the IF, against 0.41 that
+       the steered loss predicts. The error is larger than the 0.5 dB budget, and the
+       model_gain_match row fails by it (M1).
    * - L4
      - A fold bias taken from the Gm replica still runs ahead of the pins, which lag vgm by
        up to 92 mV through 5 kOhm and 2 pF.
@@ -222,15 +222,68 @@ names the schematic.
 3. Budgets
 ==========
 
-The model's gain budget of 0.5 dB was spent as the runs below show. The node-S reading at sp
-differs from the current probes by 0.9 dB on the schematic, more than the whole budget, so
-the loss term is not a reading alone but the reading with half of the gate capacitance
-counted as not lost. The remaining terms (steering fundamental, fold gain, load) are fitted
-on the same netlist and corner. The bench model measures their sum against the transistor
-transient: -0.18, -0.31, -0.38 and +0.01 dB at tt, ss_cold, sf_cold and ff_hot.
+The model's gain budget of 0.5 dB does not hold. The node-S reading at sp differs from the
+current probes by 0.9 dB on the schematic, and the running quad loses 1.7 dB less at node S
+than the probes read with the LO steered, each more than the whole budget. The bench model
+measures the sum of every term against the transistor transient: -1.12, -1.17, -1.26 and
+-0.96 dB at tt, ss_cold, sf_cold and ff_hot.
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
 from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:
 conv took 8 minutes a corner at tt and the cold corners and 21 minutes at ff_hot, and each
 offset sample about 2 minutes. A transistor two-tone takes 20 to 60 minutes a corner on the
 extracted core, so it stays in ``make twotone``, outside CI.
+
+4. Review of the Model
+======================
+
+The model, its fits and benches were read by one reviewer against the specification and
+the plan, with runs of the model bench and of the schematic where a figure was needed. The
+table gives each finding with its failing case, severity, fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M1
+     - The model met the gain row only through a term that counted half of the LO pin
+       capacitance (375 fF) as not lost at node S. The gate capacitance that node S sees is
+       237 fF at tt on the schematic, and half of it leaves errors of -0.50, -0.59 and
+       -0.66 dB at tt, ss_cold and sf_cold, so the term was chosen by its agreement with
+       the compared transient.
+     - critical
+     - The term was withdrawn. The node-S loss is the steered reading at sp and sn, and
+       the gain row stands unmet in signoff/pending with its best figure of three recorded
+       attempts (design notes, section 11).
+     - bench model at every corner in ``signoff run``: cg_error_db 0.96 to 1.26 dB.
+   * - M2
+     - A loss that shrank with the instantaneous switch current applied a phasor magnitude
+       to an instantaneous current. An explicit node S with the same conductance law gives
+       +13.9 dBm for the node alone against +9.0 dBm, so the term added IM3 that the node
+       does not make, and the model's agreement with the transistor two-tone rested on it.
+     - major
+     - The term was withdrawn. The model IIP3 now reads 2.4 to 3.8 dB above the
+       transistors, and the comparison stands unmet in signoff/pending as
+       model_iip3_follow.
+     - ``make twotone`` at every corner, doc/twotone.md.
+   * - M3
+     - No row read the node-S check, so an error of 0.9 dB between the reading at sp and the
+       current probes passed unseen.
+     - major
+     - The node-S term is now the reading itself, so its error reaches the gain row, which
+       fails by it.
+     - model_gain_match in ``signoff run``; node_probe in ``make review``.
+   * - M4
+     - gm3 came from a cubic over +-10 to +-13 mV, less than the two-tone's 18.7 mV peak per
+       pin, and changed sign between corners.
+     - minor
+     - A quintic over up to +-25 mV, as far as the current change stays within 0.8 of the
+       cascode current (16.6 to 24.9 mV), with its residual printed.
+     - tests/test_model.py (known quintic); fit_gm_span_mv and fit_gm_rms_ua in every
+       model run.
+

@@ -17,16 +17,12 @@ module mixer_model(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real c_rf   = 0.2e-12 from [0:inf);
     parameter real c_lo   = 0.3e-12 from [0:inf);
 
-    // transconductor, one side, about its bias current i_gm
-    parameter real i_gm = 1e-3  from (0:inf);
-    parameter real gm1  = 10e-3 from (0:inf);
-    parameter real gm2  = 0.0;
-    parameter real gm3  = 0.0;
-
-    // share of the RF current that passes node S at the bias; the switch
-    // conductance there grows as the current to the power node_exponent
-    parameter real node_loss     = 1.0 from (0:1];
-    parameter real node_exponent = 0.5 from [0:inf);
+    // transconductor, one side, about its bias, and the share of its RF
+    // current that passes node S
+    parameter real gm1       = 10e-3 from (0:inf);
+    parameter real gm2       = 0.0;
+    parameter real gm3       = 0.0;
+    parameter real node_loss = 1.0   from (0:1];
 
     // switching quad
     parameter real v_sw = 50e-3 from (0:inf);
@@ -45,7 +41,7 @@ module mixer_model(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real r_sense = 30e3    from (0:inf);
     parameter real c_out   = 0.1e-12 from [0:inf);
 
-    real vp, vn, ip, in, steer, ia, ib, oa, ob, fold_charge, shunt;
+    real vp, vn, ip, in, steer, ia, ib, oa, ob, fold_charge;
 
     // max(x, 0) with its corner rounded over about s
     analog function real softplus;
@@ -72,15 +68,11 @@ module mixer_model(rfp, rfn, lop, lon, ifp, ifn, vss);
         I(lop, vss) <+ (V(lop, vss) - v_lo) / r_lo + c_lo * ddt(V(lop, vss));
         I(lon, vss) <+ (V(lon, vss) - v_lo) / r_lo + c_lo * ddt(V(lon, vss));
 
-        // signal current of each transconductor side, past node S, whose
-        // capacitance takes a share that falls as the switch current rises
+        // signal current of each transconductor side, past node S
         vp = V(rfp, vss) - v_rf;
         vn = V(rfn, vss) - v_rf;
-        ip = gm1 * vp + gm2 * vp * vp + gm3 * vp * vp * vp;
-        in = gm1 * vn + gm2 * vn * vn + gm3 * vn * vn * vn;
-        shunt = 1 / (node_loss * node_loss) - 1;
-        ip = ip / sqrt(1 + shunt * pow(i_gm / max(i_gm + ip, 1e-3 * i_gm), 2 * node_exponent));
-        in = in / sqrt(1 + shunt * pow(i_gm / max(i_gm + in, 1e-3 * i_gm), 2 * node_exponent));
+        ip = node_loss * (gm1 * vp + gm2 * vp * vp + gm3 * vp * vp * vp);
+        in = node_loss * (gm1 * vn + gm2 * vn * vn + gm3 * vn * vn * vn);
 
         // commutation: lop steers ip to side a and in to side b
         steer = tanh(V(lop, lon) / v_sw);

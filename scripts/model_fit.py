@@ -21,7 +21,7 @@ RF_HZ = 2.402e9
 IF_LOAD = 1e-12             # per IF pin, in supplies.inc
 STEER_COUNT = 73
 STEER_STATES = " ".join(f"{-0.36 + 0.01 * k:.3f}" for k in range(STEER_COUNT))
-GM_SPAN = 0.04              # widest pin span of the transconductor fit
+GM_SPAN = 0.025             # widest pin span of the transconductor fit
 POLE_BAND = (10e6, 200e6)   # output capacitance read here, below the fold poles
 
 SCHEMATIC_INSTANCE = re.compile(r"^\s*x(gm|quad|fold|cmfb|bias)\s", re.IGNORECASE | re.MULTILINE)
@@ -36,8 +36,7 @@ PARAMETERS = [
     ("v_rf", "v_rf_v", 1), ("r_rf", "r_rf_kohm", 1e-3), ("c_rf", "c_rf_ff", 1e15),
     ("v_lo", "v_lo_v", 1), ("r_lo", "r_lo_kohm", 1e-3), ("c_lo", "c_lo_ff", 1e15),
     ("gm1", "gm1_ms", 1e3), ("gm2", "gm2_ma_v2", 1e3), ("gm3", "gm3_ma_v3", 1e3),
-    ("i_gm", "i_gm_ua", 1e6), ("node_loss", "node_loss", 1),
-    ("node_exponent", "node_exponent", 1), ("v_sw", "v_sw_mv", 1e3),
+    ("node_loss", "node_loss", 1), ("v_sw", "v_sw_mv", 1e3),
     ("i_cascode", "i_cascode_ua", 1e6), ("fold_gain", "fold_gain", 1),
     ("i_shunt", "i_shunt_ua", 1e6), ("f_fold", "f_fold_mhz", 1e-6), ("i_knee", "i_knee_ua", 1e6),
     ("round_knee", "round_knee_ua", 1e6),
@@ -275,18 +274,20 @@ def model_card(parameters):
 # ============================================================================
 
 def transconductor(offset, current, span):
-    """gm1, gm2 and gm3 of one side: a cubic fitted over +-span."""
+    """gm1, gm2 and gm3 of one side, Taylor terms at zero offset of a quintic
+    fitted over +-span, and the fit's rms residual."""
     keep = np.abs(offset) <= span * (1 + 1e-9)
     if np.count_nonzero(keep) < 12:
         raise mixmeas.MeasurementError("too few points in the transconductor span")
-    coefficients = np.polynomial.polynomial.polyfit(offset[keep], current[keep], 3)
+    coefficients = np.polynomial.polynomial.polyfit(offset[keep], current[keep], 5)
     gm1, gm2, gm3 = coefficients[1:4]
     if not gm1 > 0:
         raise mixmeas.MeasurementError(f"transconductance {gm1} is not positive")
-    return float(gm1), float(gm2), float(gm3)
+    residual = current[keep] - np.polynomial.polynomial.polyval(offset[keep], coefficients)
+    return float(gm1), float(gm2), float(gm3), float(np.sqrt(np.mean(residual ** 2)))
 
 
-def live_span(offset, current, i_cascode, share=0.5):
+def live_span(offset, current, i_cascode, share=0.8):
     """Pin span over which the transconductor's current change stays within
     share of the cascode current, so the fold takes all of it."""
     slope = np.gradient(current, offset)[np.argmin(np.abs(offset))]
@@ -327,38 +328,6 @@ def steering(v_lo, gain, swing):
         raise mixmeas.MeasurementError(
             f"no switching voltage gives the sampled fundamental {target:.4f}")
     return float(optimize.brentq(excess, low, high, xtol=1e-7 * swing)), float(peak)
-
-
-def switch_exponent(current, node, bias, span):
-    """Exponent of the switch conductance against its current, from node S
-    against the transconductor's current change within +-span of bias."""
-    total = bias + current
-    keep = np.abs(current) <= span
-    if np.count_nonzero(keep) < 8:
-        raise mixmeas.MeasurementError("too few points for the switch conductance")
-    conductance = np.gradient(total, node)
-    if np.any(conductance[keep] >= 0):
-        raise mixmeas.MeasurementError("node S does not fall as the switch current rises")
-    slope = np.polyfit(np.log(total[keep]), np.log(-conductance[keep]), 1)[0]
-    if not slope > 0:
-        raise mixmeas.MeasurementError(f"switch conductance exponent {slope} is not positive")
-    return float(slope)
-
-
-def node_capacitance(loss, conductance, frequency=RF_HZ):
-    """Capacitance at node S that leaves the share loss of the RF current to
-    a switch pair of the given conductance."""
-    if not 0 < loss < 1:
-        raise mixmeas.MeasurementError(f"node-S loss {loss} is not between 0 and 1")
-    return conductance * math.sqrt(1 / loss ** 2 - 1) / (2 * math.pi * frequency)
-
-
-def node_share(capacitance, conductance, frequency=RF_HZ):
-    """Share of the RF current that passes a conductance shunted by a
-    capacitance."""
-    if not capacitance >= 0:
-        raise mixmeas.MeasurementError(f"node-S capacitance {capacitance} is negative")
-    return 1 / math.hypot(1, 2 * math.pi * frequency * capacitance / conductance)
 
 
 def fold_pole(frequency, ratio):
@@ -489,8 +458,8 @@ def fit(folder, header, netlist):
     offset, (current, node_voltage) = mixmeas.read_wrdata(os.path.join(folder, "fit_single.txt"), 2)
     current = current - np.interp(0.0, offset, current)
     span = live_span(offset, current, parameters["i_cascode"])
-    parameters["gm1"], parameters["gm2"], parameters["gm3"] = transconductor(offset, current, span)
-    parameters["i_gm"] = sweep["i_gm"] / 2
+    parameters["gm1"], parameters["gm2"], parameters["gm3"], gm_residual = transconductor(
+        offset, current, span)
 
     # commutation
     with open(os.path.join(folder, "fit_steer.txt")) as handle:
@@ -504,15 +473,8 @@ def fit(folder, header, netlist):
     swing = lo_swing(parameters["r_lo"], parameters["c_lo"])
     parameters["v_sw"], peak_gain = steering(table[:, 0], table[:, 2], swing)
 
-    # node S, read at sp and sn only; the switches' gate charge there is
-    # handed on at turn-off, half of it to the drain, so half the gate
-    # capacitance is not lost
-    steered_loss = 0.5 * (bias["sp_rf"] / bias["sp_if"] + bias["sn_rf"] / bias["sn_if"])
-    conductance = parameters["gm1"] / (bias["sp_if"] + bias["sn_if"])
-    node = node_capacitance(steered_loss, conductance)
-    parameters["node_loss"] = node_share(node - parameters["c_lo"] / 2, conductance)
-    parameters["node_exponent"] = switch_exponent(current, node_voltage, parameters["i_gm"],
-                                                  parameters["gm1"] * span)
+    # node S, read at sp and sn only
+    parameters["node_loss"] = 0.5 * (bias["sp_rf"] / bias["sp_if"] + bias["sn_rf"] / bias["sn_if"])
 
     # fold: small-signal gain from the steering fit, curvature and knee from
     # the sweeps, pole from the fold node against node S
@@ -526,14 +488,13 @@ def fit(folder, header, netlist):
     frequency, (ratio,) = mixmeas.read_wrdata(os.path.join(folder, "fit_fold.txt"), 1)
     parameters["f_fold"] = fold_pole(frequency, ratio)
 
-    checks = {"node_loss_steered": steered_loss,
-              "fit_switch_conductance_ms": conductance * 1e3,
-              "fit_lo_swing_v": swing,
+    checks = {"fit_lo_swing_v": swing,
               "fit_gain_if_steered": abs(bias["gain_if"]),
               "fit_gain_peak": peak_gain,
               "fit_fold_gain_small_signal": small_signal_gain,
               "fit_fold_rms_share": stage["fold_fit_rms"],
               "fit_gm_span_mv": span * 1e3,
+              "fit_gm_rms_ua": gm_residual * 1e6,
               "fit_i_gm_ma": sweep["i_gm"] * 1e3}
     return parameters, checks
 

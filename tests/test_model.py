@@ -23,16 +23,17 @@ CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 def test_transconductor_known_cubic():
     offset = np.arange(-0.35, 0.3501, 0.002)
-    current = 8e-3 * offset + 16e-3 * offset ** 2 - 4e-3 * offset ** 3
-    gm1, gm2, gm3 = model_fit.transconductor(offset, current, 0.04)
+    current = 8e-3 * offset + 16e-3 * offset ** 2 - 4e-3 * offset ** 3 + 0.5 * offset ** 5
+    gm1, gm2, gm3, residual = model_fit.transconductor(offset, current, 0.02)
     assert gm1 == pytest.approx(8e-3, rel=1e-6)
     assert gm2 == pytest.approx(16e-3, rel=1e-6)
-    assert gm3 == pytest.approx(-4e-3, rel=1e-4)
+    assert gm3 == pytest.approx(-4e-3, rel=1e-3)
+    assert residual < 1e-12
 
 
-def test_live_span_keeps_the_current_within_half_the_cascode():
+def test_live_span_keeps_the_current_within_the_cascode_bias():
     offset = np.arange(-0.35, 0.3501, 0.0005)
-    assert model_fit.live_span(offset, 8e-3 * offset, 200e-6) == pytest.approx(0.0125)
+    assert model_fit.live_span(offset, 8e-3 * offset, 200e-6) == pytest.approx(0.02)
     assert model_fit.live_span(offset, 1e-3 * offset, 200e-6) == model_fit.GM_SPAN
 
 
@@ -91,47 +92,6 @@ def test_steering_sweep_narrower_than_the_lo_fails():
     v_lo = np.linspace(-0.2, 0.2, 49)
     with pytest.raises(mixmeas.MeasurementError):
         model_fit.steering(v_lo, 12.0 * np.tanh(v_lo / 0.12), 0.28)
-
-
-# ============================================================================
-# Node S
-# ============================================================================
-
-def test_node_capacitance_and_share_agree():
-    capacitance = model_fit.node_capacitance(0.75, 12e-3)
-    assert 2 * math.pi * 2.402e9 * capacitance / 12e-3 == pytest.approx(math.sqrt(1 / 0.75 ** 2 - 1))
-    assert model_fit.node_share(capacitance, 12e-3) == pytest.approx(0.75)
-    assert model_fit.node_share(0.0, 12e-3) == 1.0
-
-
-@pytest.mark.parametrize("loss", [0.0, 1.0, 1.2])
-def test_node_capacitance_outside_range_fails(loss):
-    with pytest.raises(mixmeas.MeasurementError):
-        model_fit.node_capacitance(loss, 12e-3)
-
-
-def test_node_share_negative_capacitance_fails():
-    with pytest.raises(mixmeas.MeasurementError):
-        model_fit.node_share(-1e-15, 12e-3)
-
-
-@pytest.mark.parametrize("exponent", [0.5, 1.0])
-def test_switch_exponent_of_a_power_law(exponent):
-    # current = k (v0 - v)^(1 / (1 - exponent)) has conductance ~ current^exponent
-    bias = 1e-3
-    node = np.linspace(0.30, 0.45, 301)
-    if exponent == 1.0:
-        total = bias * np.exp((0.4 - node) / 0.05)
-    else:
-        total = bias * ((0.6 - node) / 0.2) ** (1 / (1 - exponent))
-    assert model_fit.switch_exponent(total - bias, node, bias, 0.3 * bias) == pytest.approx(exponent, rel=1e-2)
-
-
-def test_switch_exponent_with_rising_node_fails():
-    node = np.linspace(0.30, 0.45, 301)
-    total = 1e-3 * ((node - 0.2) / 0.2) ** 2
-    with pytest.raises(mixmeas.MeasurementError):
-        model_fit.switch_exponent(total - 1e-3, node, 1e-3, 0.3e-3)
 
 
 # ============================================================================
@@ -291,10 +251,3 @@ def test_bench_with_a_schematic_netlist_fails(tmp_path):
     assert result.returncode == 1
     assert "schematic instance xgm" in result.stderr
 
-
-def test_switch_exponent_of_a_switch_in_triode_fails():
-    # node S against current with a constant conductance, as a switch in triode
-    node = np.linspace(0.30, 0.45, 301)
-    total = 1e-3 + 10e-3 * (0.375 - node)
-    with pytest.raises(mixmeas.MeasurementError):
-        model_fit.switch_exponent(total - 1e-3, node, 1e-3, 0.3e-3)

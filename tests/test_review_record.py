@@ -83,3 +83,35 @@ def test_record_fails_without_a_specification_table(tmp_path):
 def test_record_fails_on_a_missing_folder(tmp_path):
     result = run(tmp_path / "out.md", tmp_path / "absent")
     assert result.returncode != 0
+
+
+# ============================================================================
+# Crossed corners
+# ============================================================================
+
+CROSSED = os.path.join(os.path.dirname(__file__), "..", "scripts", "crossed_record.py")
+
+
+def crossed_run(root, table):
+    (root / "spec").mkdir(parents=True)
+    (root / "spec" / "table.md").write_text(table)
+
+
+def test_crossed_record_keeps_each_table(tmp_path):
+    crossed_run(tmp_path / "schematic", "| Row | Limit |\n|---|---|\n| gain | missed 11.5 |\n")
+    crossed_run(tmp_path / "extracted", "| Row | Limit |\n|---|---|\n| wakeup | met 0.3 |\n")
+    result = subprocess.run([sys.executable, CROSSED, str(tmp_path / "out.md"),
+                             str(tmp_path / "schematic"), str(tmp_path / "extracted")],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert "| gain | missed 11.5 |" in text and "| wakeup | met 0.3 |" in text
+    assert text.index("## Schematic") < text.index("## Extracted")
+
+
+def test_crossed_record_without_a_table_fails(tmp_path):
+    (tmp_path / "extracted").mkdir()
+    result = subprocess.run([sys.executable, CROSSED, str(tmp_path / "out.md"),
+                             str(tmp_path / "extracted")], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert not (tmp_path / "out.md").exists()

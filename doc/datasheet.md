@@ -85,9 +85,9 @@ on the extracted core at each corner before it runs.
 |--------------------------------------------|-------|-------|----------|--------------|-------------|
 | Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 13.03 | ff_hot   | at least 12  | extracted, make review |
 | Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.52 | ff_hot   | at most 12 (stretch 9) | extracted, make review |
-| IIP3, model (dBm)                          | 5.95  | 4.23  | ss_cold  | at least 0   | model, signoff run |
-| Model gain less transistor gain (dB)       | -0.18 | -0.38 | sf_cold  | magnitude at most 0.5 | model and extracted, signoff run |
-| IM3 slope, model (dB/dB)                   | 3.06  | 3.11  | ff_hot   | 2.7 to 3.3   | model, signoff run |
+| IIP3, model (dBm)                          | 8.39  | 6.29  | ss_cold  | at least 0   | model, signoff run |
+| Model gain less transistor gain (dB)       | -1.12 | -1.26 | sf_cold  | magnitude at most 0.5, missed | model and extracted, signoff run |
+| IM3 slope, model (dB/dB)                   | 3.06  | 3.12  | ff_hot   | 2.7 to 3.3   | model, signoff run |
 | IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
 | Wake-up from EN (us)                       | 0.275 | 0.297 | ss_cold  | at most 0.5  | extracted, make review |
 | IF common-mode peak at wake-up (V)         | 0.430 | 0.462 | sf_cold  | at most 0.55 | extracted, make review |
@@ -103,8 +103,10 @@ The conversion gain of the extracted core lies 0.45 to 0.47 dB below that of the
 at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees (the
 schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic`). The
 noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
-IIP3 at the cold corners. The model's IIP3 lies 0.3 to 1.6 dB above the transistor
-two-tone at each corner (doc/twotone.md), within the 2 dB that the model must follow.
+IIP3 at the cold corners. The model misses its gain row and reads its IIP3 2.4 to 3.8 dB
+above the transistor two-tone (doc/twotone.md), more than the 2 dB that it must follow,
+because the running quad passes more RF current past node S than the block runs show
+(section 6). The transistor IIP3 meets 0 dBm at every corner on its own.
 
 ## 5. Operating Point
 
@@ -131,12 +133,10 @@ cascode and the trim sink. The trim current is smallest at ss_cold, where it lea
 ## 6. Model
 
 model/mixer.va is a continuous-time Verilog-A model for OpenVAF, compiled by `make model`.
-Each transconductor side is a cubic in its own pin voltage about the bias current i_gm. Its
-RF current passes node S with the share node_loss at the bias, and that share rises with the
-side's instantaneous current, since the switch conductance grows as the current to the
-power node_exponent. Each switch pair splits its current as tanh(v_lo / v_sw). Each fold
-node solves i + i_shunt ln(i / i_cascode) = i_cascode - fold_gain i_switch, the law of a
-cascode in weak inversion against the fold node's conductance, so the cascode cuts off as
+Each transconductor side is a cubic in its own pin voltage, and its RF current passes node
+S with the share node_loss. Each switch pair splits its current as tanh(v_lo / v_sw). Each
+fold node solves i + i_shunt ln(i / i_cascode) = i_cascode - fold_gain i_switch, the law of
+a cascode in weak inversion against the fold node's conductance, so the cascode cuts off as
 the switch current passes its bias, and it has a pole at f_fold. The cascode current is
 limited at i_knee, and it flows into r_load, c_out and a sense resistor r_sense to a common
 node on each side. The pins carry their bias resistors and capacitances.
@@ -149,9 +149,8 @@ operating point for the sweeps.
 |---------------|-----------------------------------------------------------------------------|
 | v_rf, v_lo    | operating point, LO steered                                                 |
 | r_rf, c_rf, r_lo, c_lo | pin admittance at 2 MHz and at 2.402 or 2.400 GHz                  |
-| gm1, gm2, gm3, i_gm | one-pin DC sweep of the transconductor current, within half the cascode current |
-| node_loss     | v(sp) and v(sn) at 2.402 GHz over 2 MHz, LO steered, with half of c_lo counted as not lost |
-| node_exponent | node S against the transconductor current in the one-pin sweep            |
+| gm1, gm2, gm3 | one-pin DC sweep of the transconductor current, quintic within 0.8 of the cascode current |
+| node_loss     | v(sp) and v(sn) at 2.402 GHz over 2 MHz, LO steered                         |
 | v_sw          | small-signal IF gain at 73 static LO states, fundamental over the LO swing  |
 | i_cascode, fold_gain, i_shunt, i_knee, round_knee | two-pin DC sweep with the LO steered, and the steered small-signal gain |
 | f_fold        | v(na) over v(sp), 2 MHz to 5 GHz, LO steered                                |
@@ -167,12 +166,10 @@ The fitted values are given below for each corner, from the bench model_twotone 
 | c_rf (fF)          | 368    | 365     | 369     | 377    |
 | v_lo (V)           | 0.737  | 0.816   | 0.805   | 0.647  |
 | c_lo (fF)          | 375    | 372     | 376     | 379    |
-| i_gm (uA)          | 1069   | 996     | 1027    | 1131   |
 | gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   |
-| gm2 (mA/V2)        | 16.3   | 22.6    | 23.4    | 11.6   |
-| gm3 (mA/V3)        | -3.1   | -2.2    | 0.7     | -7.2   |
-| node_loss          | 0.836  | 0.829   | 0.819   | 0.861  |
-| node_exponent      | 0.52   | 0.49    | 0.50    | 0.53   |
+| gm2 (mA/V2)        | 16.4   | 22.6    | 23.4    | 11.6   |
+| gm3 (mA/V3)        | -2.7   | -2.4    | 1.4     | -7.0   |
+| node_loss          | 0.750  | 0.750   | 0.740   | 0.769  |
 | v_sw (mV)          | 138    | 117     | 120     | 155    |
 | i_cascode (uA)     | 213    | 188     | 207     | 223    |
 | fold_gain          | 0.995  | 0.994   | 0.995   | 0.966  |
@@ -186,6 +183,13 @@ The fitted values are given below for each corner, from the bench model_twotone 
 The model's conversion gain is compared with a transient of the extracted core at every
 corner in the bench model, and its two-tone runs in the bench model_twotone with the tones
 of the transistor two-tone (-30 and -25 dBm per tone at the pins).
+
+The model falls short in one place. With the LO running, the quad of the schematic passes
+0.506 of the transconductor's RF current to the IF (node_probe bench), while the steered
+loss that the model reads predicts 0.41, and no DC sweep or steered AC run of the blocks
+shows the difference. The model's gain is therefore 0.96 to 1.26 dB low, and its IIP3 reads
+2.4 to 3.8 dB high, since the fold that sets the IM3 receives less current in the model
+than in the circuit. Both shortfalls stand in signoff/pending.
 
 ## 7. Typical Curves
 
@@ -251,6 +255,9 @@ rises with the real transconductor current, because its replica sits on the RF p
 
 `signoff run` judges every row at the four corners, on the extracted core for the
 transistor rows and on the model fitted at that corner for the model rows, and DRC and LVS
-pass on mixer_core and mixer. Three planted faults must be caught in every run: a CMFB
-compensation capacitor at a tenth (phase margin row), a vcmref mirror unit wired to the vgm
-replica stack (model IIP3 row) and a strap of the layout on the wrong pad (LVS).
+pass on mixer_core and mixer. Every transistor row is met. Of the model rows, IIP3 and the
+IM3 slopes are met and the gain match is missed by 0.96 to 1.26 dB, so the run ends in
+SIGNOFF OPEN with that row and the IIP3 comparison in signoff/pending. Three planted faults
+must be caught in every run: a CMFB compensation capacitor at a tenth (phase margin row), a
+vcmref mirror unit given to the master diode (model IIP3 row) and a strap of the layout on
+the wrong pad (LVS).

@@ -167,21 +167,28 @@ The model and its fits are in model/mixer.va and scripts/model_fit.py. Every fig
 is from `signoff sim signoff/mixer.toml model` or `model_twotone` on the extracted core, or
 from the node_probe bench on the schematic, at the corner named.
 
-**Gain 1.13 dB low with the steered node-S loss.** With the loss at node S taken as the
-ratio of v(sp) at 2.402 GHz to v(sp) at 2 MHz, LO steered (0.750 at tt), and a tanh
-commutation fitted to the static steering curve, the model gave 14.24 dB at tt against
-15.37 dB on the transistors. The node_probe bench showed why. With the LO running, the
-quad's IF current is 0.506 of the transconductor's RF current, while the steered loss and
-the static steering curve predict 0.41. At 240 MHz the same bench gives 0.570, which the
-static curve predicts, so the static part holds and the loss at node S is what differs.
-Reading v(sp) is also 0.9 dB above the probes' own AC reading of the steered loss. Two
-changes were tried. An explicit node S, a capacitor against a pair whose conductance
-follows the LO, gave 14.53 dB. Counting half of the switches' gate capacitance at node S as
-not lost gave 15.19 dB at tt and errors of -0.31, -0.38 and +0.01 dB at ss_cold, sf_cold and
-ff_hot. A switch's gate charge is handed on when it turns off, half of it to the drain, so
-that part of the RF current reaches the fold. The gate capacitance per node S is taken as
-the LO pin capacitance from the LO AC run, since each pin and each node S carry one on
-switch and one off switch. This is the model that landed.
+**Gain 1.0 to 1.3 dB low, unmet after three attempts.** With the loss at node S taken as
+the ratio of v(sp) at 2.402 GHz to v(sp) at 2 MHz, LO steered (0.750 at tt), the model
+gives 14.25 dB at tt against 15.37 dB on the transistors, and errors of -1.17, -1.26 and
+-0.96 dB at ss_cold, sf_cold and ff_hot. The node_probe bench shows where the current goes.
+With the LO running, the quad passes 0.506 of the transconductor's RF current to the IF,
+while at 240 MHz it passes 0.570, which the static steering curve predicts. The running
+quad therefore loses only 11 % at node S, against 28 % that the current probes read with
+the LO steered (0.717) and 20 % that v(sp) reads (0.797). A grounded capacitor added at sp
+and sn (200 and 400 fF) lowers the steered and the running figures in the same proportion,
+so a linear node capacitance behaves alike in both, and the difference lies in the
+switches' own charge. Three models were run:
+
+| Attempt | Node-S term                                                        | Gain error, worst corner |
+|---------|--------------------------------------------------------------------|--------------------------|
+| 1       | factor read at sp and sn, LO steered (the model that landed)       | -1.26 dB, sf_cold        |
+| 2       | explicit node S, a capacitor against a pair whose conductance follows the LO | -0.85 dB at tt, the only corner run |
+| 3       | half of the switches' gate capacitance at node S counted as not lost, with that capacitance measured on the schematic (237 fF at tt) | -0.66 dB, sf_cold (tt, ss_cold and sf_cold run) |
+
+A fourth variant, which took the LO pin capacitance (375 fF) for the gate capacitance,
+came within 0.38 dB, but the LO pin figure is not the capacitance at node S, and the
+variant was chosen by its agreement with the transient that it is compared with, so it was
+withdrawn. The row model_gain_match stays in signoff/pending with its best figure.
 
 **Switching voltage of 183 mV.** A tanh fitted to the static steering curve over +-0.6 V
 followed neither the steep middle nor the flat top, and a fit over the LO swing alone gave
@@ -199,22 +206,29 @@ node, i + i_shunt ln(i / i_cascode) = i_cascode - fold_gain i_switch. Its fit to
 sweep gives i_shunt = 16.5 uA at tt, which predicts a small-signal fold gain of 0.928
 against 0.923 measured. The cascode cuts off as the switch current passes its bias (R7).
 
-**IIP3 too high with the fold pole.** The fold node's pole (1.0 GHz, from v(na) over v(sp))
-filters the RF-rate currents that reach the cascode, and with it the model's IIP3 rose to
-+7.5 dBm at tt. The missing mechanism is at node S: the switch conductance grows with its
-current, so the share lost to the node capacitance falls as the current rises. The fit
-takes the exponent of that growth from node S against the transconductor current in the
-DC sweep (0.52 at tt, square law), and the model applies the loss to each side's
-instantaneous current. The model IIP3 is now +5.95, +4.23, +4.73 and +7.45 dBm against
-+5.52, +3.89, +3.16 and +6.67 dBm on the transistors.
+**IIP3 2.4 to 3.8 dB above the transistors.** The model gives +8.39, +6.29, +6.93 and
++9.81 dBm against +5.52, +3.89, +3.16 and +6.67 dBm on the transistors (tt, ss_cold,
+sf_cold, ff_hot), so it misses a mechanism. Part of it is the node-S shortfall above: the
+running quad sends 1.18 times the current that the model sends into the fold, whose bend
+grows as the square of that current, and this accounts for about 1.5 dB. The rest is
+distortion at the RF in the quad or at node S, which neither a DC sweep nor a steered AC
+run shows. A loss that shrank with the instantaneous switch current closed the gap, but it
+applied a phasor magnitude to an instantaneous current, which an explicit node S does not
+reproduce, so it was withdrawn. The comparison stays open in signoff/pending.
 
 **A node-S ripple current gave -2.2 dBm.** Charging the whole node-S capacitance with the
 static rise of sp as the LO steers drives about 0.85 mA at 4.8 GHz into the fold nodes and
 nearly cuts the cascodes off every cycle. Most of that capacitance is gate capacitance whose
 charge the LO supplies, so the ripple term was dropped.
 
-**Fits past the cascode cut-off.** In the copy with the planted fault the cascodes run at
-half their current, the one-pin sweep of +-30 % of the transconductor current ran past the
-cut-off, the switch went into triode, and the fitted exponent came out at -0.94, which the
-model refused. The transconductor and switch fits now keep the current change within half
-of the cascode current, and a fitted exponent that is not positive fails the run.
+**Fits past the cascode cut-off.** In the copy with a planted fault the cascodes run at a
+fraction of their current, and a one-pin sweep of +-30 % of the transconductor current ran
+past the cut-off, where M1's drain falls and its current bends. The transconductor fit now
+keeps the current change within 0.8 of the cascode current, over at most +-25 mV, and a
+quintic there gives gm1 to gm3 with the fit's residual printed.
+
+**Planted fault too weak.** The first model fault, a vcmref unit wired to the vgm stack,
+halved the cascode current and brought the model IIP3 to +0.48 dBm at ss_cold, which does
+not fail the row. The fault that landed gives the vcmref unit to the master diode, so
+vcmref falls to a third, and the model IIP3 falls to -2.20 dBm at ss_cold and -1.75 dBm at
+sf_cold.
