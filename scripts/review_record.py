@@ -60,8 +60,9 @@ HEADER = """\
 ## Review figures
 
 The figures below come from `make review` through `signoff sim`. The benches that read
-device currents (dcop, steer, noise_parts, node_probe) and the LO sweep run on the schematic of mixer_core, because
-extraction renumbers the devices. Every other bench runs on the extracted layout. The
+device currents (dcop, steer, noise_parts, node_probe) and the LO sweep run on the
+schematic of mixer_core, because extraction renumbers the devices and the sweep would take
+an hour extracted. Every other bench runs on the extracted layout. The
 operating point is that of one side with the LO at balance (currents in uA, gm in mS,
 voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
 the LO held static either fully steered (steered) or at balance (balanced), by block

@@ -4,8 +4,9 @@
 ## Review figures
 
 The figures below come from `make review` through `signoff sim`. The benches that read
-device currents (dcop, steer, noise_parts) run on the schematic of mixer_core, because
-extraction renumbers the devices. Every other bench runs on the extracted layout. The
+device currents (dcop, steer, noise_parts, node_probe) and the LO sweep run on the
+schematic of mixer_core, because extraction renumbers the devices and the sweep would take
+an hour extracted. Every other bench runs on the extracted layout. The
 operating point is that of one side with the LO at balance (currents in uA, gm in mS,
 voltages in V). Noise figures are output densities at 2 MHz in nV/rtHz with
 the LO held static either fully steered (steered) or at balance (balanced), by block
@@ -135,6 +136,27 @@ Conversion, bench conv:
 | vn_nv | 8.7 | 7.006 | 6.921 | 10.52 |
 | power_mw | 3.532 | 2.907 | 3.039 | 4.133 |
 | rf_in_mv | 10.41 | 10.42 | 10.41 | 10.37 |
+
+LO drive, bench lo_sweep:
+
+| Figure | tt |
+|---|---|
+| cg_lo_100mv_db | 7.841 |
+| cg_lo_150mv_db | 11.6 |
+| cg_lo_200mv_db | 13.93 |
+| cg_lo_250mv_db | 15.19 |
+| cg_lo_300mv_db | 15.87 |
+| cg_lo_400mv_db | 16.51 |
+| cg_lo_500mv_db | 16.8 |
+
+L3, bench node_probe:
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| node_loss_sp | 0.7965 | 0.8161 |
+| node_loss_probe | 0.7168 | 0.727 |
+| node_sp_error_db | 0.916 | 1.005 |
+| quad_conversion | 0.5063 | 0.4848 |
 
 ## Specification rows
 

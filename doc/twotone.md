@@ -3,10 +3,11 @@
 
 ## 1. Third-Order Intercept
 
-These are transistor runs of mixer_core in `signoff sim`, on the extracted netlist as each
-row names. Two tones at 2.402 and 2.405 GHz meet the 2.400 GHz LO, so the fundamentals leave
-at 2 and 5 MHz and the third-order products at 1 and 8 MHz. The tones are run at two levels
-5 dB apart.
+The transistor rows are runs of mixer_core in `signoff sim`, on the extracted netlist as
+each row names. The model rows run the Verilog-A model with the parameters that its fits
+took from the extracted core at the same corner, in the bench model_twotone. Two tones at
+2.402 and 2.405 GHz meet the 2.400 GHz LO, so the fundamentals leave at 2 and 5 MHz and the
+third-order products at 1 and 8 MHz. The tones are run at two levels 5 dB apart.
 
 The table gives each corner, with pairs of figures at the low and the high level. A tone's
 level is its differential peak voltage at the RF pins squared over 100 ohm, and the figure
@@ -14,9 +15,23 @@ given is the mean of the two tones in dB. Output levels are the differential pea
 pins in dBV. Each intercept is extrapolated from the low level, and IIP3 is the lower of the
 two. A corner that failed is recorded with the last line of its log.
 
-| Corner | Netlist | Tones (dBm) | Fund. 2 MHz (dBV) | Fund. 5 MHz (dBV) | IM3 1 MHz (dBV) | IM3 8 MHz (dBV) | Slope 1 MHz (dB/dB) | Slope 8 MHz (dB/dB) | IIP3 1 MHz (dBm) | IIP3 8 MHz (dBm) | IIP3 (dBm) |
+| Corner | Source | Tones (dBm) | Fund. 2 MHz (dBV) | Fund. 5 MHz (dBV) | IM3 1 MHz (dBV) | IM3 8 MHz (dBV) | Slope 1 MHz (dB/dB) | Slope 8 MHz (dB/dB) | IIP3 1 MHz (dBm) | IIP3 8 MHz (dBm) | IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | extracted | -29.66 / -24.64 | -24.29 / -19.29 | -24.30 / -19.31 | -94.64 / -79.45 | -94.78 / -79.58 | 3.03 | 3.03 | 5.52 | 5.58 | 5.52 |
 | ss_cold | extracted | -29.64 / -24.62 | -22.04 / -17.05 | -22.05 / -17.06 | -89.10 / -73.64 | -89.27 / -73.78 | 3.08 | 3.09 | 3.89 | 3.97 | 3.89 |
 | sf_cold | extracted | -29.65 / -24.63 | -21.82 / -16.84 | -21.84 / -16.85 | -87.44 / -71.70 | -87.56 / -71.80 | 3.14 | 3.14 | 3.16 | 3.21 | 3.16 |
 | ff_hot | extracted | -29.68 / -24.67 | -26.66 / -21.65 | -26.67 / -21.67 | -99.36 / -84.23 | -99.54 / -84.36 | 3.02 | 3.03 | 6.67 | 6.75 | 6.67 |
+| tt | model | -29.58 / -24.56 | -25.33 / -20.32 | -25.34 / -20.34 | -101.28 / -85.91 | -101.32 / -85.88 | 3.06 | 3.08 | 8.39 | 8.41 | 8.39 |
+| ss_cold | model | -29.57 / -24.55 | -23.13 / -18.13 | -23.15 / -18.14 | -95.02 / -79.61 | -94.86 / -79.60 | 3.07 | 3.04 | 6.37 | 6.29 | 6.29 |
+| sf_cold | model | -29.58 / -24.56 | -23.00 / -18.00 | -23.02 / -18.01 | -96.44 / -80.99 | -96.03 / -81.00 | 3.08 | 3.00 | 7.14 | 6.93 | 6.93 |
+| ff_hot | model | -29.60 / -24.59 | -27.54 / -22.53 | -27.55 / -22.54 | -106.46 / -90.85 | -106.38 / -90.73 | 3.11 | 3.12 | 9.86 | 9.81 | 9.81 |
+
+The model must follow the transistors within 2 dB in IIP3. The last table sets the two IIP3
+figures side by side at each corner that both ran.
+
+| Corner | Transistors (dBm) | Model (dBm) | Model less transistors (dB) | Within 2 dB |
+|---|---|---|---|---|
+| tt | 5.52 | 8.39 | +2.87 | no |
+| ss_cold | 3.89 | 6.29 | +2.40 | no |
+| sf_cold | 3.16 | 6.93 | +3.77 | no |
+| ff_hot | 6.67 | 9.81 | +3.14 | no |
