@@ -254,7 +254,7 @@ echo "r_cm $&r_cm" >> fit_sweep.txt
 
 * one pin, for the transconductor
 dc vsgl -0.35 0.35 0.5m
-wrdata fit_single.txt i(vrt) v(xdut.sp)
+wrdata fit_single.txt i(vrt)
 
 * both pins, for the fold
 dc vd -0.7 0.7 5m
@@ -455,7 +455,7 @@ def fit(folder, header, netlist):
     parameters["i_cascode"] = sweep["v_if"] / parameters["r_load"]
 
     # transconductor, over the span that the fold takes whole
-    offset, (current, node_voltage) = mixmeas.read_wrdata(os.path.join(folder, "fit_single.txt"), 2)
+    offset, (current,) = mixmeas.read_wrdata(os.path.join(folder, "fit_single.txt"), 1)
     current = current - np.interp(0.0, offset, current)
     span = live_span(offset, current, parameters["i_cascode"])
     parameters["gm1"], parameters["gm2"], parameters["gm3"], gm_residual = transconductor(
