@@ -232,3 +232,14 @@ halved the cascode current and brought the model IIP3 to +0.48 dBm at ss_cold, w
 not fail the row. The fault that landed gives the vcmref unit to the master diode, so
 vcmref falls to a third, and the model IIP3 falls to -2.20 dBm at ss_cold and -1.75 dBm at
 sf_cold.
+
+## 12. Crossed corners
+
+`make crossed` ran the short benches once at six corners that the locked ones do not cross
+(doc/crossed.md). Every transistor row held. The lowest conversion gain was 12.84 dB at
+ff_hot_low (ff, 85 C, 1.08 V) on the schematic, where the extracted core would be about
+0.46 dB lower, near 12.4 dB, so that corner has the least margin of any. The model's IM3
+slope rows missed at ss_hot_low (3.52 and 3.36), where the model's products at -30 dBm lie
+near 115 dB below the fundamentals and two mechanisms of opposite sign nearly cancel, so
+the two-level slope is not that of a cubic. The model IIP3 there is +13.5 dBm, far from its
+limit, and nothing was changed for it.
