@@ -240,7 +240,7 @@ sf_cold.
 ff_hot_low (ff, 85 C, 1.08 V) on the schematic, where the extracted core would be about
 0.46 dB lower, near 12.4 dB, so that corner has the least margin of any. The model's IM3
 slope rows missed at ss_hot_low (3.52 and 3.36). There the model's products at -30 dBm
-are -115 dBV, 88 dB below the fundamentals and 11 dB above the floor, and the rise between
+are -115 dBV, 87 dB below the fundamentals and 11 dB above the floor, and the rise between
 the two levels is not that of a cubic, probably because the transconductor's gm3 and the
 fold's bend nearly cancel. The model IIP3 there is +13.5 dBm from the low level and
 +12.7 dBm from the high level, far from its limit, and nothing was changed for it.
