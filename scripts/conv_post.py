@@ -18,6 +18,13 @@ def conversion(time, ifp, ifn, rfp, rfn):
     return inp, mixmeas.sine_amplitude(time, ifp - ifn, IF_HZ) / inp
 
 
+def gain_db(path):
+    """Conversion gain in dB of a wrdata file of ifp, ifn, rfp and rfn."""
+    time, signals = mixmeas.read_wrdata(path, 4)
+    time, ifp, ifn, rfp, rfn = mixmeas.select(time, *WINDOW, *signals)
+    return 20 * math.log10(conversion(time, ifp, ifn, rfp, rfn)[1])
+
+
 def conv_figures(vdd, time, ifp, ifn, rfp, rfn, i_vdd, i_rt, density):
     time, ifp, ifn, rfp, rfn, i_vdd, i_rt = mixmeas.select(
         time, *WINDOW, ifp, ifn, rfp, rfn, i_vdd, i_rt)

@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    Model against the transistors, and the model's two-tone
 # ----------------------------------------------------------------------------
-import math
 import os
 import sys
 
@@ -54,18 +53,11 @@ def model_twotone_deck(card):
             ".endc\n.end\n")
 
 
-def gain_db(folder, table):
-    time, signals = mixmeas.read_wrdata(os.path.join(folder, table), 4)
-    time, ifp, ifn, rfp, rfn = mixmeas.select(time, *conv_post.WINDOW, *signals)
-    _, gain = conv_post.conversion(time, ifp, ifn, rfp, rfn)
-    return 20 * math.log10(gain)
-
-
 def gain_match(folder, header, netlist, card):
     model_fit.simulate(folder, "conv_transistor", transistor_conv_deck(header, netlist))
     model_fit.simulate(folder, "conv_model", model_conv_deck(card))
-    transistor = gain_db(folder, "conv_transistor.txt")
-    model = gain_db(folder, "conv_model.txt")
+    transistor = conv_post.gain_db(os.path.join(folder, "conv_transistor.txt"))
+    model = conv_post.gain_db(os.path.join(folder, "conv_model.txt"))
     return {"cg_transistor_db": transistor, "cg_model_db": model,
             "cg_error_db": abs(model - transistor)}
 

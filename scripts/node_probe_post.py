@@ -5,10 +5,7 @@ import math
 import os
 
 import mixmeas
-
-RF_HZ = 2.402e9
-IF_HZ = 2.0e6
-WINDOW = (0.1e-6, 0.6e-6)
+from conv_post import IF_HZ, RF_HZ, WINDOW
 
 
 def read_ac(path):

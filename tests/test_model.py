@@ -9,6 +9,7 @@ import sys
 import numpy as np
 import pytest
 
+import conv_post
 import mixmeas
 import model_bench
 import model_fit
@@ -213,7 +214,7 @@ def conv_table(path, gain, phase=0.7):
 
 def test_gain_db_known_gain(tmp_path):
     conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
-    assert model_bench.gain_db(str(tmp_path), "conv.txt") == pytest.approx(15.0, abs=0.01)
+    assert conv_post.gain_db(str(tmp_path / "conv.txt")) == pytest.approx(15.0, abs=0.01)
 
 
 @pytest.mark.parametrize("transistor, model", [(15.4, 15.1), (15.1, 15.4)])
@@ -230,7 +231,7 @@ def test_gain_error_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, transis
 def test_gain_db_garbled_table_fails(tmp_path):
     (tmp_path / "conv.txt").write_text("0 0.1 0 0.2\n1e-9 x 1e-9 0.3\n")
     with pytest.raises(mixmeas.MeasurementError):
-        model_bench.gain_db(str(tmp_path), "conv.txt")
+        conv_post.gain_db(str(tmp_path / "conv.txt"))
 
 
 def test_bench_without_signoff_environment_fails(tmp_path):
