@@ -87,19 +87,29 @@ def select(time, start, stop, *signals):
     return (time[keep],) + tuple(signal[keep] for signal in signals)
 
 
-def sine_amplitude(time, signal, frequency):
-    """Peak amplitude of the component at frequency, by least squares.
+def phasor(time, signal, frequency, trend=False):
+    """Complex amplitude P of the component at frequency, signal about
+    Re(P exp(j 2 pi f t)), by least squares with an offset and, where asked,
+    a linear drift.
 
     The samples may be unevenly spaced, as ngspice writes them.
     """
-    if len(time) < 4:
-        raise MeasurementError("sine fit needs four samples or more")
-    phase = 2 * math.pi * frequency * (time - time[0])
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    if len(time) < 5:
+        raise MeasurementError("sine fit needs five samples or more")
+    phase = 2 * math.pi * frequency * time
+    columns = [np.cos(phase), -np.sin(phase), np.ones_like(time)]
+    if trend:
+        columns.append((time - time.mean()) / (time[-1] - time[0]))
+    basis = np.column_stack(columns)
     coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
-    if rank < 3:
+    if rank < len(columns):
         raise MeasurementError(f"sine fit at {frequency} Hz is singular")
-    return float(math.hypot(coefficients[0], coefficients[1]))
+    return complex(coefficients[0], coefficients[1])
+
+
+def sine_amplitude(time, signal, frequency):
+    """Peak amplitude of the component at frequency, by least squares."""
+    return abs(phasor(time, signal, frequency))
 
 
 def time_mean(time, signal):

@@ -10,17 +10,22 @@ import model_fit
 import twotone
 
 # conv.sp and twotone.sp drive levels; 19.6 mV is 5 dB above 11 mV at the pins
-CONV_PARAMS = ".param flo=2.400e9 frf=2.402e9 alo=0.3 arf=11m\n"
 TWOTONE_PARAMS = ".param flo=2.400e9 f1=2.402e9 f2=2.405e9 alo=0.3 arf=11m\n"
 ARF_HIGH = "19.6m"
+LO_AMPLITUDES = (0.24, 0.36)
 LOADS = "cifp ifp 0 1p\ncifn ifn 0 1p\n"
 MODEL = "nmix rfp rfn lop lon ifp ifn 0 mixer_fit\n"
 CORE = "xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core\n"
 CONV_SAVE = "v(ifp) v(ifn) v(rfp) v(rfn)"
+MODES = ("model", "model_twotone", "model_running", "model_lo")
 
 
 def include(name):
     return f".include {model_fit.ROOT}/benches/{name}\n"
+
+
+def conv_params(amplitude):
+    return f".param flo=2.400e9 frf=2.402e9 alo={amplitude:g} arf=11m\n"
 
 
 def conv_control(table):
@@ -31,15 +36,15 @@ def conv_control(table):
             ".endc\n.end\n")
 
 
-def transistor_conv_deck(header, netlist):
+def transistor_conv_deck(header, netlist, table="conv_transistor.txt", amplitude=0.3):
     # the extracted core first, so no schematic copy can take its place
     return (model_fit.deck_head("Conversion transient, extracted core", header, netlist)
-            + CONV_PARAMS + include("conv_drive.inc") + CORE + conv_control("conv_transistor.txt"))
+            + conv_params(amplitude) + include("conv_drive.inc") + CORE + conv_control(table))
 
 
-def model_conv_deck(card):
-    return ("* Conversion transient, model\n" + CONV_PARAMS + include("conv_drive.inc")
-            + LOADS + MODEL + card + conv_control("conv_model.txt"))
+def model_conv_deck(card, table="conv_model.txt", amplitude=0.3):
+    return ("* Conversion transient, model\n" + conv_params(amplitude) + include("conv_drive.inc")
+            + LOADS + MODEL + card + conv_control(table))
 
 
 def model_twotone_deck(card):
@@ -53,35 +58,82 @@ def model_twotone_deck(card):
             ".endc\n.end\n")
 
 
-def gain_match(folder, header, netlist, card):
-    model_fit.simulate(folder, "conv_transistor", transistor_conv_deck(header, netlist))
+def gain_figures(folder, suffix=""):
+    transistor = conv_post.gain_db(os.path.join(folder, f"conv_transistor{suffix}.txt"))
+    model = conv_post.gain_db(os.path.join(folder, f"conv_model{suffix}.txt"))
+    return {f"cg_transistor{suffix}_db": transistor, f"cg_model{suffix}_db": model,
+            f"cg_error{suffix}_db": abs(model - transistor)}
+
+
+def fit_beside(folder, header, netlist, *runs):
+    """Model fits with transistor runs beside them; the runs need no fit."""
+    fitted, *_ = model_fit.together(lambda: model_fit.fit(folder, header, netlist), *runs)
+    parameters, checks = fitted
+    model_fit.print_parameters(parameters, checks)
+    return model_fit.model_card(parameters)
+
+
+def gain_match(folder, header, netlist):
+    card = fit_beside(folder, header, netlist, lambda: model_fit.simulate(
+        folder, "conv_transistor", transistor_conv_deck(header, netlist)))
     model_fit.simulate(folder, "conv_model", model_conv_deck(card))
-    transistor = conv_post.gain_db(os.path.join(folder, "conv_transistor.txt"))
-    model = conv_post.gain_db(os.path.join(folder, "conv_model.txt"))
-    return {"cg_transistor_db": transistor, "cg_model_db": model,
-            "cg_error_db": abs(model - transistor)}
+    return gain_figures(folder)
 
 
-def model_twotone(folder, card):
+def lo_amplitudes(folder, header, netlist):
+    """Gain of model and transistors at LO amplitudes away from the 300 mV
+    of the fits, where the split of the core between node S and steering
+    shows."""
+    def transistor(amplitude):
+        name = f"conv_transistor_{amplitude * 1e3:.0f}mv"
+        return lambda: model_fit.simulate(folder, name, transistor_conv_deck(
+            header, netlist, f"{name}.txt", amplitude))
+
+    card = fit_beside(folder, header, netlist, *(transistor(value) for value in LO_AMPLITUDES))
+    figures = {}
+    for amplitude in LO_AMPLITUDES:
+        suffix = f"_{amplitude * 1e3:.0f}mv"
+        model_fit.simulate(folder, f"conv_model{suffix}",
+                           model_conv_deck(card, f"conv_model{suffix}.txt", amplitude))
+        figures.update(gain_figures(folder, suffix))
+    return figures
+
+
+def running_lengths(folder, header, netlist):
+    """Short running runs against full ones at the conv bench's 2 MHz."""
+    model_fit.write_spiceinit(folder)
+    (bias, sweep), *_ = model_fit.together(
+        lambda: model_fit.steered_runs(folder, header, netlist),
+        lambda: model_fit.running_runs(folder, header, netlist, model_fit.SHORT),
+        lambda: model_fit.running_runs(folder, header, netlist, model_fit.FULL))
+    frequency, (z_re, z_im) = mixmeas.read_wrdata(os.path.join(folder, "fit_zout.txt"), 2)
+    network = model_fit.output_network(frequency, z_re, z_im, sweep["r_cm"])
+    capacitance = network["c_out"] + model_fit.IF_LOAD
+    figures = {}
+    for plan in (model_fit.SHORT, model_fit.FULL):
+        core, transfer = model_fit.running_figures(folder, plan, network["r_side"], capacitance)
+        figures[f"core_{plan.label}_ms"] = core * 1e3
+        figures[f"fold_{plan.label}_ohm"] = transfer
+    figures["core_error_pct"] = 100 * (figures["core_short_ms"] / figures["core_full_ms"] - 1)
+    figures["fold_error_pct"] = 100 * (figures["fold_short_ohm"] / figures["fold_full_ohm"] - 1)
+    return figures
+
+
+def model_twotone(folder, header, netlist):
+    card = fit_beside(folder, header, netlist)
+    print("note: output levels are dBV of the differential peak amplitude")
     model_fit.simulate(folder, "model_twotone", model_twotone_deck(card))
     low, high = (twotone.read_level(folder, "model_twotone", name) for name in twotone.LEVELS)
     return twotone.twotone_figures(low, high)
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "model_twotone"):
-        raise mixmeas.MeasurementError("usage: model_bench.py model|model_twotone")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        raise mixmeas.MeasurementError(f"usage: model_bench.py {'|'.join(MODES)}")
     folder, header, netlist = model_fit.environment()
-    parameters, checks = model_fit.fit(folder, header, netlist)
-    model_fit.print_parameters(parameters, checks)
-    card = model_fit.model_card(parameters)
-
-    if sys.argv[1] == "model":
-        figures = gain_match(folder, header, netlist, card)
-    else:
-        print("note: output levels are dBV of the differential peak amplitude")
-        figures = model_twotone(folder, card)
-    for name, value in figures.items():
+    bench = {"model": gain_match, "model_twotone": model_twotone,
+             "model_running": running_lengths, "model_lo": lo_amplitudes}[sys.argv[1]]
+    for name, value in bench(folder, header, netlist).items():
         print(f"{name} = {value:.4f}")
 
 

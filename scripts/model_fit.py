@@ -1,10 +1,13 @@
 # ----------------------------------------------------------------------------
 # model_fit.py    Model parameters from block runs at one corner
 # ----------------------------------------------------------------------------
+import cmath
+import collections
 import math
 import os
 import re
 import subprocess
+from concurrent import futures
 
 import numpy as np
 from scipy import optimize
@@ -23,6 +26,14 @@ STEER_COUNT = 73
 STEER_STATES = " ".join(f"{-0.36 + 0.01 * k:.3f}" for k in range(STEER_COUNT))
 GM_SPAN = 0.025             # widest pin span of the transconductor fit
 POLE_BAND = (10e6, 200e6)   # output capacitance read here, below the fold poles
+
+# running-LO block runs: the conv bench's LO and RF level, 20 uA per fold node
+RUN_LO_AMPLITUDE = 0.3
+RUN_RF_AMPLITUDE = 11e-3
+TEST_CURRENT = 20e-6
+Plan = collections.namedtuple("Plan", "label rf_hz if_hz settle window")
+SHORT = Plan("short", 2.410e9, 10e6, 30e-9, 100e-9)
+FULL = Plan("full", RF_HZ, 2e6, 0.1e-6, 0.5e-6)
 
 SCHEMATIC_INSTANCE = re.compile(r"^\s*x(gm|quad|fold|cmfb|bias)\s", re.IGNORECASE | re.MULTILINE)
 # a singular matrix warning at the operating point names the floating gates of
@@ -104,6 +115,14 @@ def simulate(folder, name, deck):
     if status != 0 or found:
         reason = found.group(0).strip() if found else f"exit status {status}"
         raise mixmeas.MeasurementError(f"{name}.sp: {reason} (see {name}.log)")
+
+
+def together(*jobs):
+    """Run independent jobs (functions of no argument) side by side, each
+    one ngspice process at a time, and return their results in order."""
+    with futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        running = [pool.submit(job) for job in jobs]
+        return [job.result() for job in running]
 
 
 def read_values(path, names):
@@ -262,6 +281,64 @@ wrdata fit_diff.txt v(ifp) v(ifn)
 .endc
 .end
 """
+
+
+def running_drive(plan, rf_amplitude):
+    return f"""
+vrf rfa rfb dc 0 sin(0 {rf_amplitude} {plan.rf_hz})
+rrfp rfa rfp 50
+rrfn rfb rfn 50
+vlo loa lob dc 0 sin(0 {RUN_LO_AMPLITUDE} {LO_HZ})
+rlop loa lop 50
+rlon lob lon 50
+xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core
+"""
+
+
+def running_tran(plan, table, vectors):
+    stop = plan.settle + plan.window
+    return (f"save {vectors}\n"
+            f"tran 10p {stop:.6g} 0 10p\n"
+            f"wrdata {table} {vectors}\n"
+            ".endc\n.end\n")
+
+
+def core_running_deck(header, netlist, plan):
+    """Fold nodes held at their operating voltage, RF driven, LO running."""
+    vectors = "i(vholda) i(vholdb) v(rfp) v(rfn)"
+    return (deck_head("Model fits: switching core, LO running, fold nodes held", header, netlist)
+            + running_drive(plan, RUN_RF_AMPLITUDE) + """
+* holds, closed once the operating point has set their voltage
+vholda holda 0 0
+rholda holda xdut.na 1g
+vholdb holdb 0 0
+rholdb holdb xdut.nb 1g
+
+.control
+op
+let hold_a = v(xdut.na)
+let hold_b = v(xdut.nb)
+alter vholda dc = $&hold_a
+alter vholdb dc = $&hold_b
+* 10 mOhm, because a 1 mOhm hold makes every LU factorisation about 15 times slower
+alter rholda 10m
+alter rholdb 10m
+""" + running_tran(plan, f"run_core_{plan.label}.txt", vectors))
+
+
+def fold_running_deck(header, netlist, plan):
+    """Differential test current into the fold nodes, RF idle, LO running."""
+    vectors = "v(ifp) v(ifn) i(vproba) i(vprobb)"
+    return (deck_head("Model fits: fold, LO running, test current", header, netlist)
+            + running_drive(plan, 0) + f"""
+* test current into na and out of nb, each read by its probe
+itesta 0 testa dc 0 sin(0 {TEST_CURRENT} {plan.if_hz})
+vproba testa xdut.na 0
+itestb testb 0 dc 0 sin(0 {TEST_CURRENT} {plan.if_hz})
+vprobb testb xdut.nb 0
+
+.control
+""" + running_tran(plan, f"run_fold_{plan.label}.txt", vectors))
 
 
 def model_card(parameters):
@@ -426,19 +503,86 @@ def fold_points(single_offset, single_current, diff_offset, ifp, ifn,
     return np.concatenate([switch_a, switch_b]), np.concatenate([out_a, out_b])
 
 
+def core_transconductance(time, hold_a, hold_b, rfp, rfn, plan):
+    """IF current between the held fold nodes over the differential RF
+    voltage at the pins, over the plan's window."""
+    time, hold_a, hold_b, rfp, rfn = mixmeas.select(
+        time, plan.settle, plan.settle + plan.window, hold_a, hold_b, rfp, rfn)
+    current = abs(mixmeas.phasor(time, hold_a - hold_b, plan.if_hz, trend=True))
+    voltage = abs(mixmeas.phasor(time, rfp - rfn, plan.rf_hz))
+    if not voltage > 0:
+        raise mixmeas.MeasurementError("no RF at the pins")
+    return current / voltage
+
+
+def fold_transimpedance(time, ifp, ifn, probe_a, probe_b, plan, r_side, capacitance):
+    """Differential IF voltage over the differential test current, with the
+    output pole of r_side and capacitance taken out.  Current into na must
+    raise ifp, or the probes or the fold are wired wrongly."""
+    time, ifp, ifn, probe_a, probe_b = mixmeas.select(
+        time, plan.settle, plan.settle + plan.window, ifp, ifn, probe_a, probe_b)
+    current = mixmeas.phasor(time, probe_a - probe_b, plan.if_hz, trend=True)
+    if not abs(current) > 0:
+        raise mixmeas.MeasurementError("no test current in the fold nodes")
+    ratio = mixmeas.phasor(time, ifp - ifn, plan.if_hz, trend=True) / current
+    ratio *= 1 + 2j * math.pi * plan.if_hz * r_side * capacitance
+    if abs(cmath.phase(ratio)) > math.pi / 4:
+        raise mixmeas.MeasurementError(
+            f"the IF voltage is {math.degrees(cmath.phase(ratio)):.0f} degrees from the test current")
+    return abs(ratio)
+
+
+def running_parameters(core, transfer, parameters, swing, r_side):
+    """node_loss and i_shunt that make the model's core and fold, with the LO
+    running, equal the measured core transconductance and fold
+    transimpedance."""
+    half_fundamental = 0.5 * parameters["gm1"] * fundamental(
+        lambda v: np.tanh(v / parameters["v_sw"]), swing)
+    node_loss = core / half_fundamental
+    if not 0 < node_loss <= 1:
+        raise mixmeas.MeasurementError(
+            f"the running core passes {node_loss:.3f} of the steered transconductor")
+    i_shunt = parameters["i_cascode"] * (parameters["fold_gain"] * r_side / transfer - 1)
+    if not i_shunt > 0:
+        raise mixmeas.MeasurementError(
+            f"the running fold passes more than its steered share ({transfer:.1f} ohm)")
+    return {"node_loss": node_loss, "i_shunt": i_shunt}
+
+
 # ============================================================================
 # All fits at one corner
 # ============================================================================
 
-def fit(folder, header, netlist):
-    write_spiceinit(folder)
-
+def steered_runs(folder, header, netlist):
     simulate(folder, "fit_bias", bias_deck(header, netlist))
     bias = read_values(os.path.join(folder, "fit_bias.txt"),
                        ["v_rf", "v_lo", "v_lo_diff", "v_ctl", "sp_if", "sn_if", "sp_rf",
                         "sn_rf", "g_rf", "b_rf", "gain_if", "g_lo", "b_lo"])
     simulate(folder, "fit_sweep", sweep_deck(header, netlist, bias["v_rf"], bias["v_ctl"]))
     sweep = read_values(os.path.join(folder, "fit_sweep.txt"), ["v_if", "i_gm", "r_cm"])
+    return bias, sweep
+
+
+def running_runs(folder, header, netlist, plan):
+    """Both running-LO runs side by side; their tables stay in the folder."""
+    together(lambda: simulate(folder, f"run_core_{plan.label}",
+                              core_running_deck(header, netlist, plan)),
+             lambda: simulate(folder, f"run_fold_{plan.label}",
+                              fold_running_deck(header, netlist, plan)))
+
+
+def running_figures(folder, plan, r_side, capacitance):
+    """Core transconductance and fold transimpedance from the running runs."""
+    time, signals = mixmeas.read_wrdata(os.path.join(folder, f"run_core_{plan.label}.txt"), 4)
+    core = core_transconductance(time, *signals, plan)
+    time, signals = mixmeas.read_wrdata(os.path.join(folder, f"run_fold_{plan.label}.txt"), 4)
+    return core, fold_transimpedance(time, *signals, plan, r_side, capacitance)
+
+
+def fit(folder, header, netlist, plan=SHORT):
+    write_spiceinit(folder)
+    (bias, sweep), _ = together(lambda: steered_runs(folder, header, netlist),
+                                lambda: running_runs(folder, header, netlist, plan))
 
     parameters = {"v_rf": bias["v_rf"], "v_lo": bias["v_lo"]}
 
@@ -473,9 +617,6 @@ def fit(folder, header, netlist):
     swing = lo_swing(parameters["r_lo"], parameters["c_lo"])
     parameters["v_sw"], peak_gain = steering(table[:, 0], table[:, 2], swing)
 
-    # node S, read at sp and sn only
-    parameters["node_loss"] = 0.5 * (bias["sp_rf"] / bias["sp_if"] + bias["sn_rf"] / bias["sn_if"])
-
     # fold: small-signal gain from the steering fit, curvature and knee from
     # the sweeps, pole from the fold node against node S
     small_signal_gain = peak_gain / (parameters["gm1"] * network["r_side"])
@@ -484,11 +625,26 @@ def fit(folder, header, netlist):
     switch, output = fold_points(offset, current, diff_offset, ifp, ifn, steer,
                                  parameters["r_load"], parameters["r_sense"])
     stage = fold(switch, output, parameters["i_cascode"], small_signal_gain)
-    parameters.update({key: stage[key] for key in ("fold_gain", "i_shunt", "i_knee", "round_knee")})
+    parameters.update({key: stage[key] for key in ("fold_gain", "i_knee", "round_knee")})
     frequency, (ratio,) = mixmeas.read_wrdata(os.path.join(folder, "fit_fold.txt"), 1)
     parameters["f_fold"] = fold_pole(frequency, ratio)
 
-    checks = {"fit_lo_swing_v": swing,
+    # the running runs set the core's share past node S and the fold's shunt
+    core, transfer = running_figures(folder, plan, network["r_side"],
+                                     parameters["c_out"] + IF_LOAD)
+    parameters.update(running_parameters(core, transfer, parameters, swing, network["r_side"]))
+
+    # steered readings, kept as cross-checks
+    steered_loss = 0.5 * (bias["sp_rf"] / bias["sp_if"] + bias["sn_rf"] / bias["sn_if"])
+    steered_transfer = small_signal_gain * network["r_side"]
+    half_fundamental = core / parameters["node_loss"]
+    checks = {"fit_core_running_ms": core * 1e3,
+              "fit_core_steered_ms": steered_loss * half_fundamental * 1e3,
+              "fit_fold_running_ohm": transfer,
+              "fit_fold_steered_ohm": steered_transfer,
+              "fit_node_loss_steered": steered_loss,
+              "fit_i_shunt_steered_ua": stage["i_shunt"] * 1e6,
+              "fit_lo_swing_v": swing,
               "fit_gain_if_steered": abs(bias["gain_if"]),
               "fit_gain_peak": peak_gain,
               "fit_fold_gain_small_signal": small_signal_gain,

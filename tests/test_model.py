@@ -218,11 +218,10 @@ def test_gain_db_known_gain(tmp_path):
 
 
 @pytest.mark.parametrize("transistor, model", [(15.4, 15.1), (15.1, 15.4)])
-def test_gain_error_is_a_magnitude_in_both_orders(tmp_path, monkeypatch, transistor, model):
+def test_gain_error_is_a_magnitude_in_both_orders(tmp_path, transistor, model):
     conv_table(tmp_path / "conv_transistor.txt", 10 ** (transistor / 20))
     conv_table(tmp_path / "conv_model.txt", 10 ** (model / 20))
-    monkeypatch.setattr(model_fit, "simulate", lambda *arguments: None)
-    figures = model_bench.gain_match(str(tmp_path), "header", "netlist", "card")
+    figures = model_bench.gain_figures(str(tmp_path))
     assert figures["cg_transistor_db"] == pytest.approx(transistor, abs=0.01)
     assert figures["cg_model_db"] == pytest.approx(model, abs=0.01)
     assert figures["cg_error_db"] == pytest.approx(0.3, abs=0.01)
@@ -252,3 +251,86 @@ def test_bench_with_a_schematic_netlist_fails(tmp_path):
     assert result.returncode == 1
     assert "schematic instance xgm" in result.stderr
 
+
+
+# ============================================================================
+# Running-LO runs
+# ============================================================================
+
+def running_time(plan, count=60000):
+    return np.sort(np.random.default_rng(5).uniform(0, plan.settle + plan.window, count))
+
+
+def test_core_transconductance_known_current():
+    plan = model_fit.SHORT
+    time = running_time(plan)
+    rf = 0.011 * np.sin(2 * math.pi * plan.rf_hz * time + 0.3)
+    signal = 0.011 * 4.3e-3 * np.cos(2 * math.pi * plan.if_hz * time - 1.1)
+    ripple = 0.2e-3 * np.sin(2 * math.pi * 2 * model_fit.LO_HZ * time)
+    drift = 1e-6 * time / plan.window
+    hold_a = 1.1e-3 + signal / 2 + ripple + drift
+    hold_b = 1.1e-3 - signal / 2 + ripple - drift
+    core = model_fit.core_transconductance(time, hold_a, hold_b, 0.51 + rf / 2, 0.51 - rf / 2, plan)
+    assert core == pytest.approx(4.3e-3, rel=1e-2)
+
+
+def fold_table(plan, transfer, sign, r_side=1640.0, capacitance=1.1e-12):
+    time = running_time(plan)
+    test = sign * 20e-6 * np.sin(2 * math.pi * plan.if_hz * time)
+    pole = 1 / (1 + 2j * math.pi * plan.if_hz * r_side * capacitance)
+    phasor = transfer * pole * 2 * sign * 20e-6 * -1j
+    out = np.real(phasor * np.exp(2j * math.pi * plan.if_hz * time))
+    return time, 0.37 + out / 2, 0.37 - out / 2, test, -test
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_fold_transimpedance_known_transfer_both_signs(sign):
+    plan = model_fit.SHORT
+    figure = model_fit.fold_transimpedance(*fold_table(plan, 1371.0, sign), plan, 1640.0, 1.1e-12)
+    assert figure == pytest.approx(1371.0, rel=1e-2)
+
+
+def test_fold_transimpedance_with_swapped_output_fails():
+    plan = model_fit.SHORT
+    time, ifp, ifn, probe_a, probe_b = fold_table(plan, 1371.0, 1)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.fold_transimpedance(time, ifn, ifp, probe_a, probe_b, plan, 1640.0, 1.1e-12)
+
+
+def test_fold_transimpedance_without_test_current_fails():
+    plan = model_fit.SHORT
+    time, ifp, ifn, probe_a, _ = fold_table(plan, 1371.0, 1)
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.fold_transimpedance(time, ifp, ifn, 0 * probe_a, 0 * probe_a, plan, 1640.0, 1.1e-12)
+
+
+def test_running_parameters_reproduce_the_runs():
+    parameters = {"gm1": 8e-3, "v_sw": 0.14, "i_cascode": 213e-6, "fold_gain": 0.99}
+    swing, r_side = 0.286, 1641.0
+    result = model_fit.running_parameters(4.29e-3, 1371.0, parameters, swing, r_side)
+    core = result["node_loss"] * 0.5 * 8e-3 * model_fit.fundamental(lambda v: np.tanh(v / 0.14), swing)
+    transfer = 0.99 * 213e-6 / (213e-6 + result["i_shunt"]) * r_side
+    assert core == pytest.approx(4.29e-3, rel=1e-9)
+    assert transfer == pytest.approx(1371.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("core, transfer", [(9e-3, 1371.0), (4.29e-3, 1700.0)])
+def test_running_parameters_out_of_range_fail(core, transfer):
+    parameters = {"gm1": 8e-3, "v_sw": 0.14, "i_cascode": 213e-6, "fold_gain": 0.99}
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.running_parameters(core, transfer, parameters, 0.286, 1641.0)
+
+
+def test_running_figures_missing_table_fails(tmp_path):
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.running_figures(str(tmp_path), model_fit.SHORT, 1640.0, 1.1e-12)
+
+
+def test_running_figures_garbled_table_fails(tmp_path):
+    plan = model_fit.SHORT
+    time, ifp, ifn, probe_a, probe_b = fold_table(plan, 1371.0, 1)
+    rows = np.column_stack([value for column in (ifp, ifn, probe_a, probe_b) for value in (time, column)])
+    np.savetxt(tmp_path / "run_fold_short.txt", rows)
+    (tmp_path / "run_core_short.txt").write_text("0 1e-3 0 1e-3 0 0.5\n1e-9 x 1e-9 1e-3 1e-9 0.5\n")
+    with pytest.raises(mixmeas.MeasurementError):
+        model_fit.running_figures(str(tmp_path), plan, 1640.0, 1.1e-12)
