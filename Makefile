@@ -63,13 +63,15 @@ review: setup layout model
 	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
 	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/lo $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
 
-# transistor and model two-tone at every corner, the former too long for CI;
+# transistor and model two-tone at every corner, the former too long for CI,
+# and model against transistors at LO amplitudes away from the fits;
 # failures are recorded too
 TWOTONE := build/twotone
 twotone: setup layout model
 	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/transistor
 	-signoff sim signoff/mixer.toml model_twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/model
-	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model
+	-signoff sim signoff/mixer.toml model_lo --corner tt,sf_cold -j 2 --out $(TWOTONE)/lo
+	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/lo
 
 # crossed corners, run once outside CI; failures are recorded too
 CROSSED := build/crossed

@@ -12,7 +12,7 @@ import twotone
 # conv.sp and twotone.sp drive levels; 19.6 mV is 5 dB above 11 mV at the pins
 TWOTONE_PARAMS = ".param flo=2.400e9 f1=2.402e9 f2=2.405e9 alo=0.3 arf=11m\n"
 ARF_HIGH = "19.6m"
-LO_AMPLITUDES = (0.24, 0.36)
+LO_AMPLITUDES = (0.24, 0.30, 0.36)
 LOADS = "cifp ifp 0 1p\ncifn ifn 0 1p\n"
 MODEL = "nmix rfp rfn lop lon ifp ifn 0 mixer_fit\n"
 CORE = "xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core\n"

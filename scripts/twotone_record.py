@@ -9,6 +9,8 @@ import textwrap
 from review_record import CORNER_ORDER, figures
 
 BENCHES = {"extracted": "twotone", "model": "model_twotone"}
+LO_BENCH = "model_lo"
+LO_AMPLITUDES_MV = (240, 300, 360)
 
 # column heading, figure at the low level, figure at the high level
 COLUMNS = [
@@ -108,7 +110,41 @@ def corners_of(bench_dir):
     return corners
 
 
-def main(output, transistor_root, model_root):
+LO_TEXT = ("The model's fits are taken with the LO at its specified 300 mV, where the running "
+           "runs fix the product of the core's share past node S and the steering. How the "
+           "model splits that product shows only away from 300 mV, so the bench model_lo runs "
+           "the conversion transient of the extracted core and of the model at LO amplitudes "
+           "of 240, 300 and 360 mV with the fits of 300 mV, at the corners below. A corner "
+           "that failed is recorded with the last line of its log.")
+
+
+def lo_rows(root):
+    """Gain of transistors and model at each LO amplitude, a row each."""
+    bench_dir = os.path.join(root, "spec", LO_BENCH)
+    rows = ["| Corner | LO (mV) | Transistors (dB) | Model (dB) | Model less transistors (dB) |",
+            "|---|---|---|---|---|"]
+    measured = 0
+    for corner in corners_of(bench_dir):
+        folder = os.path.join(bench_dir, corner)
+        if corner not in ("tt", "sf_cold") and not os.path.isdir(folder):
+            continue
+        found = figures(folder) if os.path.isdir(folder) else {}
+        for amplitude in LO_AMPLITUDES_MV:
+            transistor = found.get(f"cg_transistor_{amplitude}mv_db")
+            model = found.get(f"cg_model_{amplitude}mv_db")
+            if transistor is None or model is None:
+                reason = failure(folder) if not found else f"printed no gain at {amplitude} mV"
+                rows.append(f"| {corner} | {amplitude} | failed: {reason.replace('|', '/')} | | |")
+                continue
+            measured += 1
+            rows.append(f"| {corner} | {amplitude} | {transistor:.2f} | {model:.2f} | "
+                        f"{model - transistor:+.2f} |")
+    if not measured:
+        sys.exit(f"twotone_record: no corner in {bench_dir} printed its gains")
+    return rows
+
+
+def main(output, transistor_root, model_root, lo_root):
     rows, kinds, intercepts = [], [], {}
     for source, root in (("extracted", transistor_root), ("model", model_root)):
         bench = BENCHES[source]
@@ -136,6 +172,7 @@ def main(output, transistor_root, model_root):
             comparison.append(f"| {corner} | {transistor:.2f} | {model:.2f} | "
                               f"{model - transistor:+.2f} | "
                               f"{'yes' if abs(model - transistor) <= 2 else 'no'} |")
+    lo = lo_rows(lo_root)
     with open(output, "w") as handle:
         handle.write(TITLE)
         for paragraph in (source_sentence(kinds) + " " + MODEL + " " + DESIGN, TABLE):
@@ -144,9 +181,12 @@ def main(output, transistor_root, model_root):
         handle.write("\n".join([heading, rule] + rows) + "\n")
         handle.write("\n" + textwrap.fill(COMPARE, 92) + "\n\n")
         handle.write("\n".join(comparison) + "\n")
+        handle.write("\n## 2. Gain Away from the Fitted LO Amplitude\n\n")
+        handle.write(textwrap.fill(LO_TEXT, 92) + "\n\n")
+        handle.write("\n".join(lo) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: twotone_record.py OUTPUT TRANSISTOR_FOLDER MODEL_FOLDER")
-    main(sys.argv[1], sys.argv[2], sys.argv[3])
+    if len(sys.argv) != 5:
+        sys.exit("usage: twotone_record.py OUTPUT TRANSISTOR_FOLDER MODEL_FOLDER LO_FOLDER")
+    main(*sys.argv[1:])

@@ -324,8 +324,29 @@ def make_model(root, corners):
     make_corners(root, corners, "model_twotone", "command.log")
 
 
-def run_record(*arguments):
-    return subprocess.run([sys.executable, RECORD, *map(str, arguments)],
+LO_FIGURES = """\
+cg_transistor_240mv_db = 14.8000
+cg_model_240mv_db = 14.5000
+cg_error_240mv_db = 0.3000
+cg_transistor_300mv_db = 15.4000
+cg_model_300mv_db = 15.4000
+cg_error_300mv_db = 0.0000
+cg_transistor_360mv_db = 15.6000
+cg_model_360mv_db = 15.9000
+cg_error_360mv_db = 0.3000
+"""
+
+
+def make_lo(root, corners):
+    make_corners(root, corners, "model_lo", "command.log")
+
+
+def run_record(output, runs, model, lo=None):
+    if lo is None:
+        lo = output.parent / "lo"
+        if not lo.exists():
+            make_lo(lo, {"tt": LO_FIGURES})
+    return subprocess.run([sys.executable, RECORD, *map(str, (output, runs, model, lo))],
                           capture_output=True, text=True)
 
 
@@ -386,3 +407,24 @@ def test_record_fails_on_a_missing_folder(tmp_path):
     make_model(tmp_path / "model", {"tt": CORNER_FIGURES})
     result = run_record(tmp_path / "out.md", tmp_path / "absent", tmp_path / "model")
     assert result.returncode != 0
+
+
+def test_record_lo_gains_in_both_orders_and_failures(tmp_path):
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
+    make_model(tmp_path / "model", {"tt": CORNER_FIGURES})
+    make_lo(tmp_path / "lo", {"tt": LO_FIGURES, "sf_cold": "model_bench: fit failed\n"})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model", tmp_path / "lo")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert "| tt | 240 | 14.80 | 14.50 | -0.30 |" in text
+    assert "| tt | 360 | 15.60 | 15.90 | +0.30 |" in text
+    assert "| sf_cold | 300 | failed: command.log: model_bench: fit failed | | |" in text
+
+
+def test_record_fails_when_no_lo_corner_has_gains(tmp_path):
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
+    make_model(tmp_path / "model", {"tt": CORNER_FIGURES})
+    make_lo(tmp_path / "lo", {"tt": "cg_transistor_240mv_db = x\n"})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model", tmp_path / "lo")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.md").exists()
