@@ -118,11 +118,11 @@ layout.
      - The node-S loss must come from a block simulation (an AC run at 2.402 GHz with the LO
        steered), never from the compared transient gain. The bench prints the magnitude of
        the error.
-     - scripts/model_fit.py takes every parameter from DC sweeps and AC runs of the
-       extracted core at the bench's corner, and the node-S loss from v(sp) and v(sn) at
-       2.402 GHz with the LO steered. The bench model prints cg_error_db, the magnitude of
-       the difference: 1.12 dB at tt and 1.26 dB at sf_cold, so the row fails and stands
-       in signoff/pending (M1).
+     - scripts/model_fit.py takes every parameter from DC sweeps, AC runs and running-LO
+       transients of the extracted core at the bench's corner, never from the compared
+       transient. The bench model prints cg_error_db, the magnitude of the difference. With
+       the steered node-S loss it read 1.12 dB at tt and 1.26 dB at sf_cold (M1); with the
+       running-LO fits it reads 0.037 dB at tt (M5).
    * - C3
      - AC-coupled drivers, which the pins allow, add their coupling capacitors to what the
        pin resistors must charge at wake-up. With 10 pF the charge alone takes about 0.4 us.
@@ -287,3 +287,63 @@ table gives each finding with its failing case, severity, fix and the run that c
      - tests/test_model.py (known quintic); fit_gm_span_mv and fit_gm_rms_ua in every
        model run.
 
+
+5. Review of the Running-LO Model
+=================================
+
+Block runs of the extracted core with the LO running found why the model missed its gain
+row, and the revised plan for the model and for CI time was read again by one reviewer. The
+findings below close the open parts of M1 to M3. The table gives each with its failing
+case, severity, fix and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - M5
+     - The fits read the switching core and the fold with the LO steered. With the fold
+       nodes held, the running core gives 4.30 mS at tt against 3.41 mS from the steered
+       node-S factor and static steering (+2.0 dB), and a test current at the fold nodes
+       with the LO running gives 1372 ohm against 1515 ohm from the steered fold fit
+       (-0.9 dB).
+     - critical
+     - node_loss is fitted from the held-core run against the model's own steering, and
+       i_shunt from the running fold run against the steered fold gain. The steered
+       readings stay printed as fit_core_steered_ms, fit_fold_steered_ohm,
+       fit_node_loss_steered and fit_i_shunt_steered_ua.
+     - bench model at every corner in ``signoff run`` (cg_error_db 0.037 dB at tt,
+       0.027 dB at ff_hot in ``signoff sim``); tests/test_model.py recovers a known core
+       current and a known transimpedance from synthetic waveforms within 1 %, with both
+       signs of the test current, and fails on a swapped output, a missing test current
+       and a missing or garbled table.
+   * - T1
+     - CI took 35.5 minutes against its 30-minute aim. The extracted transients ran about
+       2.7 times longer at ff_hot, and two running runs at full length would add about
+       50 minutes.
+     - critical
+     - The ff_hot cost is the sparse solver's pivot order, chosen at a wild first Newton
+       iterate of the operating point (design notes, section 13). noopiter in [spice]
+       options removes it (1873 s to 667 s for the 0.6 us transient, same gain to
+       0.00001 dB). The running runs use a 10 MHz test IF and a 100 ns window, within
+       0.23 % of full runs at 2 MHz. The transistor conv transient of the bench model runs
+       beside the fits, and model_twotone never runs it.
+     - bench model_running at tt and sf_cold (short against full runs, design notes,
+       section 13); the CPU and wall time of every bench at every corner in the design
+       notes, from a whole run of .ci/run.
+   * - Q3
+     - The running runs compose exactly into the small-signal conversion gain, so the gain
+       row is met whatever the split between node_loss and v_sw, and a wrong split would
+       only show away from the nominal LO or in the two-tone.
+     - major
+     - The datasheet and this review say that the gain row checks the model's composition
+       and implementation. The split is checked outside CI by the gain at LO amplitudes of
+       240 and 360 mV with the fits taken at 300 mV, and by the two-tone comparison within
+       2 dB.
+     - bench model_lo in ``make twotone`` at tt and sf_cold: the model reads 0.28 and
+       0.16 dB above the transistors at 240 mV and within 0.04 dB at 360 mV
+       (doc/twotone.md, section 2); the two-tone comparison in doc/twotone.md, section 1.

@@ -18,7 +18,7 @@ module mixer_model(rfp, rfn, lop, lon, ifp, ifn, vss);
     parameter real c_lo   = 0.3e-12 from [0:inf);
 
     // transconductor, one side, about its bias, and the share of its RF
-    // current that passes node S
+    // current that passes node S while the quad commutates
     parameter real gm1       = 10e-3 from (0:inf);
     parameter real gm2       = 0.0;
     parameter real gm3       = 0.0;
@@ -27,8 +27,8 @@ module mixer_model(rfp, rfn, lop, lon, ifp, ifn, vss);
     // switching quad
     parameter real v_sw = 50e-3 from (0:inf);
 
-    // fold and cascode, one side; i_shunt is the fold node's conductance
-    // times the cascode's n kT/q
+    // fold and cascode, one side; i_shunt is the fold node's conductance,
+    // the commutating switches' load included, times the cascode's n kT/q
     parameter real i_cascode  = 0.2e-3 from (0:inf);
     parameter real fold_gain  = 1.0    from (0:inf);
     parameter real i_shunt    = 20e-6  from (0:inf);

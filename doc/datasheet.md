@@ -143,16 +143,20 @@ node on each side. The pins carry their bias resistors and capacitances.
 
 Every parameter is fitted at each corner, in the same run, on the extracted core of that
 corner (scripts/model_fit.py). The loop is closed for the bias deck and held open at its
-operating point for the sweeps.
+operating point for the sweeps. The switching core and the fold show their real transfer
+only while the quad commutates, so node_loss and i_shunt come from two block runs with the
+LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.410 GHz and a
+10 MHz test current, over 30 ns of settling and one 100 ns period of the test IF.
 
 | Parameter     | Fitted from                                                                 |
 |---------------|-----------------------------------------------------------------------------|
 | v_rf, v_lo    | operating point, LO steered                                                 |
 | r_rf, c_rf, r_lo, c_lo | pin admittance at 2 MHz and at 2.402 or 2.400 GHz                  |
 | gm1, gm2, gm3 | one-pin DC sweep of the transconductor current, quintic within 0.8 of the cascode current |
-| node_loss     | v(sp) and v(sn) at 2.402 GHz over 2 MHz, LO steered                         |
 | v_sw          | small-signal IF gain at 73 static LO states, fundamental over the LO swing  |
-| i_cascode, fold_gain, i_shunt, i_knee, round_knee | two-pin DC sweep with the LO steered, and the steered small-signal gain |
+| node_loss     | running core: IF current between na and nb, held at their operating voltage, over the differential RF voltage at the pins, divided by gm1 and half the fundamental of tanh(v_lo / v_sw) |
+| i_cascode, fold_gain, i_knee, round_knee | two-pin DC sweep with the LO steered, and the steered small-signal gain |
+| i_shunt       | running fold: IF transimpedance for 20 uA per fold node, RF idle, with the output pole taken out, matched by the fold's small-signal share |
 | f_fold        | v(na) over v(sp), 2 MHz to 5 GHz, LO steered                                |
 | r_load, r_sense, c_out | differential output impedance to 1 GHz and the common-mode resistance |
 
@@ -169,27 +173,38 @@ The fitted values are given below for each corner, from the bench model_twotone 
 | gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   |
 | gm2 (mA/V2)        | 16.4   | 22.6    | 23.4    | 11.6   |
 | gm3 (mA/V3)        | -2.7   | -2.4    | 1.4     | -7.0   |
-| node_loss          | 0.750  | 0.750   | 0.740   | 0.769  |
+| node_loss          | 0.946  | 0.943   | 0.948   | 0.938  |
 | v_sw (mV)          | 138    | 117     | 120     | 155    |
 | i_cascode (uA)     | 213    | 188     | 207     | 223    |
 | fold_gain          | 0.995  | 0.994   | 0.995   | 0.966  |
-| i_shunt (uA)       | 16.5   | 12.7    | 12.3    | 17.8   |
+| i_shunt (uA)       | 40.5   | 31.4    | 34.9    | 38.9   |
 | f_fold (MHz)       | 1010   | 1024    | 1057    | 973    |
 | i_knee (uA)        | 510    | 441     | 455     | 569    |
 | r_load (kOhm)      | 1.73   | 1.88    | 1.87    | 1.57   |
 | r_sense (kOhm)     | 33.0   | 34.8    | 35.7    | 30.0   |
 | c_out (fF)         | 110    | 114     | 116     | 105    |
 
+The running runs and the steered readings are printed side by side in every model run.
+The table gives them for each corner.
+
+| Figure                                  | tt     | ss_cold | sf_cold | ff_hot |
+|-----------------------------------------|--------|---------|---------|--------|
+| Core transconductance, running (mS)     | 4.297  | 5.025   | 5.170   | 3.659  |
+| Same, steered node S and steering (mS)  | 3.407  | 3.998   | 4.035   | 3.001  |
+| Fold transimpedance, running (ohm)      | 1371.6 | 1518.9  | 1515.3  | 1229.5 |
+| Same, steered fold fit (ohm)            | 1514.6 | 1660.3  | 1671.6  | 1337.9 |
+| node_loss read at sp and sn, steered    | 0.750  | 0.750   | 0.740   | 0.769  |
+| i_shunt from the steered fold sweep (uA) | 16.5  | 12.7    | 12.3    | 17.8   |
+
 The model's conversion gain is compared with a transient of the extracted core at every
 corner in the bench model, and its two-tone runs in the bench model_twotone with the tones
 of the transistor two-tone (-30 and -25 dBm per tone at the pins).
 
-The model falls short in one place. With the LO running, the quad of the schematic passes
-0.506 of the transconductor's RF current to the IF (node_probe bench), while the steered
-loss that the model reads predicts 0.41, and no DC sweep or steered AC run of the blocks
-shows the difference. The model's gain is therefore 0.96 to 1.26 dB low, and its IIP3 reads
-2.4 to 3.8 dB high, since the fold that sets the IM3 receives less current in the model
-than in the circuit. Both shortfalls stand in signoff/pending.
+Note that the two running runs compose exactly into the small-signal conversion gain. The
+gain row therefore checks how the model composes and implements them, not how it splits
+the core's transfer between node_loss and v_sw. That split is checked outside CI in
+`make twotone`, by the gain at LO amplitudes of 240 and 360 mV with the fits taken at
+300 mV, and by the two-tone comparison within 2 dB (doc/twotone.md).
 
 ## 7. Typical Curves
 

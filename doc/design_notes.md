@@ -188,7 +188,8 @@ switches' own charge. Three models were run:
 A fourth variant, which took the LO pin capacitance (375 fF) for the gate capacitance,
 came within 0.38 dB, but the LO pin figure is not the capacitance at node S, and the
 variant was chosen by its agreement with the transient that it is compared with, so it was
-withdrawn. The row model_gain_match stays in signoff/pending with its best figure.
+withdrawn. The row model_gain_match stayed in signoff/pending with its best figure until the
+running-LO fits of section 13 closed it.
 
 **Switching voltage of 183 mV.** A tanh fitted to the static steering curve over +-0.6 V
 followed neither the steep middle nor the flat top, and a fit over the LO swing alone gave
@@ -214,7 +215,8 @@ grows as the square of that current, and this accounts for about 1.5 dB. The res
 distortion at the RF in the quad or at node S, which neither a DC sweep nor a steered AC
 run shows. A loss that shrank with the instantaneous switch current closed the gap, but it
 applied a phasor magnitude to an instantaneous current, which an explicit node S does not
-reproduce, so it was withdrawn. The comparison stays open in signoff/pending.
+reproduce, so it was withdrawn. The comparison stayed open in signoff/pending until the
+running-LO fits of section 13.
 
 **A node-S ripple current gave -2.2 dBm.** Charging the whole node-S capacitance with the
 static rise of sp as the LO steers drives about 0.85 mA at 4.8 GHz into the fold nodes and
@@ -244,3 +246,87 @@ are -115 dBV, 87 dB below the fundamentals and 11 dB above the floor, and the ri
 the two levels is not that of a cubic, probably because the transconductor's gm3 and the
 fold's bend nearly cancel. The model IIP3 there is +13.5 dBm from the low level and
 +12.7 dBm from the high level, far from its limit, and nothing was changed for it.
+
+## 13. Model with the LO running
+
+Figures in this section are from `signoff sim signoff/mixer.toml` runs on the extracted
+core at the corner named, of the bench named (model, model_twotone, model_running or
+model_lo), except where a deck run by hand on the same netlist is named.
+
+**Gain 1.0 to 1.3 dB low, closed.** The steered fits of section 11 read the switching core
+and the fold in states that the running mixer never holds. Two block runs with the LO
+running now set the model. The first holds na and nb at their operating voltage by sources
+and reads the IF current between the holds over the differential RF voltage at the pins.
+The second drives a differential test current of 20 uA per fold node, RF idle, and reads
+the IF transimpedance with the output pole of the fitted output network taken out. The
+model takes node_loss from the first, against its own steering fit, and i_shunt from the
+second, against its steered fold gain. The table gives the fits (model_twotone, every
+corner) with the steered readings beside them.
+
+| Corner  | Core, running (mS) | Core, steered (mS) | Fold, running (ohm) | Fold, steered (ohm) | node_loss (steered) | i_shunt, uA (steered) |
+|---------|--------------------|--------------------|---------------------|---------------------|---------------------|-----------------------|
+| tt      | 4.297              | 3.407              | 1371.6              | 1514.6              | 0.946 (0.750)       | 40.5 (16.5)           |
+| ss_cold | 5.025              | 3.998              | 1518.9              | 1660.3              | 0.943 (0.750)       | 31.4 (12.7)           |
+| sf_cold | 5.170              | 4.035              | 1515.3              | 1671.6              | 0.948 (0.740)       | 34.9 (12.3)           |
+| ff_hot  | 3.659              | 3.001              | 1229.5              | 1337.9              | 0.938 (0.769)       | 38.9 (17.8)           |
+
+The running core passes 1.7 to 2.1 dB more than the steered reading and the running fold
+0.7 to 0.9 dB less. With these two terms the gain error of the bench model fell from
+1.12 dB to 0.037 dB at tt and from 0.96 dB to 0.027 dB at ff_hot (bench model), and it is
+0.043 dB at sf_cold (bench model_lo at 300 mV). Because the two runs compose into the
+small-signal conversion gain, the row now checks the composition and the implementation of
+the model. The split between node_loss and v_sw is checked by the gain at other LO
+amplitudes and by the two-tone, below.
+
+**Short running runs.** The running runs use the RF at 2.410 GHz and a 10 MHz test
+current, with 30 ns to settle and one 100 ns period of the test IF as the window, so every
+tone in the window (LO, RF, their sum and the IF) completes whole periods. The window
+fits a linear drift besides the sine. The bench model_running runs them beside full runs at
+the conv bench's 2 MHz (RF at 2.402 GHz, 0.1 us settling, 0.5 us window).
+
+| Corner  | Core, short (mS) | Core, full (mS) | Error   | Fold, short (ohm) | Fold, full (ohm) | Error    |
+|---------|------------------|-----------------|---------|-------------------|------------------|----------|
+| tt      | 4.2973           | 4.2884          | +0.21 % | 1371.6            | 1371.9           | -0.02 %  |
+| sf_cold | 5.1698           | 5.1578          | +0.23 % | 1515.3            | 1515.2           | +0.01 %  |
+
+The short runs put the model 0.02 dB high against full runs, which is inside the gain
+row's margin. A deck run by hand at tt with a 300 ns record showed settling times from 10 to
+200 ns moving the core by less than 0.2 % and the fold by less than 0.03 %.
+
+**A 1 mOhm hold slowed the solver.** With the fold nodes held through 1 mOhm, a 20 ns deck
+of the core run by hand at tt took 86 s, 51 s of it in LU factorisation, against 28 s and 3.2 s with 10 or
+100 mOhm. The hold is 10 mOhm, which moves na by less than 1 uV at the IF.
+
+**Extracted runs three times slower at ff_hot.** A 40 ns conversion transient of the
+extracted core, run by hand, took 123 s at ff_hot against 43 s at tt, with the same 4008 time points and
+13,000 Newton iterations. Model evaluation took the same time at both corners. The LU
+factorisation took 13 times as long, because the factored matrix held 29,477 entries
+against about 9,300 at tt. The sparse solver fixes its pivot order during the operating
+point, and at ff with 85 C and bcs resistors the first direct Newton attempt passes an
+iterate where six r3_cmc bias resistors see more than 9.9e9 V (their vmax warning), so the
+order is chosen on those values. Removing the two shorted dummies with large source areas
+or flushing denormals changed nothing. The cause therefore lies in the simulator's
+operating-point start, not in the circuit or the kit's models, and no corner was changed.
+The option noopiter starts every operating point with gmin stepping and avoids the iterate.
+
+| Run at ff_hot (0.6 us conversion transient) | Time (s) | Conversion gain (dB) |
+|---------------------------------------------|----------|----------------------|
+| default start                               | 1873     | 13.02970             |
+| noopiter                                    | 667      | 13.02970             |
+| KLU solver                                  | 667      | 13.02970             |
+
+KLU gives the same speed, but it breaks .noise, which the conv bench needs, so noopiter is
+set in [spice] options of both configurations. The bench model at ff_hot then gave
+13.0297 dB on the transistors, as before.
+
+**IIP3 within 2 dB.** The larger core current and the larger fold shunt both lower the
+model's intercept. The model now reads 4.54, 2.43, 2.75 and 6.60 dBm at tt, ss_cold,
+sf_cold and ff_hot (model_twotone), against 5.52, 3.89, 3.16 and 6.67 dBm on the
+transistors, so it follows them within 1.5 dB and sits below them at every corner. The
+IIP3 row is still met with 2.4 dB to spare. doc/twotone.md holds the record.
+
+**Gain away from the fitted LO amplitude.** With the fits taken at 300 mV, the model reads
+0.28 dB above the transistors at 240 mV and 0.03 dB below at 360 mV at tt, and 0.16 dB and
+0.01 dB above at sf_cold (model_lo, doc/twotone.md). The transistors lose 0.86 dB from 300
+to 240 mV at tt, the model 0.62 dB, so the fitted steering is somewhat sharper than the
+running quad's. No row reads this, and the model was left as it is.

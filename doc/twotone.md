@@ -21,17 +21,35 @@ two. A corner that failed is recorded with the last line of its log.
 | ss_cold | extracted | -29.64 / -24.62 | -22.04 / -17.05 | -22.05 / -17.06 | -89.10 / -73.64 | -89.27 / -73.78 | 3.08 | 3.09 | 3.89 | 3.97 | 3.89 |
 | sf_cold | extracted | -29.65 / -24.63 | -21.82 / -16.84 | -21.84 / -16.85 | -87.44 / -71.70 | -87.56 / -71.80 | 3.14 | 3.14 | 3.16 | 3.21 | 3.16 |
 | ff_hot | extracted | -29.68 / -24.67 | -26.66 / -21.65 | -26.67 / -21.67 | -99.36 / -84.23 | -99.54 / -84.36 | 3.02 | 3.03 | 6.67 | 6.75 | 6.67 |
-| tt | model | -29.58 / -24.56 | -25.33 / -20.32 | -25.34 / -20.34 | -101.28 / -85.91 | -101.32 / -85.88 | 3.06 | 3.08 | 8.39 | 8.41 | 8.39 |
-| ss_cold | model | -29.57 / -24.55 | -23.13 / -18.13 | -23.15 / -18.14 | -95.02 / -79.61 | -94.86 / -79.60 | 3.07 | 3.04 | 6.37 | 6.29 | 6.29 |
-| sf_cold | model | -29.58 / -24.56 | -23.00 / -18.00 | -23.02 / -18.01 | -96.44 / -80.99 | -96.03 / -81.00 | 3.08 | 3.00 | 7.14 | 6.93 | 6.93 |
-| ff_hot | model | -29.60 / -24.59 | -27.54 / -22.53 | -27.55 / -22.54 | -106.46 / -90.85 | -106.38 / -90.73 | 3.11 | 3.12 | 9.86 | 9.81 | 9.81 |
+| tt | model | -29.58 / -24.56 | -24.18 / -19.19 | -24.19 / -19.20 | -92.53 / -77.20 | -92.43 / -77.21 | 3.06 | 3.03 | 4.59 | 4.54 | 4.54 |
+| ss_cold | model | -29.57 / -24.55 | -21.93 / -16.95 | -21.94 / -16.96 | -85.93 / -70.53 | -85.98 / -70.56 | 3.07 | 3.07 | 2.43 | 2.45 | 2.43 |
+| sf_cold | model | -29.58 / -24.56 | -21.71 / -16.73 | -21.72 / -16.74 | -86.41 / -70.91 | -86.38 / -70.94 | 3.09 | 3.08 | 2.77 | 2.75 | 2.75 |
+| ff_hot | model | -29.60 / -24.59 | -26.55 / -21.55 | -26.56 / -21.56 | -98.97 / -83.55 | -99.05 / -83.57 | 3.07 | 3.09 | 6.60 | 6.64 | 6.60 |
 
 The model must follow the transistors within 2 dB in IIP3. The last table sets the two IIP3
 figures side by side at each corner that both ran.
 
 | Corner | Transistors (dBm) | Model (dBm) | Model less transistors (dB) | Within 2 dB |
 |---|---|---|---|---|
-| tt | 5.52 | 8.39 | +2.87 | no |
-| ss_cold | 3.89 | 6.29 | +2.40 | no |
-| sf_cold | 3.16 | 6.93 | +3.77 | no |
-| ff_hot | 6.67 | 9.81 | +3.14 | no |
+| tt | 5.52 | 4.54 | -0.98 | yes |
+| ss_cold | 3.89 | 2.43 | -1.46 | yes |
+| sf_cold | 3.16 | 2.75 | -0.41 | yes |
+| ff_hot | 6.67 | 6.60 | -0.06 | yes |
+
+## 2. Gain Away from the Fitted LO Amplitude
+
+The model's fits are taken with the LO at its specified 300 mV, where the running runs fix
+the product of the core's share past node S and the steering. How the model splits that
+product shows only away from 300 mV, so the bench model_lo runs the conversion transient of
+the extracted core and of the model at LO amplitudes of 240, 300 and 360 mV with the fits of
+300 mV, at the corners below. A corner that failed is recorded with the last line of its
+log.
+
+| Corner | LO (mV) | Transistors (dB) | Model (dB) | Model less transistors (dB) |
+|---|---|---|---|---|
+| tt | 240 | 14.51 | 14.79 | +0.28 |
+| tt | 300 | 15.37 | 15.41 | +0.04 |
+| tt | 360 | 15.79 | 15.76 | -0.03 |
+| sf_cold | 240 | 17.24 | 17.40 | +0.16 |
+| sf_cold | 300 | 17.83 | 17.88 | +0.04 |
+| sf_cold | 360 | 18.12 | 18.13 | +0.01 |
