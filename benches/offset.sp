@@ -22,9 +22,11 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn)
-tran 10p 0.2u 0 10p
+* after 50 ns the offset is within 0.04 mV of its mean over 0.1 to 0.2 us
+* (8 samples at tt), so 120 LO periods are averaged from there
+tran 10p 0.1u 0 10p
 let vdiff = v(ifp) - v(ifn)
-meas tran vos avg vdiff from=0.1u to=0.2u
+meas tran vos avg vdiff from=0.05u to=0.1u
 let vos_mv = 1e3 * vos
 print vos_mv
 .endc

@@ -564,11 +564,9 @@ def steered_runs(folder, header, netlist):
 
 
 def running_runs(folder, header, netlist, plan):
-    """Both running-LO runs side by side; their tables stay in the folder."""
-    together(lambda: simulate(folder, f"run_core_{plan.label}",
-                              core_running_deck(header, netlist, plan)),
-             lambda: simulate(folder, f"run_fold_{plan.label}",
-                              fold_running_deck(header, netlist, plan)))
+    """Both running-LO runs; their tables stay in the folder."""
+    simulate(folder, f"run_core_{plan.label}", core_running_deck(header, netlist, plan))
+    simulate(folder, f"run_fold_{plan.label}", fold_running_deck(header, netlist, plan))
 
 
 def running_figures(folder, plan, r_side, capacitance):
@@ -580,6 +578,8 @@ def running_figures(folder, plan, r_side, capacitance):
 
 
 def fit(folder, header, netlist, plan=SHORT):
+    # two processes at most, the steered runs beside the running ones, so a
+    # corner's fits add little load beside the other benches of signoff
     write_spiceinit(folder)
     (bias, sweep), _ = together(lambda: steered_runs(folder, header, netlist),
                                 lambda: running_runs(folder, header, netlist, plan))
