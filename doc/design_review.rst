@@ -222,11 +222,12 @@ names the schematic.
 3. Budgets
 ==========
 
-The model's gain budget of 0.5 dB does not hold. The node-S reading at sp differs from the
-current probes by 0.9 dB on the schematic, and the running quad loses 1.7 dB less at node S
-than the probes read with the LO steered, each more than the whole budget. The bench model
-measures the sum of every term against the transistor transient: -1.12, -1.17, -1.26 and
--0.96 dB at tt, ss_cold, sf_cold and ff_hot.
+The model's gain budget of 0.5 dB did not hold with the steered fits. The node-S reading at
+sp differs from the current probes by 0.9 dB on the schematic, and the running quad loses
+1.7 dB less at node S than the probes read with the LO steered, each more than the whole
+budget. The bench model measures the sum of every term against the transistor transient: -1.12, -1.17, -1.26 and
+-0.96 dB at tt, ss_cold, sf_cold and ff_hot. With the running-LO fits of section 5 it reads
++0.037, +0.041, +0.043 and +0.027 dB in ``signoff run``.
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
 from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:

@@ -18,10 +18,12 @@ def conversion(time, ifp, ifn, rfp, rfn):
     return inp, mixmeas.sine_amplitude(time, ifp - ifn, IF_HZ) / inp
 
 
-def gain_db(path):
+def gain_db(path, window=WINDOW):
     """Conversion gain in dB of a wrdata file of ifp, ifn, rfp and rfn."""
     time, signals = mixmeas.read_wrdata(path, 4)
-    time, ifp, ifn, rfp, rfn = mixmeas.select(time, *WINDOW, *signals)
+    if time[-1] < window[1] * (1 - 1e-6):
+        raise mixmeas.MeasurementError(f"{path}: ends at {time[-1]:.4g} s, before its window")
+    time, ifp, ifn, rfp, rfn = mixmeas.select(time, *window, *signals)
     return 20 * math.log10(conversion(time, ifp, ifn, rfp, rfn)[1])
 
 

@@ -32,7 +32,7 @@ RUN_LO_AMPLITUDE = 0.3
 RUN_RF_AMPLITUDE = 11e-3
 TEST_CURRENT = 20e-6
 Plan = collections.namedtuple("Plan", "label rf_hz if_hz settle window")
-SHORT = Plan("short", 2.410e9, 10e6, 30e-9, 100e-9)
+SHORT = Plan("short", 2.420e9, 20e6, 20e-9, 50e-9)
 FULL = Plan("full", RF_HZ, 2e6, 0.1e-6, 0.5e-6)
 
 SCHEMATIC_INSTANCE = re.compile(r"^\s*x(gm|quad|fold|cmfb|bias)\s", re.IGNORECASE | re.MULTILINE)

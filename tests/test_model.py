@@ -334,3 +334,14 @@ def test_running_figures_garbled_table_fails(tmp_path):
     (tmp_path / "run_core_short.txt").write_text("0 1e-3 0 1e-3 0 0.5\n1e-9 x 1e-9 1e-3 1e-9 0.5\n")
     with pytest.raises(mixmeas.MeasurementError):
         model_fit.running_figures(str(tmp_path), plan, 1640.0, 1.1e-12)
+
+
+def test_gain_db_of_a_table_short_of_its_window_fails(tmp_path):
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
+    with pytest.raises(mixmeas.MeasurementError):
+        conv_post.gain_db(str(tmp_path / "conv.txt"), (0.1e-6, 0.7e-6))
+
+
+def test_model_window_reads_the_same_gain(tmp_path):
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
+    assert conv_post.gain_db(str(tmp_path / "conv.txt"), model_bench.WINDOW) == pytest.approx(15.0, abs=0.01)

@@ -50,10 +50,10 @@ analysis.
 |---------------------------------|-------------|--------|--------|----------------|-----------|--------------|
 | Conversion gain at 2 MHz (dB)   | at least 12 | 15.37  | 13.03  | ff_hot         | extracted | make review  |
 | Input-referred noise (nV/rtHz)  | at most 12  | 8.70   | 10.52  | ff_hot         | extracted | make review  |
-| IIP3, model (dBm)               | at least 0  | 4.54   | 2.43   | ss_cold        | model     | make twotone |
-| Model gain error (dB)           | at most 0.5 | GAINTT | GAINWC | GAINCORNER     | model and extracted | signoff run |
-| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.06, 3.03 | 3.09 | sf_cold      | model     | make twotone |
-| IIP3, transistors (dBm)         | none, model row | TRTT   | TRWC   | TRCORNER       | extracted | make twotone |
+| IIP3, model (dBm)               | at least 0  | 4.54   | 2.43   | ss_cold        | model     | signoff run  |
+| Model gain error (dB)           | at most 0.5 | 0.037  | 0.043  | sf_cold        | model and extracted | signoff run |
+| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.06, 3.03 | 3.09 | sf_cold      | model     | signoff run  |
+| IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
 | Wake-up (us)                    | at most 0.5 | 0.275  | 0.297  | ss_cold        | extracted | make review  |
 | IF common-mode peak at wake (V) | at most 0.55 | 0.430 | 0.462  | sf_cold        | extracted | make review  |
 | IF common-mode dip at wake (V)  | at least 0.2 | 0.304 | 0.301  | ff_hot         | extracted | make review  |
@@ -63,15 +63,18 @@ analysis.
 | Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | make review  |
 | Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
-The model's core and fold shunt are fitted from block runs of the extracted core with the
-LO running (doc/datasheet.md, section 6), so its gain follows the transistors at every
-corner, and its IIP3 lies within 2 dB below the transistor two-tone (doc/twotone.md). The
-gain row checks how the model composes those runs. The gain at LO amplitudes of 240 and
-360 mV and the two-tone, both in `make twotone`, check how it splits them. The two wake-up common-mode rows
-and the two IM3 slope rows are the project's own, held in signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
+The model's switching core and fold shunt are fitted from block runs of the extracted core
+with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors
+within 0.05 dB at every corner, and its IIP3 lies 0.06 to 1.46 dB below the transistor
+two-tone (doc/twotone.md). Because those runs compose into the small-signal gain, the gain
+row checks how the model composes them, while the gain at LO amplitudes of 240 and 360 mV
+and the two-tone, both in `make twotone`, check how it splits them. The two wake-up
+common-mode rows and the two IM3 slope rows are the project's own, held in
+signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
 was narrowed for IIP3 (doc/design_notes.md, section 9). signoff/pending lists every row,
-cell and planted fault that is not met or not built yet. doc/datasheet.md gives the full
-characterisation, with the model's parameters at each corner.
+cell and planted fault that is not met or not built yet, which is now the I/Q pair
+(mixer_iq) alone. doc/datasheet.md gives the full characterisation, with the model's
+parameters at each corner.
 
 ## 2. Ports
 
@@ -132,8 +135,10 @@ Both create a Python environment in build/venv from requirements.txt, draw the l
 build/layout (`make layout`) and compile the model into build/model (`make model`).
 `.ci/run` installs the system packages and then calls `make test`. `make review` repeats the
 runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
-transistor and model two-tones at every corner and writes doc/twotone.md, and `make plots`
-draws the datasheet plots from those runs. The transistor two-tone takes too long for CI.
+transistor and model two-tones at every corner and the model against the transistors at LO
+amplitudes of 240, 300 and 360 mV at tt and sf_cold, and writes doc/twotone.md, and
+`make plots` draws the datasheet plots from those runs. The transistor two-tone takes too
+long for CI.
 
 ## 5. Contents
 

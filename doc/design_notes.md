@@ -294,12 +294,12 @@ row's margin. A deck run by hand at tt with a 300 ns record showed settling time
 200 ns moving the core by less than 0.2 % and the fold by less than 0.03 %.
 
 **A 1 mOhm hold slowed the solver.** With the fold nodes held through 1 mOhm, a 20 ns deck
-of the core run by hand at tt took 86 s, 51 s of it in LU factorisation, against 28 s and 3.2 s with 10 or
-100 mOhm. The hold is 10 mOhm, which moves na by less than 1 uV at the IF.
+of the core run by hand at tt took 86 s, 51 s of it in LU factorisation, against 28 s and
+3.2 s with 10 or 100 mOhm. The hold is 10 mOhm, which moves na by less than 1 uV at the IF.
 
 **Extracted runs three times slower at ff_hot.** A 40 ns conversion transient of the
-extracted core, run by hand, took 123 s at ff_hot against 43 s at tt, with the same 4008 time points and
-13,000 Newton iterations. Model evaluation took the same time at both corners. The LU
+extracted core, run by hand, took 123 s at ff_hot against 43 s at tt, with the same 4008
+time points and 13,000 Newton iterations. Model evaluation took the same time at both corners. The LU
 factorisation took 13 times as long, because the factored matrix held 29,477 entries
 against about 9,300 at tt. The sparse solver fixes its pivot order during the operating
 point, and at ff with 85 C and bcs resistors the first direct Newton attempt passes an
@@ -323,10 +323,24 @@ set in [spice] options of both configurations. The bench model at ff_hot then ga
 model's intercept. The model now reads 4.54, 2.43, 2.75 and 6.60 dBm at tt, ss_cold,
 sf_cold and ff_hot (model_twotone), against 5.52, 3.89, 3.16 and 6.67 dBm on the
 transistors, so it follows them within 1.5 dB and sits below them at every corner. The
-IIP3 row is still met with 2.4 dB to spare. doc/twotone.md holds the record.
+IIP3 row is still met with 2.4 dB to spare. doc/twotone.md holds the record. The planted
+model fault, fitted on its faulty core with the running runs too, now gives -4.83 dBm at
+ss_cold against -2.20 dBm before (fault_circuit_model in `signoff run`).
 
 **Gain away from the fitted LO amplitude.** With the fits taken at 300 mV, the model reads
 0.28 dB above the transistors at 240 mV and 0.03 dB below at 360 mV at tt, and 0.16 dB and
 0.01 dB above at sf_cold (model_lo, doc/twotone.md). The transistors lose 0.86 dB from 300
 to 240 mV at tt, the model 0.62 dB, so the fitted steering is somewhat sharper than the
 running quad's. No row reads this, and the model was left as it is.
+
+**CI over its 30-minute aim.** The first whole run of .ci/run with the running fits took
+55.6 minutes and 355 CPU minutes, with eight offset samples and two bias decks of a study
+run beside it. Thirty offset samples of 0.2 us took 4.3 to 4.9 CPU minutes each (about
+135 in all). The model benches, whose fits ran up to four ngspice processes each, held the
+load near 20 on 8 cores, and the CPU minutes of each run rose with it (14.5 for the conv
+transient at ff_hot, which took 11 on a quieter machine). Eight offset samples at
+tt, run by `signoff sim ... offset --samples 8` with a copy of the deck that printed the
+mean over other windows, gave the same offset within 0.04 mV over 0.05 to 0.1 us as over
+0.1 to 0.2 us, and the same sigma (5.79 mV). The offset transient is now 0.1 us with its
+mean from 50 ns, and each corner's fits run two processes at most (the steered runs beside
+the running ones), with the transistor conv transient of the bench model as a third.
