@@ -122,7 +122,7 @@ layout.
        transients of the extracted core at the bench's corner, never from the compared
        transient. The bench model prints cg_error_db, the magnitude of the difference. With
        the steered node-S loss it read 1.12 dB at tt and 1.26 dB at sf_cold (M1); with the
-       running-LO fits it reads 0.037 dB at tt (M5).
+       running-LO fits it reads 0.060 dB at tt (M5).
    * - C3
      - AC-coupled drivers, which the pins allow, add their coupling capacitors to what the
        pin resistors must charge at wake-up. With 10 pF the charge alone takes about 0.4 us.
@@ -227,7 +227,7 @@ sp differs from the current probes by 0.9 dB on the schematic, and the running q
 1.7 dB less at node S than the probes read with the LO steered, each more than the whole
 budget. The bench model measures the sum of every term against the transistor transient: -1.12, -1.17, -1.26 and
 -0.96 dB at tt, ss_cold, sf_cold and ff_hot. With the running-LO fits of section 5 it reads
-+0.037, +0.041, +0.043 and +0.027 dB in ``signoff run``.
++0.060, +0.065, +0.070 and +0.047 dB in ``signoff run``.
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
 from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:
@@ -317,8 +317,8 @@ case, severity, fix and the run or test that covers it.
        i_shunt from the running fold run against the steered fold gain. The steered
        readings stay printed as fit_core_steered_ms, fit_fold_steered_ohm,
        fit_node_loss_steered and fit_i_shunt_steered_ua.
-     - bench model at every corner in ``signoff run`` (cg_error_db 0.037 dB at tt,
-       0.027 dB at ff_hot in ``signoff sim``); tests/test_model.py recovers a known core
+     - bench model at every corner in ``signoff run`` (cg_error_db 0.047 to 0.070 dB);
+       tests/test_model.py recovers a known core
        current and a known transimpedance from synthetic waveforms within 1 %, with both
        signs of the test current, and fails on a swapped output, a missing test current
        and a missing or garbled table.
@@ -330,9 +330,10 @@ case, severity, fix and the run or test that covers it.
      - The ff_hot cost is the sparse solver's pivot order, chosen at a wild first Newton
        iterate of the operating point (design notes, section 13). noopiter in [spice]
        options removes it (1873 s to 667 s for the 0.6 us transient, same gain to
-       0.00001 dB). The running runs use a 10 MHz test IF and a 100 ns window, within
-       0.23 % of full runs at 2 MHz. The transistor conv transient of the bench model runs
-       beside the fits, and model_twotone never runs it.
+       0.00001 dB). The running runs use a 20 MHz test IF and a 50 ns window, within
+       0.5 % of full runs at 2 MHz. The offset transient is 0.1 us, the bench model compares
+       over half an IF period, its transistor conv transient runs beside the fits, and
+       model_twotone never runs it.
      - bench model_running at tt and sf_cold (short against full runs, design notes,
        section 13); the CPU and wall time of every bench at every corner in the design
        notes, from a whole run of .ci/run.

@@ -50,9 +50,9 @@ analysis.
 |---------------------------------|-------------|--------|--------|----------------|-----------|--------------|
 | Conversion gain at 2 MHz (dB)   | at least 12 | 15.37  | 13.03  | ff_hot         | extracted | make review  |
 | Input-referred noise (nV/rtHz)  | at most 12  | 8.70   | 10.52  | ff_hot         | extracted | make review  |
-| IIP3, model (dBm)               | at least 0  | 4.54   | 2.43   | ss_cold        | model     | signoff run  |
-| Model gain error (dB)           | at most 0.5 | 0.037  | 0.043  | sf_cold        | model and extracted | signoff run |
-| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.06, 3.03 | 3.09 | sf_cold      | model     | signoff run  |
+| IIP3, model (dBm)               | at least 0  | 4.51   | 2.41   | ss_cold        | model     | signoff run  |
+| Model gain error (dB)           | at most 0.5 | 0.060  | 0.070  | sf_cold        | model and extracted | signoff run |
+| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.05, 3.04 | 3.09 | sf_cold      | model     | signoff run  |
 | IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
 | Wake-up (us)                    | at most 0.5 | 0.275  | 0.297  | ss_cold        | extracted | make review  |
 | IF common-mode peak at wake (V) | at most 0.55 | 0.430 | 0.462  | sf_cold        | extracted | make review  |
@@ -60,12 +60,12 @@ analysis.
 | CMFB phase margin (deg)         | at least 55 | 80.3   | 73.1   | sf_cold        | extracted | make review  |
 | Supply power (mW)               | at most 6   | 3.53   |        | tt only        | extracted | make review  |
 | Power-down current (uA)         | at most 1   |        | 0.55   | ff_hot only    | extracted | make review  |
-| Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | make review  |
+| Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | signoff run  |
 | Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
 The model's switching core and fold shunt are fitted from block runs of the extracted core
 with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors
-within 0.05 dB at every corner, and its IIP3 lies 0.06 to 1.46 dB below the transistor
+within 0.07 dB at every corner, and its IIP3 lies 0.09 to 1.48 dB below the transistor
 two-tone (doc/twotone.md). Because those runs compose into the small-signal gain, the gain
 row checks how the model composes them, while the gain at LO amplitudes of 240 and 360 mV
 and the two-tone, both in `make twotone`, check how it splits them. The two wake-up

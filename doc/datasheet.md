@@ -85,9 +85,9 @@ on the extracted core at each corner before it runs.
 |--------------------------------------------|-------|-------|----------|--------------|-------------|
 | Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 13.03 | ff_hot   | at least 12  | extracted, make review |
 | Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.52 | ff_hot   | at most 12 (stretch 9) | extracted, make review |
-| IIP3, model (dBm)                          | 4.54  | 2.43  | ss_cold  | at least 0   | model, signoff run |
-| Model gain less transistor gain (dB)       | +0.037 | +0.043 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
-| IM3 slope, model (dB/dB)                   | 3.06  | 3.09  | sf_cold  | 2.7 to 3.3   | model, signoff run |
+| IIP3, model (dBm)                          | 4.51  | 2.41  | ss_cold  | at least 0   | model, signoff run |
+| Model gain less transistor gain (dB)       | +0.060 | +0.070 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
+| IM3 slope, model (dB/dB)                   | 3.05  | 3.09  | sf_cold  | 2.7 to 3.3   | model, signoff run |
 | IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
 | Wake-up from EN (us)                       | 0.275 | 0.297 | ss_cold  | at most 0.5  | extracted, make review |
 | IF common-mode peak at wake-up (V)         | 0.430 | 0.462 | sf_cold  | at most 0.55 | extracted, make review |
@@ -96,14 +96,14 @@ on the extracted core at each corner before it runs.
 | CMFB unity-gain frequency (MHz)            | 9.0   | 12.8  | sf_cold  |              | extracted, make review |
 | Supply power (mW)                          | 3.53  | 4.13  | ff_hot   | at most 6, tt | extracted, make review |
 | Power-down supply current (uA)             |       | 0.55  | ff_hot only | at most 1 | extracted, make review |
-| Offset sigma, 30 samples (mV)              | 7.03  |       | tt only  | stretch, 10  | extracted, make review |
+| Offset sigma, 30 samples (mV)              | 7.03  |       | tt only  | stretch, 10  | extracted, signoff run |
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
 The conversion gain of the extracted core lies 0.45 to 0.47 dB below that of the schematic
 at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees (the
 schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic`). The
 noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
-IIP3 at the cold corners. The model's IIP3 lies 0.06 to 1.46 dB below the transistor
+IIP3 at the cold corners. The model's IIP3 lies 0.09 to 1.48 dB below the transistor
 two-tone (doc/twotone.md), within the 2 dB that it must follow, and the transistor IIP3
 meets 0 dBm at every corner on its own.
 
@@ -144,8 +144,8 @@ Every parameter is fitted at each corner, in the same run, on the extracted core
 corner (scripts/model_fit.py). The loop is closed for the bias deck and held open at its
 operating point for the sweeps. The switching core and the fold show their real transfer
 only while the quad commutates, so node_loss and i_shunt come from two block runs with the
-LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.410 GHz and a
-10 MHz test current, over 30 ns of settling and one 100 ns period of the test IF.
+LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.420 GHz and a
+20 MHz test current, over 20 ns of settling and one 50 ns period of the test IF.
 
 | Parameter     | Fitted from                                                                 |
 |---------------|-----------------------------------------------------------------------------|
@@ -172,11 +172,11 @@ The fitted values are given below for each corner, from the bench model_twotone 
 | gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   |
 | gm2 (mA/V2)        | 16.4   | 22.6    | 23.4    | 11.6   |
 | gm3 (mA/V3)        | -2.7   | -2.4    | 1.4     | -7.0   |
-| node_loss          | 0.946  | 0.943   | 0.948   | 0.938  |
+| node_loss          | 0.949  | 0.945   | 0.950   | 0.941  |
 | v_sw (mV)          | 138    | 117     | 120     | 155    |
 | i_cascode (uA)     | 213    | 188     | 207     | 223    |
 | fold_gain          | 0.995  | 0.994   | 0.995   | 0.966  |
-| i_shunt (uA)       | 40.5   | 31.4    | 34.9    | 38.9   |
+| i_shunt (uA)       | 40.6   | 31.4    | 34.9    | 39.1   |
 | f_fold (MHz)       | 1010   | 1024    | 1057    | 973    |
 | i_knee (uA)        | 510    | 441     | 455     | 569    |
 | r_load (kOhm)      | 1.73   | 1.88    | 1.87    | 1.57   |
@@ -188,9 +188,9 @@ The table gives them for each corner.
 
 | Figure                                  | tt     | ss_cold | sf_cold | ff_hot |
 |-----------------------------------------|--------|---------|---------|--------|
-| Core transconductance, running (mS)     | 4.297  | 5.025   | 5.170   | 3.659  |
-| Same, steered node S and steering (mS)  | 3.407  | 3.998   | 4.035   | 3.001  |
-| Fold transimpedance, running (ohm)      | 1371.6 | 1518.9  | 1515.3  | 1229.5 |
+| Core transconductance, running (mS)     | 4.310  | 5.038   | 5.184   | 3.671  |
+| Same, steered node S and steering (mS)  | 3.407  | 3.997   | 4.035   | 3.001  |
+| Fold transimpedance, running (ohm)      | 1371.3 | 1518.7  | 1515.8  | 1228.9 |
 | Same, steered fold fit (ohm)            | 1514.6 | 1660.3  | 1671.6  | 1337.9 |
 | node_loss read at sp and sn, steered    | 0.750  | 0.750   | 0.740   | 0.769  |
 | i_shunt from the steered fold sweep (uA) | 16.5  | 12.7    | 12.3    | 17.8   |
@@ -274,5 +274,5 @@ configurations end in SIGNOFF PASS. The I/Q pair (mixer_iq) is not built yet and
 signoff/pending under a key of the project's own, which signoff does not judge. Three
 planted faults must be caught in every run. A CMFB compensation capacitor at a tenth turns
 the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the master diode
-turns the model IIP3 to -4.83 dBm at ss_cold, with the model fitted on the faulty core. A
+turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the faulty core. A
 strap of the layout on the wrong pad fails LVS.

@@ -260,38 +260,43 @@ and reads the IF current between the holds over the differential RF voltage at t
 The second drives a differential test current of 20 uA per fold node, RF idle, and reads
 the IF transimpedance with the output pole of the fitted output network taken out. The
 model takes node_loss from the first, against its own steering fit, and i_shunt from the
-second, against its steered fold gain. The table gives the fits (model_twotone, every
-corner) with the steered readings beside them.
+second, against its steered fold gain. The table gives the fits with the steered readings
+beside them, from model_twotone in the whole run of .ci/run described under CI time below.
 
 | Corner  | Core, running (mS) | Core, steered (mS) | Fold, running (ohm) | Fold, steered (ohm) | node_loss (steered) | i_shunt, uA (steered) |
 |---------|--------------------|--------------------|---------------------|---------------------|---------------------|-----------------------|
-| tt      | 4.297              | 3.407              | 1371.6              | 1514.6              | 0.946 (0.750)       | 40.5 (16.5)           |
-| ss_cold | 5.025              | 3.998              | 1518.9              | 1660.3              | 0.943 (0.750)       | 31.4 (12.7)           |
-| sf_cold | 5.170              | 4.035              | 1515.3              | 1671.6              | 0.948 (0.740)       | 34.9 (12.3)           |
-| ff_hot  | 3.659              | 3.001              | 1229.5              | 1337.9              | 0.938 (0.769)       | 38.9 (17.8)           |
+| tt      | 4.310              | 3.407              | 1371.3              | 1514.6              | 0.949 (0.750)       | 40.6 (16.5)           |
+| ss_cold | 5.038              | 3.997              | 1518.7              | 1660.3              | 0.945 (0.750)       | 31.4 (12.7)           |
+| sf_cold | 5.184              | 4.035              | 1515.8              | 1671.6              | 0.950 (0.740)       | 34.9 (12.3)           |
+| ff_hot  | 3.671              | 3.001              | 1228.9              | 1337.9              | 0.941 (0.769)       | 39.1 (17.8)           |
 
 The running core passes 1.7 to 2.1 dB more than the steered reading and the running fold
-0.7 to 0.9 dB less. With these two terms the gain error of the bench model fell from
-1.12 dB to 0.037 dB at tt and from 0.96 dB to 0.027 dB at ff_hot (bench model), and it is
-0.043 dB at sf_cold (bench model_lo at 300 mV). Because the two runs compose into the
+0.7 to 0.9 dB less. With these two terms the gain error of the bench model fell from 1.12,
+1.17, 1.26 and 0.96 dB to 0.060, 0.065, 0.070 and 0.047 dB at tt, ss_cold, sf_cold and
+ff_hot in that run. The first running runs, at a 10 MHz test IF, had given 0.037 dB at tt
+and 0.027 dB at ff_hot (bench model). Because the two runs compose into the
 small-signal conversion gain, the row now checks the composition and the implementation of
 the model. The split between node_loss and v_sw is checked by the gain at other LO
 amplitudes and by the two-tone, below.
 
-**Short running runs.** The running runs use the RF at 2.410 GHz and a 10 MHz test
-current, with 30 ns to settle and one 100 ns period of the test IF as the window, so every
-tone in the window (LO, RF, their sum and the IF) completes whole periods. The window
-fits a linear drift besides the sine. The bench model_running runs them beside full runs at
-the conv bench's 2 MHz (RF at 2.402 GHz, 0.1 us settling, 0.5 us window).
+**Short running runs.** The running runs use the RF at 2.420 GHz and a 20 MHz test
+current, with 20 ns to settle and one 50 ns period of the test IF as the window, so every
+tone in the window (LO, RF, their sum and the IF) completes whole periods. The window fits a
+linear drift besides the sine. The bench model_running runs the short runs beside full runs
+at the conv bench's 2 MHz (RF at 2.402 GHz, 0.1 us settling, 0.5 us window). It was run at
+tt and sf_cold with a first short plan at 10 MHz (2.410 GHz, 30 ns settling, 100 ns
+window). The 20 MHz runs were then made by hand from the same deck generator on the same
+netlists and compared with those full runs.
 
-| Corner  | Core, short (mS) | Core, full (mS) | Error   | Fold, short (ohm) | Fold, full (ohm) | Error    |
-|---------|------------------|-----------------|---------|-------------------|------------------|----------|
-| tt      | 4.2973           | 4.2884          | +0.21 % | 1371.6            | 1371.9           | -0.02 %  |
-| sf_cold | 5.1698           | 5.1578          | +0.23 % | 1515.3            | 1515.2           | +0.01 %  |
+| Corner  | Core, 20 MHz (mS) | Core, 10 MHz (mS) | Core, full (mS) | Fold, 20 MHz (ohm) | Fold, 10 MHz (ohm) | Fold, full (ohm) |
+|---------|-------------------|-------------------|-----------------|--------------------|--------------------|------------------|
+| tt      | 4.3100 (+0.50 %)  | 4.2973 (+0.21 %)  | 4.2884          | 1371.3 (-0.04 %)   | 1371.6 (-0.02 %)   | 1371.9           |
+| sf_cold | 5.1837 (+0.50 %)  | 5.1698 (+0.23 %)  | 5.1578          | 1515.8 (+0.04 %)   | 1515.3 (+0.01 %)   | 1515.2           |
 
-The short runs put the model 0.02 dB high against full runs, which is inside the gain
-row's margin. A deck run by hand at tt with a 300 ns record showed settling times from 10 to
-200 ns moving the core by less than 0.2 % and the fold by less than 0.03 %.
+The 20 MHz runs put the model 0.04 dB high against full runs, which is well inside the gain
+row, and they halve the cost of the running runs, which set the length of every corner's
+fits. A deck run by hand at tt with a 300 ns record at 10 MHz showed settling times from 10
+to 200 ns moving the core by less than 0.2 % and the fold by less than 0.03 %.
 
 **A 1 mOhm hold slowed the solver.** With the fold nodes held through 1 mOhm, a 20 ns deck
 of the core run by hand at tt took 86 s, 51 s of it in LU factorisation, against 28 s and
@@ -320,12 +325,12 @@ set in [spice] options of both configurations. The bench model at ff_hot then ga
 13.0297 dB on the transistors, as before.
 
 **IIP3 within 2 dB.** The larger core current and the larger fold shunt both lower the
-model's intercept. The model now reads 4.54, 2.43, 2.75 and 6.60 dBm at tt, ss_cold,
-sf_cold and ff_hot (model_twotone), against 5.52, 3.89, 3.16 and 6.67 dBm on the
-transistors, so it follows them within 1.5 dB and sits below them at every corner. The
-IIP3 row is still met with 2.4 dB to spare. doc/twotone.md holds the record. The planted
-model fault, fitted on its faulty core with the running runs too, now gives -4.83 dBm at
-ss_cold against -2.20 dBm before (fault_circuit_model in `signoff run`).
+model's intercept. The model now reads 4.51, 2.41, 2.74 and 6.58 dBm at tt, ss_cold,
+sf_cold and ff_hot (model_twotone in the run of .ci/run below), against 5.52, 3.89, 3.16
+and 6.67 dBm on the transistors, so it follows them within 1.5 dB and sits below them at
+every corner. The IIP3 row is still met with 2.4 dB to spare. doc/twotone.md holds the
+record. The planted model fault, fitted on its faulty core with the running runs too, now
+gives -4.86 dBm at ss_cold against -2.20 dBm before (fault_circuit_model in the same run).
 
 **Gain away from the fitted LO amplitude.** With the fits taken at 300 mV, the model reads
 0.28 dB above the transistors at 240 mV and 0.03 dB below at 360 mV at tt, and 0.16 dB and
@@ -343,4 +348,31 @@ tt, run by `signoff sim ... offset --samples 8` with a copy of the deck that pri
 mean over other windows, gave the same offset within 0.04 mV over 0.05 to 0.1 us as over
 0.1 to 0.2 us, and the same sigma (5.79 mV). The offset transient is now 0.1 us with its
 mean from 50 ns, and each corner's fits run two processes at most (the steered runs beside
-the running ones), with the transistor conv transient of the bench model as a third.
+the running ones), with the transistor conv transient of the bench model as a third. The
+bench model now compares model and transistors over half an IF period (0.1 to 0.35 us).
+Read again from the 0.6 us tables of that first run, the shorter window moved the
+transistor gain by 0.0007 dB at most and the gain error by 0.0031 dB at most, at every
+corner.
+
+**CI time.** .ci/run on a clean clone of the commit that set the 20 MHz running runs, with
+an empty HOME and nothing else running, took 30 min 7 s and 206 CPU minutes on 8 cores and
+ended with SIGNOFF PASS on both configurations. Of that, 2.5 minutes went to the set-up,
+the layout, the model and the 126 tests before the first simulation. The table gives each
+bench's wall and CPU minutes at each corner, read from /proc for every ngspice process of
+that run every 2 s, so a run shorter than 2 s does not show. The offset bench's figure
+covers its 30 samples, the bench model includes its fits and both conv transients, and the
+cmfb runs took under 0.1 minute each.
+
+| Bench, wall / CPU (min)               | tt          | ss_cold     | sf_cold     | ff_hot      | CPU, all corners (min) |
+|---------------------------------------|-------------|-------------|-------------|-------------|------------------------|
+| conv                                  | 15.7 / 12.1 | 16.1 / 12.5 | 16.0 / 12.3 | 15.3 / 11.9 | 48.7                   |
+| model_twotone                         | 4.4 / 5.7   | 4.3 / 5.6   | 4.4 / 5.0   | 3.9 / 4.7   | 21.0                   |
+| model                                 | 9.3 / 12.2  | 9.5 / 12.4  | 9.4 / 11.6  | 9.1 / 11.1  | 47.2                   |
+| wake                                  | 0.2 / 0.2   | 0.3 / 0.3   | 0.2 / 0.2   | 0.2 / 0.3   | 1.0                    |
+| pd                                    |             |             |             | 0.1 / 0.1   | 0.1                    |
+| offset, 30 samples                    | 9.7 / 59.5  |             |             |             | 59.5                   |
+| model_twotone, fault_circuit_model    | 3.1 / 5.1   | 3.3 / 6.3   | 3.2 / 6.2   | 2.8 / 4.6   | 22.1                   |
+
+The ff_hot runs now cost the same as the others. The conv transient still takes about 12
+CPU minutes at each corner, and the thirty offset samples are the largest single item. The
+wall time stands at the 30-minute aim, with nothing to spare.
