@@ -308,9 +308,9 @@ case, severity, fix and the run or test that covers it.
      - Test or run
    * - M5
      - The fits read the switching core and the fold with the LO steered. With the fold
-       nodes held, the running core gives 4.30 mS at tt against 3.41 mS from the steered
-       node-S factor and static steering (+2.0 dB), and a test current at the fold nodes
-       with the LO running gives 1372 ohm against 1515 ohm from the steered fold fit
+       nodes held, the running core gives 4.29 mS at tt against 3.41 mS from the steered
+       node-S factor and static steering (+2.0 dB), and a 2 MHz test current at the fold
+       nodes with the LO running gives 1371 ohm against 1515 ohm from the steered fold fit
        (-0.9 dB).
      - critical
      - node_loss is fitted from the held-core run against the model's own steering, and
@@ -346,6 +346,7 @@ case, severity, fix and the run or test that covers it.
        and implementation. The split is checked outside CI by the gain at LO amplitudes of
        240 and 360 mV with the fits taken at 300 mV, and by the two-tone comparison within
        2 dB.
-     - bench model_lo in ``make twotone`` at tt and sf_cold: the model reads 0.28 and
-       0.16 dB above the transistors at 240 mV and within 0.04 dB at 360 mV
-       (doc/twotone.md, section 2); the two-tone comparison in doc/twotone.md, section 1.
+     - bench model_lo in ``make twotone`` at tt and sf_cold: the model reads 0.30 and
+       0.18 dB above the transistors at 240 mV and within 0.04 dB at 360 mV
+       (doc/twotone.md, section 2); the two-tone comparison in doc/twotone.md, section 1,
+       where the model IIP3 lies 0.09 to 1.48 dB below the transistors.

@@ -245,7 +245,9 @@ slope rows missed at ss_hot_low (3.52 and 3.36). There the model's products at -
 are -115 dBV, 87 dB below the fundamentals and 11 dB above the floor, and the rise between
 the two levels is not that of a cubic, probably because the transconductor's gm3 and the
 fold's bend nearly cancel. The model IIP3 there is +13.5 dBm from the low level and
-+12.7 dBm from the high level, far from its limit, and nothing was changed for it.
++12.7 dBm from the high level, far from its limit, and nothing was changed for it. These
+model figures predate the running-LO fits of section 13, and `make crossed` has not been
+run again since.
 
 ## 13. Model with the LO running
 
@@ -333,8 +335,8 @@ record. The planted model fault, fitted on its faulty core with the running runs
 gives -4.86 dBm at ss_cold against -2.20 dBm before (fault_circuit_model in the same run).
 
 **Gain away from the fitted LO amplitude.** With the fits taken at 300 mV, the model reads
-0.28 dB above the transistors at 240 mV and 0.03 dB below at 360 mV at tt, and 0.16 dB and
-0.01 dB above at sf_cold (model_lo, doc/twotone.md). The transistors lose 0.86 dB from 300
+0.30 dB above the transistors at 240 mV and 0.01 dB below at 360 mV at tt, and 0.18 dB and
+0.04 dB above at sf_cold (model_lo in `make twotone`, doc/twotone.md). The transistors lose 0.86 dB from 300
 to 240 mV at tt, the model 0.62 dB, so the fitted steering is somewhat sharper than the
 running quad's. No row reads this, and the model was left as it is.
 
