@@ -285,10 +285,10 @@ amplitudes and by the two-tone, below.
 current, with 20 ns to settle and one 50 ns period of the test IF as the window, so every
 tone in the window (LO, RF, their sum and the IF) completes whole periods. The window fits a
 linear drift besides the sine. The bench model_running runs the short runs beside full runs
-at the conv bench's 2 MHz (RF at 2.402 GHz, 0.1 us settling, 0.5 us window). It was run at
-tt and sf_cold with a first short plan at 10 MHz (2.410 GHz, 30 ns settling, 100 ns
-window). The 20 MHz runs were then made by hand from the same deck generator on the same
-netlists and compared with those full runs.
+at the conv bench's 2 MHz (RF at 2.402 GHz, 0.1 us settling, 0.5 us window). It ran at tt
+and sf_cold once with a first short plan at 10 MHz (2.410 GHz, 30 ns settling, 100 ns
+window) and once with the 20 MHz plan that the fits now use. The full runs gave the same
+figures both times.
 
 | Corner  | Core, 20 MHz (mS) | Core, 10 MHz (mS) | Core, full (mS) | Fold, 20 MHz (ohm) | Fold, 10 MHz (ohm) | Fold, full (ohm) |
 |---------|-------------------|-------------------|-----------------|--------------------|--------------------|------------------|
