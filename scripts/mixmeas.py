@@ -76,6 +76,31 @@ def read_noise_states(path, states):
     return np.array([row[1] for row in rows]), density
 
 
+def read_tones(path, names):
+    """Frequencies and drive levels that a bench printed beside its
+    waveforms, one "name = value" a line, as a dict of the names asked for."""
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            fields = line.split("=")
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: expected name = value")
+            try:
+                values[fields[0].strip()] = float(fields[1])
+            except ValueError as error:
+                raise MeasurementError(f"{path}:{number}: {error}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path}: no value for {', '.join(missing)}")
+    if not all(math.isfinite(values[name]) and values[name] > 0 for name in names):
+        raise MeasurementError(f"{path}: a frequency or level is not a positive number")
+    return {name: values[name] for name in names}
+
+
 # ============================================================================
 # Measures
 # ============================================================================
@@ -105,6 +130,40 @@ def phasor(time, signal, frequency, trend=False):
     if rank < len(columns):
         raise MeasurementError(f"sine fit at {frequency} Hz is singular")
     return complex(coefficients[0], coefficients[1])
+
+
+def phasors(time, signal, frequencies, trend=True):
+    """Complex amplitudes at each frequency of a real or complex signal,
+    by least squares with an offset and, where asked, a linear drift.
+
+    A real signal is taken as Re(sum P exp(j 2 pi f t)) and gives P; a
+    complex one as sum P exp(j 2 pi f t), where f may be negative, so the
+    two sidebands of z = I + jQ come apart.
+    """
+    if len(time) < 2 * len(frequencies) + 3:
+        raise MeasurementError("too few samples for the fit")
+    span = time[-1] - time[0]
+    if span <= 0:
+        raise MeasurementError("fit over an empty span")
+    complex_signal = np.iscomplexobj(signal)
+    columns = []
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        if complex_signal:
+            columns.append(np.exp(1j * phase))
+        else:
+            columns += [np.cos(phase), -np.sin(phase)]
+    columns.append(np.ones_like(time))
+    if trend:
+        columns.append((time - time.mean()) / span)
+    basis = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(basis, signal, rcond=None)
+    if rank < len(columns):
+        raise MeasurementError(f"fit at {frequencies} Hz is singular")
+    if complex_signal:
+        return [complex(value) for value in coefficients[:len(frequencies)]]
+    return [complex(coefficients[2 * index], coefficients[2 * index + 1])
+            for index in range(len(frequencies))]
 
 
 def sine_amplitude(time, signal, frequency):

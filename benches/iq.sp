@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* iq.sp    I/Q pair: path gains, balance, image rejection and power
+* ----------------------------------------------------------------------------
+.include ../circuits/mixer_iq.spice
+
+.param vdd=1.2
+.param flo=2.400e9 frf=2.402e9
+.param alo=0.3 arf=11m
+
+* half an IF period after 0.1 us of settling
+.param tstart=0.1u tstop=0.35u
+
+.include iq_supplies.inc
+.include iq_drive.inc
+.include iq_run.inc
+.end

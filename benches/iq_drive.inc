@@ -1,0 +1,16 @@
+* ----------------------------------------------------------------------------
+* iq_drive.inc    RF and quadrature LO of the I/Q pair, 50 ohm per side
+* ----------------------------------------------------------------------------
+
+* RF, floating
+vrf rfa rfb dc 0 sin(0 {arf} {frf})
+rrfp rfa rfp 50
+rrfn rfb rfn 50
+
+* I LO, and the Q LO 90 degrees ahead of it
+vloi loia loib dc 0 sin(0 {alo} {flo})
+rloip loia loip 50
+rloin loib loin 50
+vloq loqa loqb dc 0 sin(0 {alo} {flo} 0 0 90)
+rloqp loqa loqp 50
+rloqn loqb loqn 50

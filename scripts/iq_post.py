@@ -1,0 +1,79 @@
+# ----------------------------------------------------------------------------
+# iq_post.py    Path gains, balance and image rejection of the I/Q pair
+# ----------------------------------------------------------------------------
+import math
+import os
+
+import numpy as np
+
+import mixmeas
+
+TONES = ("flo", "frf", "arf", "tstart", "tstop")
+
+# the RF at the pins is about 0.9 of the source amplitude; far less means
+# the reader looks at a frequency that the bench did not drive
+MIN_PIN_FRACTION = 0.5
+
+
+def rf_at_pins(time, rf, tones):
+    """RF amplitude at the pins, fitted beside the LO that leaks onto them."""
+    rf_hz, lo_hz = tones["frf"], tones["flo"]
+    amplitude = abs(mixmeas.phasors(time, rf, [rf_hz, lo_hz])[0])
+    if amplitude < MIN_PIN_FRACTION * tones["arf"]:
+        raise mixmeas.MeasurementError(
+            f"RF at the pins is {amplitude * 1e3:.3g} mV at {rf_hz:.6g} Hz against "
+            f"{tones['arf'] * 1e3:.3g} mV driven")
+    return amplitude
+
+
+def iq_figures(vdd, tones, time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd):
+    if tones["tstop"] <= tones["tstart"]:
+        raise mixmeas.MeasurementError("the window ends before it starts")
+    if time[-1] < tones["tstop"] * (1 - 1e-6):
+        raise mixmeas.MeasurementError(f"the run ends at {time[-1]:.4g} s, before its window")
+    time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd = mixmeas.select(
+        time, tones["tstart"], tones["tstop"], ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd)
+    if_hz = abs(tones["frf"] - tones["flo"])
+    if if_hz == 0:
+        raise mixmeas.MeasurementError("RF and LO are at one frequency")
+
+    rf = rf_at_pins(time, rfp - rfn, tones)
+    path_i, = mixmeas.phasors(time, ifip - ifin, [if_hz])
+    path_q, = mixmeas.phasors(time, ifqp - ifqn, [if_hz])
+
+    # z = I + jQ with a complex offset and drift, so an offset over a part
+    # period is not read as image
+    upper, lower = mixmeas.phasors(time, (ifip - ifin) + 1j * (ifqp - ifqn), [if_hz, -if_hz])
+    if lower == 0:
+        raise mixmeas.MeasurementError("no part of z at the image")
+
+    ratio = path_q / path_i
+    phase_error = (math.degrees(np.angle(ratio)) + 90 + 180) % 360 - 180
+
+    # ngspice gives the current into the supply's positive node
+    return {
+        "rf_in_mv": rf * 1e3,
+        "cg_i_db": 20 * math.log10(abs(path_i) / rf),
+        "cg_q_db": 20 * math.log10(abs(path_q) / rf),
+        "gain_imbalance_db": 20 * math.log10(abs(ratio)),
+        "phase_error_deg": phase_error,
+        "irr_db": 20 * math.log10(abs(upper) / abs(lower)),
+        "power_mw": -vdd * mixmeas.time_mean(time, i_vdd) * 1e3,
+    }
+
+
+def main():
+    folder = mixmeas.run_dir()
+    if "SIGNOFF_VDD" not in os.environ:
+        raise mixmeas.MeasurementError("SIGNOFF_VDD is not set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    tones = mixmeas.read_tones(os.path.join(folder, "iq_tones.txt"), TONES)
+    time, signals = mixmeas.read_wrdata(os.path.join(folder, "iq_tran.txt"), 7)
+    print("note: irr_db is the part of I + jQ at +IF over the part at -IF, "
+          "negative where the image is the larger")
+    for name, value in iq_figures(vdd, tones, time, *signals).items():
+        print(f"{name} = {value:.4f}")
+
+
+if __name__ == "__main__":
+    mixmeas.entry(main, "iq_post")
