@@ -10,22 +10,6 @@ import mixmeas
 
 TONES = ("flo", "frf", "arf", "tstart", "tstop")
 
-# the RF at the pins is about 0.9 of the source amplitude; far less means
-# the reader looks at a frequency that the bench did not drive
-MIN_PIN_FRACTION = 0.5
-
-
-def rf_at_pins(time, rf, tones):
-    """RF amplitude at the pins, fitted beside the LO that leaks onto them."""
-    rf_hz, lo_hz = tones["frf"], tones["flo"]
-    amplitude = abs(mixmeas.phasors(time, rf, [rf_hz, lo_hz])[0])
-    if amplitude < MIN_PIN_FRACTION * tones["arf"]:
-        raise mixmeas.MeasurementError(
-            f"RF at the pins is {amplitude * 1e3:.3g} mV at {rf_hz:.6g} Hz against "
-            f"{tones['arf'] * 1e3:.3g} mV driven")
-    return amplitude
-
-
 def iq_figures(vdd, tones, time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd):
     if tones["tstop"] <= tones["tstart"]:
         raise mixmeas.MeasurementError("the window ends before it starts")
@@ -37,7 +21,7 @@ def iq_figures(vdd, tones, time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd):
     if if_hz == 0:
         raise mixmeas.MeasurementError("RF and LO are at one frequency")
 
-    rf = rf_at_pins(time, rfp - rfn, tones)
+    rf = mixmeas.rf_at_pins(time, rfp - rfn, tones["frf"], tones["flo"], tones["arf"])
     path_i, = mixmeas.phasors(time, ifip - ifin, [if_hz])
     path_q, = mixmeas.phasors(time, ifqp - ifqn, [if_hz])
 

@@ -171,6 +171,22 @@ def sine_amplitude(time, signal, frequency):
     return abs(phasor(time, signal, frequency))
 
 
+# the RF at the pins is about 0.9 of the source amplitude; far less means
+# the reader looks at a frequency that the bench did not drive
+MIN_PIN_FRACTION = 0.5
+
+
+def rf_at_pins(time, rf, rf_hz, lo_hz, driven):
+    """RF amplitude at the pins, fitted beside the LO that leaks onto them;
+    fails where it is far below the source amplitude driven."""
+    amplitude = abs(phasors(time, rf, [rf_hz, lo_hz])[0])
+    if amplitude < MIN_PIN_FRACTION * driven:
+        raise MeasurementError(
+            f"RF at the pins is {amplitude * 1e3:.3g} mV at {rf_hz:.6g} Hz against "
+            f"{driven * 1e3:.3g} mV driven")
+    return amplitude
+
+
 def time_mean(time, signal):
     """Mean of a signal over its time span, weighted by the step."""
     span = time[-1] - time[0]
