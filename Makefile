@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff layout model review twotone crossed plots clean
+.PHONY: setup sim test pytest signoff layout model review twotone iq crossed plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -72,6 +72,14 @@ twotone: setup layout model
 	-signoff sim signoff/mixer.toml model_twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/model
 	-signoff sim signoff/mixer.toml model_lo --corner tt,sf_cold -j 2 --out $(TWOTONE)/lo
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/lo
+
+# the extracted I/Q pair at every corner and the image tone at tt, too long
+# for CI; failures are recorded too
+IQ := build/iq
+iq: setup layout
+	-signoff sim signoff/mixer_core.toml iq --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(IQ)/corners
+	-signoff sim signoff/mixer_core.toml iq_image --corner tt --out $(IQ)/image
+	$(PYTHON) scripts/iq_record.py doc/iq.md $(IQ)/corners $(IQ)/image
 
 # crossed corners, run once outside CI; failures are recorded too
 CROSSED := build/crossed

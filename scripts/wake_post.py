@@ -2,6 +2,7 @@
 # wake_post.py    Wake-up time from the wake run
 # ----------------------------------------------------------------------------
 import os
+import sys
 
 import numpy as np
 
@@ -47,10 +48,32 @@ def wake_figures(time, ifp, ifn, i_gm, cm_out):
     }
 
 
+def pair_figures(time, ifip, ifin, ifqp, ifqn, i_gm):
+    """Both paths' common mode and the shared transconductor current."""
+    figures = {}
+    for path, (positive, negative) in (("i", (ifip, ifin)), ("q", (ifqp, ifqn))):
+        cm = (positive + negative) / 2
+        peak, dip = excursion(time, cm)
+        figures.update({f"t_cm_{path}_us": settle_time(time, cm, lambda final: CM_BAND) * 1e6,
+                        f"cm_peak_{path}_v": peak, f"cm_dip_{path}_v": dip})
+    figures["t_gm_us"] = settle_time(time, i_gm, lambda final: GM_BAND * abs(final)) * 1e6
+    figures["t_wake_us"] = max(figures["t_cm_i_us"], figures["t_cm_q_us"], figures["t_gm_us"])
+    figures["cm_peak_v"] = max(figures["cm_peak_i_v"], figures["cm_peak_q_v"])
+    figures["cm_dip_v"] = min(figures["cm_dip_i_v"], figures["cm_dip_q_v"])
+    return figures
+
+
 def main():
-    time, signals = mixmeas.read_wrdata(
-        os.path.join(mixmeas.run_dir(), "wake_tran.txt"), 4)
-    for name, value in wake_figures(time, *signals).items():
+    folder = mixmeas.run_dir()
+    if sys.argv[1:] == ["pair"]:
+        time, signals = mixmeas.read_wrdata(os.path.join(folder, "wake_iq_tran.txt"), 5)
+        figures = pair_figures(time, *signals)
+    elif len(sys.argv) == 1:
+        time, signals = mixmeas.read_wrdata(os.path.join(folder, "wake_tran.txt"), 4)
+        figures = wake_figures(time, *signals)
+    else:
+        raise mixmeas.MeasurementError("usage: wake_post.py [pair]")
+    for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
 
