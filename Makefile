@@ -37,8 +37,9 @@ LAYOUT_BLOCKS := mixer_gm mixer_quad mixer_fold mixer_cmfb mixer_bias
 layout:
 	@test -f "$(MAGICRC)" || { echo "layout: $(MAGICRC) not found"; exit 1; }
 	rm -rf build/layout && mkdir -p build/layout
-	@for top in mixer_core mixer; do \
-		cells="$(LAYOUT_BLOCKS) mixer_core"; test $$top = mixer && cells="$$cells mixer"; \
+	@for top in mixer_core mixer mixer_iq; do \
+		cells="$(LAYOUT_BLOCKS) mixer_core"; \
+		case $$top in mixer) cells="$$cells mixer";; mixer_iq) cells="$$cells mixer mixer_iq";; esac; \
 		( cd build/layout && LAYOUT_CELLS="$$cells" magic -dnull -noconsole -rcfile $(MAGICRC) \
 			../../layout/build.tcl > $$top.log 2>&1 ) && test -s build/layout/$$top.gds \
 			|| { echo "layout: $$top failed"; tail -20 build/layout/$$top.log; exit 1; }; \

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# layout_plot.py    Picture of the drawn mixer with its blocks named
+# layout_plot.py    Pictures of the drawn mixer and I/Q pair
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -7,8 +7,6 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GDS = "build/layout/mixer.gds"
-OUT = "doc/plots/layout.png"
 BLOCKS = {
     "mixer_gm": "transconductor",
     "mixer_quad": "quad",
@@ -16,6 +14,11 @@ BLOCKS = {
     "mixer_cmfb": "CMFB",
     "mixer_bias": "bias",
 }
+PATHS = ["I path (xi)", "Q path (xq)"]
+
+# top cell, GDS, picture, size in pixels
+MIXER = ("mixer", "build/layout/mixer.gds", "doc/plots/layout.png", (900, 640))
+PAIR = ("mixer_iq", "build/layout/mixer_iq.gds", "doc/plots/layout_iq.png", (600, 780))
 
 
 def block_boxes(layout, top):
@@ -27,8 +30,67 @@ def block_boxes(layout, top):
             name = block.cell.name
             if name in BLOCKS:
                 box = block.bbox().transformed(instance.trans)
-                boxes[name] = box.to_dtype(layout.dbu)
+                boxes[BLOCKS[name]] = box.to_dtype(layout.dbu)
+    missing = sorted(set(BLOCKS.values()) - set(boxes))
+    if missing:
+        sys.exit("layout_plot: blocks not found: " + ", ".join(missing))
     return boxes
+
+
+def path_boxes(layout, top):
+    """The two mixer instances of the pair, I above the axis and Q below."""
+    found = [instance.bbox().to_dtype(layout.dbu) for instance in top.each_inst()
+             if instance.cell.name == "mixer"]
+    if len(found) != 2:
+        sys.exit(f"layout_plot: mixer_iq holds {len(found)} mixer instances, not 2")
+    found.sort(key=lambda box: -box.center().y)
+    if found[0].bottom < 0 or found[1].top > 0:
+        sys.exit("layout_plot: the mixers of mixer_iq do not lie either side of y = 0")
+    return dict(zip(PATHS, found))
+
+
+def annotate(view, name, box):
+    outline = lay.Annotation()
+    outline.p1 = box.p1
+    outline.p2 = box.p2
+    outline.style = lay.Annotation.StyleLine
+    outline.outline = lay.Annotation.OutlineBox
+    outline.fmt = ""
+    outline.fmt_x = ""
+    outline.fmt_y = ""
+    view.insert_annotation(outline)
+    label = lay.Annotation()
+    label.p1 = db.DPoint(box.left + 1.0, box.top - 2.0)
+    label.p2 = label.p1
+    label.fmt = name
+    label.style = lay.Annotation.StyleLine
+    label.outline = lay.Annotation.OutlineDiag
+    view.insert_annotation(label)
+
+
+def picture(layers, cell, gds, out, size, boxes_of):
+    if not os.path.isfile(gds):
+        sys.exit(f"layout_plot: {gds} not found, run make layout first")
+    layout = db.Layout()
+    layout.read(gds)
+    top = layout.cell(cell)
+    if top is None:
+        sys.exit(f"layout_plot: {gds} has no cell {cell}")
+    boxes = boxes_of(layout, top)
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    index = view.load_layout(gds, False)
+    view.load_layer_props(layers)
+    view.active_cellview().cell_name = cell
+    view.max_hier()
+    view.zoom_fit()
+    for name, box in boxes.items():
+        annotate(view, name, box)
+    view.cellview(index).cell = layout.cell(cell)
+    view.save_image(out, *size)
+    print(f"layout_plot: wrote {out}")
 
 
 def main():
@@ -36,51 +98,10 @@ def main():
     if not kit:
         sys.exit("layout_plot: PDK_ROOT is not set")
     layers = os.path.join(kit, "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
-    for path in (GDS, layers):
-        if not os.path.isfile(path):
-            sys.exit(f"layout_plot: {path} not found, run make layout first")
-
-    layout = db.Layout()
-    layout.read(GDS)
-    top = layout.cell("mixer")
-    if top is None:
-        sys.exit(f"layout_plot: {GDS} has no cell mixer")
-    boxes = block_boxes(layout, top)
-    missing = sorted(set(BLOCKS) - set(boxes))
-    if missing:
-        sys.exit("layout_plot: blocks not found: " + ", ".join(missing))
-
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    index = view.load_layout(GDS, False)
-    view.load_layer_props(layers)
-    view.active_cellview().cell_name = "mixer"
-    view.max_hier()
-    view.zoom_fit()
-
-    # block outlines and names as annotations
-    for name, box in boxes.items():
-        outline = lay.Annotation()
-        outline.p1 = box.p1
-        outline.p2 = box.p2
-        outline.style = lay.Annotation.StyleLine
-        outline.outline = lay.Annotation.OutlineBox
-        outline.fmt = ""
-        outline.fmt_x = ""
-        outline.fmt_y = ""
-        view.insert_annotation(outline)
-        label = lay.Annotation()
-        label.p1 = db.DPoint(box.left + 1.0, box.top - 2.0)
-        label.p2 = label.p1
-        label.fmt = BLOCKS[name]
-        label.style = lay.Annotation.StyleLine
-        label.outline = lay.Annotation.OutlineDiag
-        view.insert_annotation(label)
-
-    view.cellview(index).cell = layout.cell("mixer")
-    view.save_image(OUT, 900, 640)
-    print(f"layout_plot: wrote {OUT}")
+    if not os.path.isfile(layers):
+        sys.exit(f"layout_plot: {layers} not found")
+    picture(layers, *MIXER, block_boxes)
+    picture(layers, *PAIR, path_boxes)
 
 
 if __name__ == "__main__":
