@@ -26,10 +26,10 @@ select cell xq
 move to ${cell_x1}um [expr {-$half_gap - ($cell_y2 - $cell_y1)}]um
 select clear
 
-# left column: vdd strap, en strap; right column: LO and IF pins
-set edge_left  [expr {$cell_x1 - 9.0}]
-set vdd_x      [expr {$cell_x1 - 6.5}]
-set en_x       [expr {$cell_x1 - 3.25}]
+# pin edges, en strap and vss join beside the mixers
+set edge_left  [expr {$cell_x1 - 8.0}]
+set en_x       [expr {$cell_x1 - 5.0}]
+set vss_x      [expr {$cell_x1 - 1.5}]
 set edge_right [expr {$cell_x2 + 3.0}]
 
 # ============================================================================
@@ -117,31 +117,40 @@ pair_port rfn metal3 $edge_left -0.75 [expr {$edge_left + 1.5}] 0.75
 # Supplies
 # ============================================================================
 # vss_rf: both transconductor returns meet on the axis and leave at the right
+# on Metal5 and TopMetal1 together. The return carries 4.4 mA for the pair,
+# and Metal5 alone would add 1.5 ohm of common source resistance.
 set rf_join [expr {$gm_x + 36.0}]
 both metal4 $rf_join 0 [expr {$rf_join + 2.0}] [half_y 1 [expr {$rf_return + 1.0}]]
 both_stack 4 5 $rf_join [half_y 1 [expr {$rf_return - 1.0}]] [expr {$rf_join + 2.0}] \
     [half_y 1 [expr {$rf_return + 1.0}]]
-draw metal5 $rf_join -1.0 $edge_right 1.0
 stack 4 5 $rf_join -1.0 [expr {$rf_join + 2.0}] 1.0
-pair_port vss_rf metal5 [expr {$edge_right - 2.0}] -1.0 $edge_right 1.0
+draw metal5 $rf_join -2.0 $edge_right 2.0
+draw metal6 $rf_join -2.0 $edge_right 2.0
+draw via5 [expr {$rf_join + 2.5}] -1.5 [expr {$rf_join + 8.5}] 1.5
+pair_port vss_rf metal6 [expr {$edge_right - 2.0}] -2.0 $edge_right 2.0
 
-# vss: the two bottom rails face each other across the axis, joined at the
-# right end and brought out at the left
+# vss: the two bottom rails face each other across the axis, joined at both
+# ends and brought out at the left
 set rail_end [expr {$cmfb_x + 40.25}]
-both metal4 [expr {$rail_end - 2.0}] 0 $rail_end [half_y 1 $vss_low]
-both_stack 4 5 [expr {$rail_end - 2.0}] [half_y 1 [expr {$vss_low - 1.0}]] $rail_end \
-    [half_y 1 [expr {$vss_low + 1.0}]]
+foreach {x1 x2} [list [expr {$vss_x - 1.0}] [expr {$vss_x + 1.0}] [expr {$rail_end - 2.0}] $rail_end] {
+    both metal4 $x1 0 $x2 [half_y 1 $vss_low]
+    both_stack 4 5 $x1 [half_y 1 [expr {$vss_low - 1.0}]] $x2 [half_y 1 [expr {$vss_low + 1.0}]]
+}
 both metal5 $edge_left [half_y 1 [expr {$vss_low - 1.0}]] 1.5 [half_y 1 [expr {$vss_low + 1.0}]]
 pair_port vss metal5 $edge_left [half_y 1 [expr {$vss_low - 1.0}]] [expr {$edge_left + 1.5}] \
     [half_y 1 [expr {$vss_low + 1.0}]]
 
-# vdd: the outer rails, joined by a Metal4 strap down the left side
-both metal5 $edge_left [half_y 1 [expr {$vdd_y - 1.5}]] 3.0 [half_y 1 [expr {$vdd_y + 1.5}]]
-both metal4 [expr {$vdd_x - 1.0}] 0 [expr {$vdd_x + 1.0}] [half_y 1 [expr {$vdd_y + 1.5}]]
-both_stack 4 5 [expr {$vdd_x - 1.0}] [half_y 1 [expr {$vdd_y - 1.5}]] [expr {$vdd_x + 1.0}] \
-    [half_y 1 [expr {$vdd_y + 1.5}]]
-pair_port vdd metal5 $edge_left [half_y 1 [expr {$vdd_y - 1.5}]] [expr {$edge_left + 1.5}] \
-    [half_y 1 [expr {$vdd_y + 1.5}]]
+# vdd: a TopMetal2 strap over the left end of both outer rails, with its pin
+# on the axis. Each mixer draws 2.9 mA, and fed from one rail the far one
+# would sit 35 mV low through a Metal4 strap.
+set strap_x1 0.0
+set strap_x2 4.0
+set rail_top [half_y 1 [expr {$vdd_y + 1.5}]]
+both via5 [expr {$strap_x1 + 0.5}] [expr {$rail_top - 2.5}] [expr {$strap_x2 - 0.5}] \
+    [expr {$rail_top - 0.5}]
+both via6 $strap_x1 [expr {$rail_top - 4.0}] $strap_x2 $rail_top
+draw metal7 $strap_x1 [expr {-$rail_top}] $strap_x2 $rail_top
+pair_port vdd metal7 $strap_x1 -2.0 $strap_x2 2.0
 
 # ============================================================================
 # en, bench currents and IF

@@ -15,6 +15,10 @@ BLOCKS = {
     "mixer_bias": "bias",
 }
 PATHS = ["I path (xi)", "Q path (xq)"]
+# pins of the pair named in its picture, and where the name goes from the pin
+PAIR_PINS = {"rfp": ("RF in", 2.0, 4.0), "loip": ("LO I", -30.0, 4.0),
+             "loqp": ("LO Q", -30.0, -7.0), "ifip": ("IF I", 2.0, 4.0),
+             "ifqp": ("IF Q", 2.0, -5.0)}
 
 # top cell, GDS, picture, size in pixels
 MIXER = ("mixer", "build/layout/mixer.gds", "doc/plots/layout.png", (900, 640))
@@ -49,6 +53,19 @@ def path_boxes(layout, top):
     return dict(zip(PATHS, found))
 
 
+def pin_points(layout, top):
+    """Where the named pins of the pair are labelled, in microns."""
+    points = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text_string in PAIR_PINS:
+                points[shape.text_string] = shape.text_dpos
+    missing = sorted(set(PAIR_PINS) - set(points))
+    if missing:
+        sys.exit("layout_plot: mixer_iq has no label for " + ", ".join(missing))
+    return points
+
+
 def annotate(view, name, box):
     outline = lay.Annotation()
     outline.p1 = box.p1
@@ -59,8 +76,12 @@ def annotate(view, name, box):
     outline.fmt_x = ""
     outline.fmt_y = ""
     view.insert_annotation(outline)
+    text(view, name, db.DPoint(box.left + 1.0, box.top - 2.0))
+
+
+def text(view, name, point):
     label = lay.Annotation()
-    label.p1 = db.DPoint(box.left + 1.0, box.top - 2.0)
+    label.p1 = point
     label.p2 = label.p1
     label.fmt = name
     label.style = lay.Annotation.StyleLine
@@ -68,7 +89,7 @@ def annotate(view, name, box):
     view.insert_annotation(label)
 
 
-def picture(layers, cell, gds, out, size, boxes_of):
+def picture(layers, cell, gds, out, size, boxes_of, pins=False):
     if not os.path.isfile(gds):
         sys.exit(f"layout_plot: {gds} not found, run make layout first")
     layout = db.Layout()
@@ -88,6 +109,10 @@ def picture(layers, cell, gds, out, size, boxes_of):
     view.zoom_fit()
     for name, box in boxes.items():
         annotate(view, name, box)
+    if pins:
+        for pin, point in pin_points(layout, top).items():
+            name, dx, dy = PAIR_PINS[pin]
+            text(view, name, db.DPoint(point.x + dx, point.y + dy))
     view.cellview(index).cell = layout.cell(cell)
     view.save_image(out, *size)
     print(f"layout_plot: wrote {out}")
@@ -101,7 +126,7 @@ def main():
     if not os.path.isfile(layers):
         sys.exit(f"layout_plot: {layers} not found")
     picture(layers, *MIXER, block_boxes)
-    picture(layers, *PAIR, path_boxes)
+    picture(layers, *PAIR, path_boxes, pins=True)
 
 
 if __name__ == "__main__":
