@@ -29,9 +29,9 @@ def irr_from_balance(gain_ratio, phase_error_deg):
     return 10 * math.log10((1 + cosine + gain_ratio ** 2) / (1 - cosine + gain_ratio ** 2))
 
 
-def pair_signals(z, rf_hz=2.402e9, lo_leak=0.0):
+def pair_signals(z, rf_hz=2.402e9, lo_leak=0.0, stop=0.35e-6):
     """Waveforms of the pair for a complex IF z(time) = I + jQ."""
-    time = np.linspace(0, 0.35e-6, 70001)
+    time = np.linspace(0, stop, int(stop / 5e-12) + 1)
     rf = RF_PEAK * np.cos(2 * math.pi * rf_hz * time + 0.2)
     rf = rf + lo_leak * np.cos(2 * math.pi * 2.400e9 * time)
     out = z(time)
@@ -39,13 +39,13 @@ def pair_signals(z, rf_hz=2.402e9, lo_leak=0.0):
             0.35 - out.imag / 2, 0.5 + rf / 2, 0.5 - rf / 2, np.full_like(time, -5e-3)]
 
 
-def balanced(gain_ratio=1.0, phase_error_deg=0.0, offset=0.0):
-    """I = A cos(w t), Q = g A sin(w t + phi), with an offset on both."""
+def balanced(gain_ratio=1.0, phase_error_deg=0.0, offset=0.0, drift=0.0, if_hz=IF_HZ):
+    """I = A cos(w t), Q = g A sin(w t + phi), with an offset and a drift."""
     def z(time):
-        phase = 2 * math.pi * IF_HZ * time + 0.7
+        phase = 2 * math.pi * if_hz * time + 0.7
         in_phase = OUT_PEAK * np.cos(phase)
         quadrature = gain_ratio * OUT_PEAK * np.sin(phase + math.radians(phase_error_deg))
-        return in_phase + offset + 1j * (quadrature + offset)
+        return in_phase + offset + drift * time + 1j * (quadrature + offset - drift * time)
     return z
 
 
@@ -119,6 +119,16 @@ def test_offset_leaves_the_image_rejection():
     offset = figures(balanced(1.02, 0.8, offset=0.010))
     assert offset["irr_db"] == pytest.approx(clean["irr_db"], abs=1e-3)
     assert offset["cg_i_db"] == pytest.approx(clean["cg_i_db"], abs=1e-4)
+
+
+def test_short_plan_with_offset_and_drift():
+    tones = {"flo": 2.400e9, "frf": 2.420e9, "arf": 0.011, "tstart": 20e-9, "tstop": 70e-9}
+    ratio = 10 ** (-0.3 / 20)
+    result = figures(balanced(ratio, -1.0, offset=0.010, drift=2e4, if_hz=20e6), tones=tones,
+                     rf_hz=2.420e9, stop=70e-9)
+    assert result["gain_imbalance_db"] == pytest.approx(-0.3, abs=1e-4)
+    assert result["phase_error_deg"] == pytest.approx(-1.0, abs=1e-3)
+    assert result["irr_db"] == pytest.approx(irr_from_balance(ratio, -1.0), abs=0.01)
 
 
 def test_lo_leak_on_the_rf_pins_is_fitted_apart():
