@@ -5,6 +5,13 @@
 
 .param vdd=1.2
 .param flo=2.400e9 frf=2.402e9 alo=0.3 arf=11m
+.param tstart=0.1u tstop=0.6u
+
+.csparam flo={flo}
+.csparam frf={frf}
+.csparam arf={arf}
+.csparam tstart={tstart}
+.csparam tstop={tstop}
 
 .include supplies.inc
 ven enx 0 {vdd}
@@ -34,19 +41,24 @@ rlon lob lon 50
 xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer_probed
 
 .control
+* the post takes its frequencies, drive and window from here
+set numdgt=12
+print flo frf arf tstart tstop > node_probe_tones.txt
+let fif = abs(frf - flo)
+
 * node-S loss as the model fits read it, at sp, and by the probes
-ac lin 1 2meg 2meg
+ac lin 1 $&fif $&fif
 let sp_if = abs(v(xdut.sp) / v(rfp, rfn))
 let quad_if = abs((i(v.xdut.vqa) - i(v.xdut.vqb)) / (i(v.xdut.vgp) - i(v.xdut.vgn)))
 set low = "$&sp_if $&quad_if"
-ac lin 1 2.402g 2.402g
+ac lin 1 $&frf $&frf
 let sp_rf = abs(v(xdut.sp) / v(rfp, rfn))
 let quad_rf = abs((i(v.xdut.vqa) - i(v.xdut.vqb)) / (i(v.xdut.vgp) - i(v.xdut.vgn)))
 echo "$low $&sp_rf $&quad_rf" > node_probe_ac.txt
 
 * LO running: the quad's IF current against the transconductor's RF current
 save v(rfp) v(rfn) i(v.xdut.vgp) i(v.xdut.vgn) i(v.xdut.vqa) i(v.xdut.vqb)
-tran 10p 0.6u 0 10p
+tran 10p $&tstop 0 10p
 wrdata node_probe_tran.txt v(rfp) v(rfn) i(v.xdut.vgp) i(v.xdut.vgn) i(v.xdut.vqa) i(v.xdut.vqb)
 .endc
 .end

@@ -22,11 +22,10 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn)
-* after 50 ns the offset is within 0.04 mV of its mean over 0.1 to 0.2 us
-* (8 samples at tt), so 120 LO periods are averaged from there
-tran 10p 0.1u 0 10p
+* 40 to 60 ns reads within 0.031 mV of 50 to 100 ns, sigma 5.793 against 5.788 mV (offset_windows, 8 samples, tt)
+tran 10p 60n 0 10p
 let vdiff = v(ifp) - v(ifn)
-meas tran vos avg vdiff from=0.05u to=0.1u
+meas tran vos avg vdiff from=40n to=60n
 let vos_mv = 1e3 * vos
 print vos_mv
 .endc

@@ -6,31 +6,59 @@ import os
 
 import mixmeas
 
-IF_HZ = 2.0e6
-RF_HZ = 2.402e9
-WINDOW = (0.1e-6, 0.6e-6)
+TONES = ("flo", "frf", "arf", "tstart", "tstop")
 STATES = 32
 
 
-def conversion(time, ifp, ifn, rfp, rfn):
+# ============================================================================
+# Tones and window
+# ============================================================================
+
+def read_tones(path):
+    """LO and RF frequencies, RF drive and window that a conversion deck
+    printed beside its waveforms."""
+    tones = mixmeas.read_tones(path, TONES)
+    if tones["tstop"] <= tones["tstart"]:
+        raise mixmeas.MeasurementError(f"{path}: the window ends before it starts")
+    if tones["frf"] == tones["flo"]:
+        raise mixmeas.MeasurementError(f"{path}: RF and LO are at one frequency")
+    return tones
+
+
+def windowed(tones, time, *signals):
+    if time[-1] < tones["tstop"] * (1 - 1e-6):
+        raise mixmeas.MeasurementError(
+            f"the run ends at {time[-1]:.4g} s, before its window ends at {tones['tstop']:.4g} s")
+    return mixmeas.select(time, tones["tstart"], tones["tstop"], *signals)
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def conversion(tones, time, ifp, ifn, rfp, rfn):
     """RF amplitude at the pins and the voltage gain to the IF pins."""
-    inp = mixmeas.sine_amplitude(time, rfp - rfn, RF_HZ)
-    return inp, mixmeas.sine_amplitude(time, ifp - ifn, IF_HZ) / inp
+    inp = mixmeas.rf_at_pins_with_image(
+        time, rfp - rfn, tones["frf"], tones["flo"], tones["arf"])
+    if_hz = abs(tones["frf"] - tones["flo"])
+    return inp, mixmeas.sine_amplitude(time, ifp - ifn, if_hz) / inp
 
 
-def gain_db(path, window=WINDOW):
-    """Conversion gain in dB of a wrdata file of ifp, ifn, rfp and rfn."""
-    time, signals = mixmeas.read_wrdata(path, 4)
-    if time[-1] < window[1] * (1 - 1e-6):
-        raise mixmeas.MeasurementError(f"{path}: ends at {time[-1]:.4g} s, before its window")
-    time, ifp, ifn, rfp, rfn = mixmeas.select(time, *window, *signals)
-    return 20 * math.log10(conversion(time, ifp, ifn, rfp, rfn)[1])
+def gain_db(table, tones_file):
+    """Conversion gain in dB of a wrdata table of ifp, ifn, rfp and rfn,
+    read at the tones and over the window that the run printed."""
+    try:
+        tones = read_tones(tones_file)
+        time, signals = mixmeas.read_wrdata(table, 4)
+        return 20 * math.log10(conversion(tones, *windowed(tones, time, *signals))[1])
+    except mixmeas.MeasurementError as error:
+        raise mixmeas.MeasurementError(f"{table}: {error}") from error
 
 
-def conv_figures(vdd, time, ifp, ifn, rfp, rfn, i_vdd, i_rt, density):
-    time, ifp, ifn, rfp, rfn, i_vdd, i_rt = mixmeas.select(
-        time, *WINDOW, ifp, ifn, rfp, rfn, i_vdd, i_rt)
-    inp, gain = conversion(time, ifp, ifn, rfp, rfn)
+def conv_figures(vdd, tones, time, ifp, ifn, rfp, rfn, i_vdd, i_rt, density):
+    time, ifp, ifn, rfp, rfn, i_vdd, i_rt = windowed(
+        tones, time, ifp, ifn, rfp, rfn, i_vdd, i_rt)
+    inp, gain = conversion(tones, time, ifp, ifn, rfp, rfn)
 
     # ngspice gives the current into the supply's positive node
     return {
@@ -47,12 +75,13 @@ def main():
     if "SIGNOFF_VDD" not in os.environ:
         raise mixmeas.MeasurementError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
+    tones = read_tones(os.path.join(folder, "conv_tones.txt"))
     time, signals = mixmeas.read_wrdata(os.path.join(folder, "conv_tran.txt"), 6)
     _, density = mixmeas.read_noise_states(
         os.path.join(folder, "conv_noise.txt"), STATES)
 
     print("note: vn_nv is an estimate from .noise at static LO states")
-    for name, value in conv_figures(vdd, time, *signals, density).items():
+    for name, value in conv_figures(vdd, tones, time, *signals, density).items():
         print(f"{name} = {value:.4f}")
 
 

@@ -10,7 +10,8 @@ import model_fit
 import twotone
 
 # conv.sp and twotone.sp drive levels; 19.6 mV is 5 dB above 11 mV at the pins
-TWOTONE_PARAMS = ".param flo=2.400e9 f1=2.402e9 f2=2.405e9 alo=0.3 arf=11m\n"
+TWOTONE_PARAMS = (".param flo=2.400e9 f1=2.402e9 f2=2.405e9 alo=0.3 arf=11m\n"
+                  + "".join(f".csparam {name}={{{name}}}\n" for name in twotone.TONES))
 ARF_HIGH = "19.6m"
 LO_AMPLITUDES = (0.24, 0.30, 0.36)
 LOADS = "cifp ifp 0 1p\ncifn ifn 0 1p\n"
@@ -18,8 +19,8 @@ MODEL = "nmix rfp rfn lop lon ifp ifn 0 mixer_fit\n"
 CORE = "xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core\n"
 CONV_SAVE = "v(ifp) v(ifn) v(rfp) v(rfn)"
 MODES = ("model", "model_twotone", "model_running", "model_lo")
-# half an IF period after settling, which moved the gain error by 0.003 dB at
-# most against the conv bench's whole period, at every corner
+# half an IF period after settling, as in conv.sp; against a whole period it
+# moved the gain error by 0.003 dB at most, at every corner
 WINDOW = (0.1e-6, 0.35e-6)
 
 
@@ -28,14 +29,23 @@ def include(name):
 
 
 def conv_params(amplitude):
-    return f".param flo=2.400e9 frf=2.402e9 alo={amplitude:g} arf=11m\n"
+    return (f".param flo=2.400e9 frf=2.402e9 alo={amplitude:g} arf=11m\n"
+            f".param tstart={WINDOW[0]:.6g} tstop={WINDOW[1]:.6g}\n"
+            + "".join(f".csparam {name}={{{name}}}\n" for name in conv_post.TONES))
+
+
+def tones_file(table):
+    stem, extension = os.path.splitext(table)
+    return f"{stem}_tones{extension}"
 
 
 def conv_control(table):
     return (".control\n"
             f"save {CONV_SAVE}\n"
-            f"tran 10p {WINDOW[1]:.6g} 0 10p\n"
+            "tran 10p $&tstop 0 10p\n"
             f"wrdata {table} {CONV_SAVE}\n"
+            "set numdgt=12\n"
+            f"print {' '.join(conv_post.TONES)} > {tones_file(table)}\n"
             ".endc\n.end\n")
 
 
@@ -52,18 +62,26 @@ def model_conv_deck(card, table="conv_model.txt", amplitude=0.3):
 
 def model_twotone_deck(card):
     save = "v(rfp) v(rfn) v(ifp) v(ifn)"
+    tones = " ".join(twotone.TONES)
     return ("* Two-tone, model\n" + TWOTONE_PARAMS + include("twotone_drive.inc")
             + LOADS + MODEL + card
             + ".control\n"
+            "set numdgt=12\n"
             f"save {save}\ntran 10p 1.1u 0 10p\nwrdata model_twotone_low.txt {save}\n"
+            f"print {tones} > model_twotone_low_tones.txt\n"
             f"alterparam arf = {ARF_HIGH}\nreset\n"
             f"save {save}\ntran 10p 1.1u 0 10p\nwrdata model_twotone_high.txt {save}\n"
+            f"print {tones} > model_twotone_high_tones.txt\n"
             ".endc\n.end\n")
 
 
 def gain_figures(folder, suffix=""):
-    transistor = conv_post.gain_db(os.path.join(folder, f"conv_transistor{suffix}.txt"), WINDOW)
-    model = conv_post.gain_db(os.path.join(folder, f"conv_model{suffix}.txt"), WINDOW)
+    def gain(name):
+        table = os.path.join(folder, f"{name}{suffix}.txt")
+        return conv_post.gain_db(table, tones_file(table))
+
+    transistor = gain("conv_transistor")
+    model = gain("conv_model")
     return {f"cg_transistor{suffix}_db": transistor, f"cg_model{suffix}_db": model,
             f"cg_error{suffix}_db": abs(model - transistor)}
 

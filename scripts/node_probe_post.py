@@ -4,8 +4,8 @@
 import math
 import os
 
+import conv_post
 import mixmeas
-from conv_post import IF_HZ, RF_HZ, WINDOW
 
 
 def read_ac(path):
@@ -23,26 +23,30 @@ def read_ac(path):
     return values
 
 
-def node_figures(ac, time, rfp, rfn, gm_p, gm_n, quad_a, quad_b):
+def node_figures(ac, tones, time, rfp, rfn, gm_p, gm_n, quad_a, quad_b):
     sp_if, quad_if, sp_rf, quad_rf = ac
-    time, rfp, rfn, gm_p, gm_n, quad_a, quad_b = mixmeas.select(
-        time, *WINDOW, rfp, rfn, gm_p, gm_n, quad_a, quad_b)
-    gm_current = mixmeas.sine_amplitude(time, gm_p - gm_n, RF_HZ)
+    time, rfp, rfn, gm_p, gm_n, quad_a, quad_b = conv_post.windowed(
+        tones, time, rfp, rfn, gm_p, gm_n, quad_a, quad_b)
+    rf_hz = tones["frf"]
+    if_hz = abs(rf_hz - tones["flo"])
+    rf = mixmeas.rf_at_pins_with_image(time, rfp - rfn, rf_hz, tones["flo"], tones["arf"])
+    gm_current = mixmeas.sine_amplitude(time, gm_p - gm_n, rf_hz)
     return {
         "node_loss_sp": sp_rf / sp_if,
         "node_loss_probe": quad_rf / quad_if,
         "node_sp_error_db": 20 * math.log10((sp_rf / sp_if) / (quad_rf / quad_if)),
-        "gm_rf_ms": 1e3 * gm_current / mixmeas.sine_amplitude(time, rfp - rfn, RF_HZ),
-        "quad_conversion": mixmeas.sine_amplitude(time, quad_a - quad_b, IF_HZ) / gm_current,
+        "gm_rf_ms": 1e3 * gm_current / rf,
+        "quad_conversion": mixmeas.sine_amplitude(time, quad_a - quad_b, if_hz) / gm_current,
     }
 
 
 def main():
     folder = mixmeas.run_dir()
+    tones = conv_post.read_tones(os.path.join(folder, "node_probe_tones.txt"))
     ac = read_ac(os.path.join(folder, "node_probe_ac.txt"))
     time, signals = mixmeas.read_wrdata(os.path.join(folder, "node_probe_tran.txt"), 6)
     print("note: quad_conversion is the quad's IF current over the transconductor's RF current")
-    for name, value in node_figures(ac, time, *signals).items():
+    for name, value in node_figures(ac, tones, time, *signals).items():
         print(f"{name} = {value:.4f}")
 
 

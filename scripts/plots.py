@@ -9,6 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+import conv_post
 import lo_sweep_post
 import mixmeas
 import twotone
@@ -44,12 +45,13 @@ def save(figure, name):
 
 
 def conv_plot():
+    tones = conv_post.read_tones(run_file("conv", "tt", "conv_tones.txt"))
     time, (ifp, ifn, *_) = mixmeas.read_wrdata(run_file("conv", "tt", "conv_tran.txt"), 6)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time * 1e6, (ifp - ifn) * 1e3, linewidth=0.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("IF, differential (mV)")
-    axis.set_title("IF output, RF -30 dBm at 2.402 GHz, tt, extracted")
+    axis.set_title(f"IF output, RF -30 dBm at {tones['frf'] / 1e9:.3f} GHz, tt, extracted")
     axis.grid(True)
     save(figure, "conv_if_tt.png")
 

@@ -9,8 +9,7 @@ import numpy as np
 
 import mixmeas
 
-LO_HZ = 2.400e9
-TONES_HZ = (2.402e9, 2.405e9)
+TONES = ("flo", "f1", "f2", "arf")
 WINDOW = (0.1e-6, 1.1e-6)
 LEVELS = ("low", "high")
 
@@ -120,11 +119,14 @@ def third_order(lo, tones):
             for a, b in ((first, second), (second, first))}
 
 
-def tone_level(time, rf, out, lo, tones, start, stop, floor_band=FLOOR_BAND_HZ):
-    """Input power per tone and output tones and products of one run."""
+def tone_level(time, rf, out, lo, tones, driven, start, stop, floor_band=FLOOR_BAND_HZ):
+    """Input power per tone and output tones and products of one run, each
+    tone at the pins checked against the source amplitude driven."""
     if len(set(tones)) != 2:
         raise mixmeas.MeasurementError(f"two distinct tones expected, got {tones}")
     rf_amplitude = tone_amplitudes(time, rf, start, stop, tones)
+    for tone, amplitude in zip(tones, rf_amplitude):
+        mixmeas.check_pin_level(amplitude, tone, driven)
 
     beside = third_order(lo, tones)
     fundamentals = [round(abs(tone - lo)) for tone in tones]
@@ -210,10 +212,14 @@ def twotone_figures(low, high):
 # ============================================================================
 
 def read_level(folder, prefix, name):
+    """One level of a two-tone run, read at the frequencies and drive
+    that the run printed beside its table."""
     path = os.path.join(folder, f"{prefix}_{name}.txt")
+    tones = mixmeas.read_tones(os.path.join(folder, f"{prefix}_{name}_tones.txt"), TONES)
     time, (rfp, rfn, ifp, ifn) = mixmeas.read_wrdata(path, 4)
     try:
-        return tone_level(time, rfp - rfn, ifp - ifn, LO_HZ, TONES_HZ, *WINDOW)
+        return tone_level(time, rfp - rfn, ifp - ifn, tones["flo"],
+                          (tones["f1"], tones["f2"]), tones["arf"], *WINDOW)
     except mixmeas.MeasurementError as error:
         raise mixmeas.MeasurementError(f"{path}: {error}") from error
 

@@ -100,3 +100,57 @@ def test_read_wrdata_wrong_count(tmp_path):
 def test_read_noise_states_refuses(name):
     with pytest.raises(mixmeas.MeasurementError):
         mixmeas.read_noise_states(os.path.join(CASES, name), 3)
+
+
+# ============================================================================
+# Tones and the RF at the pins
+# ============================================================================
+
+def test_read_tones_takes_the_names_asked_for(tmp_path):
+    path = tmp_path / "tones.txt"
+    path.write_text("flo = 2.478000000000e+09\nfrf = 2.480000000000e+09\narf = 1.1e-02\n")
+    assert mixmeas.read_tones(str(path), ("frf", "flo")) == {"frf": 2.48e9, "flo": 2.478e9}
+
+
+@pytest.mark.parametrize("text", ["frf = 2.48e9\n", "flo = 2.478e9\nfrf = x\n",
+                                  "flo = 2.478e9 frf = 2.48e9\n", "flo = 0\nfrf = 2.48e9\n"])
+def test_read_tones_refuses(tmp_path, text):
+    path = tmp_path / "tones.txt"
+    path.write_text(text)
+    with pytest.raises(mixmeas.MeasurementError):
+        mixmeas.read_tones(str(path), ("flo", "frf"))
+
+
+def test_read_tones_missing_file():
+    with pytest.raises(mixmeas.MeasurementError, match="no such file"):
+        mixmeas.read_tones(os.path.join(CASES, "absent.txt"), ("flo",))
+
+
+def test_rf_at_pins_beside_lo_leakage_over_half_a_beat():
+    time = uneven_time(0.25e-6, 60000) + 0.1e-6
+    rf = (0.0099 * np.sin(2 * math.pi * 2.480e9 * time + 0.2)
+          + 0.004 * np.cos(2 * math.pi * 2.478e9 * time))
+    assert mixmeas.rf_at_pins(time, rf, 2.480e9, 2.478e9, 0.011) == pytest.approx(0.0099, rel=1e-3)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        mixmeas.rf_at_pins(time, rf, 2.402e9, 2.400e9, 0.011)
+
+
+def test_rf_at_pins_with_the_image_product_over_half_a_beat():
+    time = uneven_time(0.25e-6, 60000) + 0.1e-6
+    rf = (0.0104 * np.sin(2 * math.pi * 2.402e9 * time)
+          + 1e-5 * np.cos(2 * math.pi * 2.398e9 * time + 0.5))
+    assert mixmeas.rf_at_pins_with_image(time, rf, 2.402e9, 2.4e9, 0.011) == \
+        pytest.approx(0.0104, rel=1e-6)
+    assert mixmeas.rf_at_pins(time, rf, 2.402e9, 2.4e9, 0.011) != pytest.approx(0.0104, rel=1e-4)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        mixmeas.rf_at_pins_with_image(time, rf, 2.480e9, 2.478e9, 0.011)
+
+
+@pytest.mark.parametrize("amplitude, driven, fails", [(6e-3, 11e-3, False), (5e-3, 11e-3, True),
+                                                      (11e-3, 23e-3, True), (11e-3, 21e-3, False)])
+def test_pin_level_against_the_drive(amplitude, driven, fails):
+    if fails:
+        with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+            mixmeas.check_pin_level(amplitude, 2.402e9, driven)
+    else:
+        assert mixmeas.check_pin_level(amplitude, 2.402e9, driven) == amplitude

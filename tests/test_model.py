@@ -13,6 +13,7 @@ import conv_post
 import mixmeas
 import model_bench
 import model_fit
+import twotone
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "scripts", "model_bench.py")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -204,17 +205,29 @@ def test_simulation_errors_are_found_and_warnings_pass():
 # Model bench
 # ============================================================================
 
-def conv_table(path, gain, phase=0.7):
+TONES = {"flo": 2.400e9, "frf": 2.402e9, "arf": 0.011, "tstart": 0.1e-6, "tstop": 0.6e-6}
+
+
+def conv_table(path, gain, phase=0.7, tones=TONES):
+    """A conversion table with its tones file beside it, named as the model
+    bench's decks name them."""
     time = np.linspace(0, 0.6e-6, 240001)
-    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
-    out = gain * 0.01 * np.sin(2 * math.pi * 2e6 * time + phase)
+    rf = 0.01 * np.sin(2 * math.pi * tones["frf"] * time)
+    out = gain * 0.01 * np.sin(2 * math.pi * (tones["frf"] - tones["flo"]) * time + phase)
     columns = [0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2]
     np.savetxt(path, np.column_stack([value for column in columns for value in (time, column)]))
+    write_tones(model_bench.tones_file(str(path)), tones)
+
+
+def write_tones(path, tones):
+    with open(path, "w") as handle:
+        handle.writelines(f"{name} = {value:.12e}\n" for name, value in tones.items())
 
 
 def test_gain_db_known_gain(tmp_path):
     conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
-    assert conv_post.gain_db(str(tmp_path / "conv.txt")) == pytest.approx(15.0, abs=0.01)
+    gain = conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
+    assert gain == pytest.approx(15.0, abs=0.01)
 
 
 @pytest.mark.parametrize("transistor, model", [(15.4, 15.1), (15.1, 15.4)])
@@ -227,10 +240,53 @@ def test_gain_error_is_a_magnitude_in_both_orders(tmp_path, transistor, model):
     assert figures["cg_error_db"] == pytest.approx(0.3, abs=0.01)
 
 
+def test_gain_figures_read_each_run_at_its_own_tones(tmp_path):
+    edge = dict(TONES, flo=2.478e9, frf=2.480e9)
+    conv_table(tmp_path / "conv_transistor_240mv.txt", 10 ** (15.1 / 20), tones=edge)
+    conv_table(tmp_path / "conv_model_240mv.txt", 10 ** (15.4 / 20), tones=edge)
+    figures = model_bench.gain_figures(str(tmp_path), "_240mv")
+    assert figures["cg_error_240mv_db"] == pytest.approx(0.3, abs=0.01)
+
+    write_tones(tmp_path / "conv_model_240mv_tones.txt", TONES)
+    with pytest.raises(mixmeas.MeasurementError, match="conv_model_240mv.txt: RF at the pins"):
+        model_bench.gain_figures(str(tmp_path), "_240mv")
+
+
+def test_gain_figures_without_tones_fail(tmp_path):
+    conv_table(tmp_path / "conv_transistor.txt", 10 ** (15.1 / 20))
+    conv_table(tmp_path / "conv_model.txt", 10 ** (15.4 / 20))
+    os.remove(tmp_path / "conv_model_tones.txt")
+    with pytest.raises(mixmeas.MeasurementError, match="conv_model_tones.txt: no such file"):
+        model_bench.gain_figures(str(tmp_path))
+
+
 def test_gain_db_garbled_table_fails(tmp_path):
     (tmp_path / "conv.txt").write_text("0 0.1 0 0.2\n1e-9 x 1e-9 0.3\n")
+    write_tones(tmp_path / "conv_tones.txt", TONES)
     with pytest.raises(mixmeas.MeasurementError):
-        conv_post.gain_db(str(tmp_path / "conv.txt"))
+        conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
+
+
+def test_conv_decks_print_their_tones_beside_each_table():
+    decks = {"conv_transistor_240mv.txt": model_bench.transistor_conv_deck(
+                 "header.spice", "netlist.spice", "conv_transistor_240mv.txt", 0.24),
+             "conv_model.txt": model_bench.model_conv_deck(".model mixer_fit mixer_fit\n")}
+    for table, deck in decks.items():
+        tones = table.replace(".txt", "_tones.txt")
+        assert f"print flo frf arf tstart tstop > {tones}" in deck
+        assert "tran 10p $&tstop 0 10p" in deck
+        for name in conv_post.TONES:
+            assert f".csparam {name}={{{name}}}" in deck
+    assert ".param tstart=1e-07 tstop=3.5e-07" in decks["conv_model.txt"]
+
+
+def test_model_twotone_deck_prints_the_tones_of_each_level():
+    deck = model_bench.model_twotone_deck(".model mixer_fit mixer_fit\n")
+    low = deck.index("print flo f1 f2 arf > model_twotone_low_tones.txt")
+    high = deck.index("print flo f1 f2 arf > model_twotone_high_tones.txt")
+    assert low < deck.index(f"alterparam arf = {model_bench.ARF_HIGH}") < high
+    for name in twotone.TONES:
+        assert f".csparam {name}={{{name}}}" in deck
 
 
 def test_bench_without_signoff_environment_fails(tmp_path):
@@ -337,11 +393,13 @@ def test_running_figures_garbled_table_fails(tmp_path):
 
 
 def test_gain_db_of_a_table_short_of_its_window_fails(tmp_path):
-    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
-    with pytest.raises(mixmeas.MeasurementError):
-        conv_post.gain_db(str(tmp_path / "conv.txt"), (0.1e-6, 0.7e-6))
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20), tones=dict(TONES, tstop=0.7e-6))
+    with pytest.raises(mixmeas.MeasurementError, match="before its window"):
+        conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
 
 
 def test_model_window_reads_the_same_gain(tmp_path):
-    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20))
-    assert conv_post.gain_db(str(tmp_path / "conv.txt"), model_bench.WINDOW) == pytest.approx(15.0, abs=0.01)
+    start, stop = model_bench.WINDOW
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20), tones=dict(TONES, tstart=start, tstop=stop))
+    gain = conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
+    assert gain == pytest.approx(15.0, abs=0.01)

@@ -28,17 +28,37 @@ def run_script(name, folder, vdd="1.2"):
 # conv
 # ============================================================================
 
-def conv_signals(gain=10.0, i_vdd=-2.5e-3):
+TONES = {"flo": 2.400e9, "frf": 2.402e9, "arf": 0.011, "tstart": 0.1e-6, "tstop": 0.35e-6}
+BAND_EDGE = {"flo": 2.478e9, "frf": 2.480e9, "arf": 0.011, "tstart": 0.1e-6, "tstop": 0.35e-6}
+
+
+def write_tones(path, tones):
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in tones.items()))
+    return str(path)
+
+
+def write_table(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+    return str(path)
+
+
+def conv_signals(gain=10.0, i_vdd=-2.5e-3, tones=TONES, lo_leak=0.0):
     time = np.linspace(0, 1.1e-6, 200001)
-    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
-    out = gain * 0.01 * np.sin(2 * math.pi * 2e6 * time + 1.0)
+    rf = (0.01 * np.sin(2 * math.pi * tones["frf"] * time)
+          + lo_leak * np.cos(2 * math.pi * tones["flo"] * time))
+    if_hz = tones["frf"] - tones["flo"]
+    out = gain * 0.01 * np.sin(2 * math.pi * if_hz * time + 1.0)
     return [time, 0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2,
             np.full_like(time, i_vdd), np.full_like(time, 2.1e-3)]
 
 
 def test_conv_known_gain_power_and_noise():
     density = np.full(32, 50e-9)
-    figures = conv_post.conv_figures(1.2, *conv_signals(), density)
+    figures = conv_post.conv_figures(1.2, TONES, *conv_signals(), density)
+    assert figures["rf_in_mv"] == pytest.approx(10.0, rel=1e-3)
     assert figures["cg_db"] == pytest.approx(20.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(3.0, rel=1e-6)
     assert figures["i_gm_ma"] == pytest.approx(2.1, rel=1e-6)
@@ -48,28 +68,93 @@ def test_conv_known_gain_power_and_noise():
 def test_conv_inverted_output_keeps_gain():
     signals = conv_signals()
     signals[1], signals[2] = signals[2], signals[1]
-    figures = conv_post.conv_figures(1.2, *signals, np.full(32, 50e-9))
+    figures = conv_post.conv_figures(1.2, TONES, *signals, np.full(32, 50e-9))
     assert figures["cg_db"] == pytest.approx(20.0, abs=0.01)
 
 
-def test_conv_script_end_to_end(tmp_path):
-    signals = conv_signals()
-    columns = []
-    for signal in signals[1:]:
-        columns += [signals[0], signal]
-    np.savetxt(tmp_path / "conv_tran.txt", np.column_stack(columns)[::10])
-    with open(tmp_path / "conv_noise.txt", "w") as handle:
+def test_conv_known_gain_through_a_tones_file(tmp_path):
+    time, ifp, ifn, rfp, rfn, *_ = conv_signals(gain=10 ** (15 / 20))
+    table = write_table(tmp_path / "conv.txt", time, ifp, ifn, rfp, rfn)
+    tones = write_tones(tmp_path / "conv_tones.txt", TONES)
+    assert conv_post.gain_db(table, tones) == pytest.approx(15.0, abs=0.01)
+
+
+def test_conv_band_edge_tone_read_at_the_tones_of_its_run(tmp_path):
+    # LO leakage on the RF pins over half a beat period, which a fit of the
+    # RF alone would take in
+    time, ifp, ifn, rfp, rfn, *_ = conv_signals(tones=BAND_EDGE, lo_leak=3e-3)
+    table = write_table(tmp_path / "conv.txt", time, ifp, ifn, rfp, rfn)
+    assert conv_post.gain_db(table, write_tones(tmp_path / "edge.txt", BAND_EDGE)) == \
+        pytest.approx(20.0, abs=0.01)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        conv_post.gain_db(table, write_tones(tmp_path / "centre.txt", TONES))
+
+
+def test_conv_figures_fail_at_a_tone_that_was_not_driven():
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        conv_post.conv_figures(1.2, TONES, *conv_signals(tones=BAND_EDGE), np.full(32, 50e-9))
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "flo = 2.4e9\nfrf = 2.402e9\narf = 0.011\ntstart = 1e-07\n",
+    "flo = 2.4e9\nfrf = 2.4o2e9\narf = 0.011\ntstart = 1e-07\ntstop = 3.5e-07\n",
+    "flo 2.4e9\nfrf 2.402e9\narf 0.011\ntstart 1e-07\ntstop 3.5e-07\n",
+    "flo = 2.4e9\nfrf = 2.402e9\narf = -0.011\ntstart = 1e-07\ntstop = 3.5e-07\n",
+    "flo = 2.4e9\nfrf = 2.402e9\narf = 0.011\ntstart = 3.5e-07\ntstop = 1e-07\n",
+    "flo = 2.4e9\nfrf = 2.4e9\narf = 0.011\ntstart = 1e-07\ntstop = 3.5e-07\n",
+])
+def test_conv_garbled_tones_file_fails(tmp_path, text):
+    path = tmp_path / "conv_tones.txt"
+    path.write_text(text)
+    with pytest.raises(mixmeas.MeasurementError):
+        conv_post.read_tones(str(path))
+
+
+def test_conv_missing_tones_file_fails(tmp_path):
+    time, ifp, ifn, rfp, rfn, *_ = conv_signals()
+    table = write_table(tmp_path / "conv.txt", time, ifp, ifn, rfp, rfn)
+    with pytest.raises(mixmeas.MeasurementError, match="no such file"):
+        conv_post.gain_db(table, str(tmp_path / "conv_tones.txt"))
+
+
+def test_conv_table_short_of_the_window_in_its_tones_file_fails(tmp_path):
+    time, ifp, ifn, rfp, rfn, *_ = conv_signals()
+    table = write_table(tmp_path / "conv.txt", time, ifp, ifn, rfp, rfn)
+    tones = write_tones(tmp_path / "conv_tones.txt", dict(TONES, tstop=1.2e-6))
+    with pytest.raises(mixmeas.MeasurementError, match="before its window"):
+        conv_post.gain_db(table, tones)
+
+
+def write_conv_run(folder):
+    write_table(folder / "conv_tran.txt", *[signal[::10] for signal in conv_signals()])
+    with open(folder / "conv_noise.txt", "w") as handle:
         for state in range(32):
             handle.write(f"{state} {0.3 * math.cos(2 * math.pi * state / 32)} 5e-08\n")
+    write_tones(folder / "conv_tones.txt", TONES)
+
+
+def test_conv_script_end_to_end(tmp_path):
+    write_conv_run(tmp_path)
     result = run_script("conv_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "cg_db = 20.0" in result.stdout
 
 
 def test_conv_script_fails_without_noise(tmp_path):
-    np.savetxt(tmp_path / "conv_tran.txt", np.zeros((4, 12)))
+    write_conv_run(tmp_path)
+    os.remove(tmp_path / "conv_noise.txt")
     result = run_script("conv_post.py", tmp_path)
     assert result.returncode != 0
+    assert "cg_db" not in result.stdout
+
+
+def test_conv_script_fails_without_tones(tmp_path):
+    write_conv_run(tmp_path)
+    os.remove(tmp_path / "conv_tones.txt")
+    result = run_script("conv_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "conv_tones.txt: no such file" in result.stderr
     assert "cg_db" not in result.stdout
 
 
@@ -137,17 +222,21 @@ def test_wake_script_fails_on_missing_file(tmp_path):
 # node_probe
 # ============================================================================
 
-def node_signals(gm=8e-3, conversion=0.5):
+NODE_TONES = dict(TONES, tstop=0.6e-6)
+
+
+def node_signals(gm=8e-3, conversion=0.5, tones=NODE_TONES):
     time = np.linspace(0, 0.6e-6, 240001)
-    rf = 0.01 * np.sin(2 * math.pi * 2.402e9 * time)
+    rf = 0.01 * np.sin(2 * math.pi * tones["frf"] * time)
     gm_current = gm * rf
-    quad = conversion * 0.01 * gm * np.sin(2 * math.pi * 2e6 * time + 0.4)
+    if_hz = tones["frf"] - tones["flo"]
+    quad = conversion * 0.01 * gm * np.sin(2 * math.pi * if_hz * time + 0.4)
     return [time, 0.5 + rf / 2, 0.5 - rf / 2, 1e-3 + gm_current / 2, 1e-3 - gm_current / 2,
             1e-3 + quad / 2, 1e-3 - quad / 2]
 
 
 def test_node_probe_known_losses_and_conversion():
-    figures = node_probe_post.node_figures([0.32, 1.0, 0.24, 0.72], *node_signals())
+    figures = node_probe_post.node_figures([0.32, 1.0, 0.24, 0.72], NODE_TONES, *node_signals())
     assert figures["node_loss_sp"] == pytest.approx(0.75)
     assert figures["node_loss_probe"] == pytest.approx(0.72)
     assert figures["node_sp_error_db"] == pytest.approx(20 * math.log10(0.75 / 0.72))
@@ -156,7 +245,7 @@ def test_node_probe_known_losses_and_conversion():
 
 
 def test_node_probe_sp_below_probe_gives_a_negative_error():
-    figures = node_probe_post.node_figures([0.32, 1.0, 0.20, 0.72], *node_signals())
+    figures = node_probe_post.node_figures([0.32, 1.0, 0.20, 0.72], NODE_TONES, *node_signals())
     assert figures["node_sp_error_db"] == pytest.approx(20 * math.log10(0.625 / 0.72))
 
 
@@ -166,6 +255,17 @@ def test_node_probe_garbled_ac_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(mixmeas.MeasurementError):
         node_probe_post.read_ac(str(path))
+
+
+def test_node_probe_reads_the_tones_of_its_run():
+    edge = dict(BAND_EDGE, tstop=0.6e-6)
+    figures = node_probe_post.node_figures([0.32, 1.0, 0.24, 0.72], edge,
+                                           *node_signals(tones=edge))
+    assert figures["gm_rf_ms"] == pytest.approx(8.0, rel=1e-3)
+    assert figures["quad_conversion"] == pytest.approx(0.5, rel=1e-3)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        node_probe_post.node_figures([0.32, 1.0, 0.24, 0.72], NODE_TONES,
+                                     *node_signals(tones=edge))
 
 
 def test_node_probe_missing_files_fail(tmp_path):
@@ -187,6 +287,7 @@ def test_lo_sweep_gain_at_each_amplitude(tmp_path):
         columns = [0.37 + out / 2, 0.37 - out / 2, 0.5 + rf / 2, 0.5 - rf / 2]
         np.savetxt(tmp_path / f"lo_sweep_{amplitude / 1000:g}",
                    np.column_stack([value for column in columns for value in (time, column)]))
+    write_tones(tmp_path / "lo_sweep_tones.txt", NODE_TONES)
     result = run_script("lo_sweep_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
     assert "cg_lo_100mv_db = 6.0206" in result.stdout
@@ -194,6 +295,14 @@ def test_lo_sweep_gain_at_each_amplitude(tmp_path):
 
 
 def test_lo_sweep_missing_amplitude_fails(tmp_path):
+    write_tones(tmp_path / "lo_sweep_tones.txt", NODE_TONES)
     result = run_script("lo_sweep_post.py", tmp_path)
     assert result.returncode == 1
     assert "lo_sweep_0.1: no such file" in result.stderr
+
+
+def test_lo_sweep_missing_tones_fails(tmp_path):
+    result = run_script("lo_sweep_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "lo_sweep_tones.txt: no such file" in result.stderr
+    assert "cg_lo" not in result.stdout

@@ -69,7 +69,7 @@ def test_known_products_read_within_a_tenth_of_a_decibel():
     time = uneven_time()
     rf = rf_tones(time, peak(-25.0))
     out = if_signal(time, {2e6: 0.15, 5e6: 0.14, 1e6: 2e-3, 8e6: 1e-3})
-    level = twotone.tone_level(time, rf, out, LO, TONES, START, STOP)
+    level = twotone.tone_level(time, rf, out, LO, TONES, peak(-25.0), START, STOP)
     assert level.pin_dbm == pytest.approx(-25.0, abs=0.1)
     assert level.fund_db[2_000_000] == pytest.approx(20 * math.log10(0.15), abs=0.1)
     assert level.fund_db[5_000_000] == pytest.approx(20 * math.log10(0.14), abs=0.1)
@@ -104,7 +104,7 @@ def test_tone_order_gives_the_same_answer(tones):
     time = uneven_time()
     rf = rf_tones(time, peak(-40.0))
     out = if_signal(time, {2e6: 0.1, 5e6: 0.1, 1e6: 1e-4, 8e6: 1e-4})
-    level = twotone.tone_level(time, rf, out, LO, tones, START, STOP)
+    level = twotone.tone_level(time, rf, out, LO, tones, peak(-40.0), START, STOP)
     found = twotone.intercepts(level)
     # 60 dB below the tones at -40 dBm puts the intercept at -10 dBm
     assert found == pytest.approx({1_000_000: -10.0, 8_000_000: -10.0}, abs=0.05)
@@ -122,7 +122,7 @@ def test_worse_product_sets_the_intercept(tones, worse):
         parts = {2e6: 0.1 * peak(pin_dbm) / peak(-40.0), 5e6: 0.1 * peak(pin_dbm) / peak(-40.0)}
         parts.update({key: value * scale for key, value in products.items()})
         out = if_signal(time, parts)
-        levels.append(twotone.tone_level(time, rf, out, LO, tones, START, STOP))
+        levels.append(twotone.tone_level(time, rf, out, LO, tones, peak(pin_dbm), START, STOP))
     figures = twotone.twotone_figures(*levels)
     better = 9e6 - worse
     # four times the product is 12 dB more, so 6 dB off the intercept
@@ -141,7 +141,7 @@ def test_cubic_intercept_and_slope(iip3_dbm):
     levels = []
     for pin_dbm in (iip3_dbm - 35, iip3_dbm - 30):
         rf, out = cubic_run(time, pin_dbm, iip3_dbm=iip3_dbm)
-        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, peak(pin_dbm), START, STOP))
     figures = twotone.twotone_figures(*levels)
     assert figures["pin_low_dbm"] == pytest.approx(iip3_dbm - 35, abs=0.01)
     assert figures["pin_high_dbm"] == pytest.approx(iip3_dbm - 30, abs=0.01)
@@ -160,7 +160,7 @@ def test_slope_of_three_from_two_levels():
         out = if_signal(time, {2e6: 0.1 * rise, 5e6: 0.1 * rise,
                                1e6: 1e-4 * rise ** 3, 8e6: 2e-4 * rise ** 3})
         rf = rf_tones(time, peak(pin_dbm))
-        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, peak(pin_dbm), START, STOP))
     found = twotone.slopes(*levels)
     assert found == pytest.approx({1_000_000: 3.0, 8_000_000: 3.0}, abs=0.01)
 
@@ -171,7 +171,7 @@ def test_intercept_is_taken_at_the_lower_level():
     for pin_dbm, fund, product in ((-40.0, 0.1, 1e-4), (-35.0, 0.1 * 10 ** (5 / 20), 1e-3)):
         rf = rf_tones(time, peak(pin_dbm))
         out = if_signal(time, {2e6: fund, 5e6: fund, 1e6: product, 8e6: product})
-        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, peak(pin_dbm), START, STOP))
     figures = twotone.twotone_figures(*levels)
     assert figures["slope_1mhz"] == pytest.approx(4.0, abs=0.01)
     assert figures["iip3_high_1mhz_dbm"] == pytest.approx(-12.5, abs=0.05)
@@ -183,7 +183,7 @@ def test_levels_in_the_wrong_order_fail():
     levels = []
     for pin_dbm in (-40.0, -45.0):
         rf, out = cubic_run(time, pin_dbm)
-        levels.append(twotone.tone_level(time, rf, out, LO, TONES, START, STOP))
+        levels.append(twotone.tone_level(time, rf, out, LO, TONES, peak(pin_dbm), START, STOP))
     with pytest.raises(mixmeas.MeasurementError, match="not rising"):
         twotone.slopes(*levels)
 
@@ -195,12 +195,17 @@ def test_product_in_the_floor_fails():
     out = if_signal(time, {2e6: 0.1, 5e6: 0.1, 1e6: 1e-6, 8e6: 1e-6})
     out += generator.normal(0, 1e-4, len(time))
     with pytest.raises(mixmeas.MeasurementError, match="floor"):
-        twotone.tone_level(time, rf, out, LO, TONES, START, STOP)
+        twotone.tone_level(time, rf, out, LO, TONES, peak(-40.0), START, STOP)
 
 
 # ============================================================================
 # Post-processor
 # ============================================================================
+
+def write_tones(path, lo=LO, tones=TONES, driven=peak(-45.0)):
+    values = {"flo": lo, "f1": tones[0], "f2": tones[1], "arf": driven}
+    path.write_text("".join(f"{name} = {value:.12e}\n" for name, value in values.items()))
+
 
 def write_run(folder, time, rf, out, name):
     columns = []
@@ -213,6 +218,12 @@ def write_cubic_runs(folder):
     time = uneven_time(shortest=4e-12, longest=10e-12)
     for name, pin_dbm in (("low", -45.0), ("high", -40.0)):
         write_run(folder, time, *cubic_run(time, pin_dbm), name)
+        write_tones(folder / f"twotone_{name}_tones.txt", driven=peak(pin_dbm))
+
+
+def copy_files(source, target, *names):
+    for name in names:
+        (target / name).write_bytes((source / name).read_bytes())
 
 
 def run_script(folder):
@@ -249,16 +260,20 @@ def test_script_end_to_end(cubic_folder):
         assert name in figures
 
 
-def test_script_fails_on_a_missing_file(cubic_folder, tmp_path):
-    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+@pytest.mark.parametrize("missing", ["twotone_high.txt", "twotone_high_tones.txt"])
+def test_script_fails_on_a_missing_file(cubic_folder, tmp_path, missing):
+    present = {"twotone_low.txt", "twotone_low_tones.txt", "twotone_high.txt",
+               "twotone_high_tones.txt"} - {missing}
+    copy_files(cubic_folder, tmp_path, *present)
     result = run_script(tmp_path)
     assert result.returncode == 1
-    assert "twotone_high.txt: no such file" in result.stderr
+    assert f"{missing}: no such file" in result.stderr
     assert "iip3_dbm" not in result.stdout
 
 
 def test_script_fails_on_a_truncated_waveform(cubic_folder, tmp_path):
-    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    copy_files(cubic_folder, tmp_path, "twotone_low.txt", "twotone_low_tones.txt",
+               "twotone_high_tones.txt")
     lines = (cubic_folder / "twotone_high.txt").read_text().splitlines(keepends=True)
     (tmp_path / "twotone_high.txt").write_text("".join(lines[:len(lines) * 4 // 5]))
     result = run_script(tmp_path)
@@ -268,7 +283,8 @@ def test_script_fails_on_a_truncated_waveform(cubic_folder, tmp_path):
 
 
 def test_script_fails_on_a_torn_last_line(cubic_folder, tmp_path):
-    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    copy_files(cubic_folder, tmp_path, "twotone_low.txt", "twotone_low_tones.txt",
+               "twotone_high_tones.txt")
     text = (cubic_folder / "twotone_high.txt").read_text()
     (tmp_path / "twotone_high.txt").write_text(text[:len(text) - 40])
     result = run_script(tmp_path)
@@ -277,12 +293,62 @@ def test_script_fails_on_a_torn_last_line(cubic_folder, tmp_path):
 
 
 def test_script_fails_on_a_garbled_file(cubic_folder, tmp_path):
-    (tmp_path / "twotone_low.txt").write_bytes((cubic_folder / "twotone_low.txt").read_bytes())
+    copy_files(cubic_folder, tmp_path, "twotone_low.txt", "twotone_low_tones.txt",
+               "twotone_high_tones.txt")
     with open(os.path.join(CASES, "twotone_garbled.txt")) as handle:
         (tmp_path / "twotone_high.txt").write_text(handle.read())
     result = run_script(tmp_path)
     assert result.returncode == 1
     assert "unreadable" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+@pytest.mark.parametrize("text", ["flo = 2.4e9\nf1 = 2.402e9\nf2 = 2.405e9\n",
+                                  "flo = 2.4e9\nf1 = 2.402e9\nf2 = 2.4o5e9\narf = 0.011\n",
+                                  "flo 2.4e9 f1 2.402e9 f2 2.405e9 arf 0.011\n"])
+def test_script_fails_on_a_garbled_tones_file(cubic_folder, tmp_path, text):
+    copy_files(cubic_folder, tmp_path, "twotone_low.txt", "twotone_low_tones.txt",
+               "twotone_high.txt")
+    (tmp_path / "twotone_high_tones.txt").write_text(text)
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "twotone_high_tones.txt" in result.stderr
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_tones_that_the_run_did_not_drive_fail():
+    time = uneven_time()
+    rf, out = cubic_run(time, -40.0)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        twotone.tone_level(time, rf, out, LO, (2.403e9, 2.405e9), peak(-40.0), START, STOP)
+
+
+def test_tones_far_below_their_drive_fail():
+    time = uneven_time()
+    rf, out = cubic_run(time, -40.0)
+    twotone.tone_level(time, rf, out, LO, TONES, 1.9 * peak(-40.0), START, STOP)
+    with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
+        twotone.tone_level(time, rf, out, LO, TONES, 2.1 * peak(-40.0), START, STOP)
+
+
+def test_script_reads_the_frequencies_of_its_tones_file(tmp_path):
+    time = uneven_time(shortest=4e-12, longest=10e-12)
+    lo, tones = 2.478e9, (2.480e9, 2.483e9)
+    for name, pin_dbm in (("low", -45.0), ("high", -40.0)):
+        amplitude = peak(pin_dbm)
+        rf = rf_tones(time, amplitude, tones)
+        cube = -4 * 10.0 / (3 * peak(-10.0) ** 2)
+        out = (10.0 * rf + cube * rf ** 3) * 2 * np.cos(2 * math.pi * lo * time)
+        write_run(tmp_path, time, rf, out, name)
+        write_tones(tmp_path / f"twotone_{name}_tones.txt", lo, tones, amplitude)
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["iip3_dbm"] == pytest.approx(-10.0, abs=0.2)
+
+    write_tones(tmp_path / "twotone_high_tones.txt", driven=peak(-40.0))
+    result = run_script(tmp_path)
+    assert result.returncode == 1
+    assert "RF at the pins" in result.stderr
     assert "iip3_dbm" not in result.stdout
 
 
