@@ -38,7 +38,7 @@ def windowed(tones, time, *signals):
 
 def conversion(tones, time, ifp, ifn, rfp, rfn):
     """RF amplitude at the pins and the voltage gain to the IF pins."""
-    inp = mixmeas.rf_at_pins_with_image(
+    inp = mixmeas.rf_at_pins(
         time, rfp - rfn, tones["frf"], tones["flo"], tones["arf"])
     if_hz = abs(tones["frf"] - tones["flo"])
     return inp, mixmeas.sine_amplitude(time, ifp - ifn, if_hz) / inp

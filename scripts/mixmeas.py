@@ -187,16 +187,9 @@ def check_pin_level(amplitude, rf_hz, driven):
 
 
 def rf_at_pins(time, rf, rf_hz, lo_hz, driven):
-    """RF amplitude at the pins, fitted beside the LO that leaks onto them;
-    fails where it is far below the source amplitude driven."""
-    amplitude = abs(phasors(time, rf, [rf_hz, lo_hz])[0])
-    return check_pin_level(amplitude, rf_hz, driven)
-
-
-def rf_at_pins_with_image(time, rf, rf_hz, lo_hz, driven):
-    """RF amplitude at the pins as rf_at_pins reads it, with the product at
-    2 lo - rf fitted too; fails where it is far below the source amplitude
-    driven."""
+    """RF amplitude at the pins, fitted beside the LO that leaks onto them
+    and the product at 2 lo - rf; fails where it is far below the source
+    amplitude driven."""
     # The quad puts a product of about 1e-3 of the RF at 2 lo - rf on the
     # pins. Over half a beat period it is not orthogonal to the LO term, and
     # a fit without it reads the RF 0.03 % high.

@@ -29,7 +29,7 @@ def node_figures(ac, tones, time, rfp, rfn, gm_p, gm_n, quad_a, quad_b):
         tones, time, rfp, rfn, gm_p, gm_n, quad_a, quad_b)
     rf_hz = tones["frf"]
     if_hz = abs(rf_hz - tones["flo"])
-    rf = mixmeas.rf_at_pins_with_image(time, rfp - rfn, rf_hz, tones["flo"], tones["arf"])
+    rf = mixmeas.rf_at_pins(time, rfp - rfn, rf_hz, tones["flo"], tones["arf"])
     gm_current = mixmeas.sine_amplitude(time, gm_p - gm_n, rf_hz)
     return {
         "node_loss_sp": sp_rf / sp_if,

@@ -139,11 +139,9 @@ def test_rf_at_pins_with_the_image_product_over_half_a_beat():
     time = uneven_time(0.25e-6, 60000) + 0.1e-6
     rf = (0.0104 * np.sin(2 * math.pi * 2.402e9 * time)
           + 1e-5 * np.cos(2 * math.pi * 2.398e9 * time + 0.5))
-    assert mixmeas.rf_at_pins_with_image(time, rf, 2.402e9, 2.4e9, 0.011) == \
-        pytest.approx(0.0104, rel=1e-6)
-    assert mixmeas.rf_at_pins(time, rf, 2.402e9, 2.4e9, 0.011) != pytest.approx(0.0104, rel=1e-4)
+    assert mixmeas.rf_at_pins(time, rf, 2.402e9, 2.4e9, 0.011) == pytest.approx(0.0104, rel=1e-6)
     with pytest.raises(mixmeas.MeasurementError, match="RF at the pins"):
-        mixmeas.rf_at_pins_with_image(time, rf, 2.480e9, 2.478e9, 0.011)
+        mixmeas.rf_at_pins(time, rf, 2.480e9, 2.478e9, 0.011)
 
 
 @pytest.mark.parametrize("amplitude, driven, fails", [(6e-3, 11e-3, False), (5e-3, 11e-3, True),
