@@ -350,3 +350,127 @@ case, severity, fix and the run or test that covers it.
        0.18 dB above the transistors at 240 mV and within 0.04 dB at 360 mV
        (doc/twotone.md, section 2); the two-tone comparison in doc/twotone.md, section 1,
        where the model IIP3 lies 0.09 to 1.48 dB below the transistors.
+
+6. Review of the I/Q Pair
+=========================
+
+The plan for the I/Q pair (architecture section 10) was read against the landed mixer by two
+reviewers in turn, one of them against CI's limits, before the pair was built. The first
+reading gave Q1, Q2 and Q4, the second C1, G1, W1 and B1 to B4. The identifiers are those of
+that review, so C1 here is not the C1 of section 1. W2 was found while the pair was built.
+The table gives each finding with its failing case, severity, fix and the run or test that
+covers it. Figures named "extracted" come from the extracted mixer_iq, those named
+"schematic" from the schematic pair, in the runs given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Q1
+     - With the Q LO 90 degrees behind the I LO, the wanted tone lands at -2 MHz in
+       z = I + jQ, so an unsigned IRR would pass a pair whose Q LO pins are swapped and
+       whose complex filter then passes the image.
+     - major
+     - The Q LO runs 90 degrees ahead of the I LO, and the IRR is signed: the part of z at
+       +2 MHz over the part at -2 MHz. fault_iq_swap swaps the Q LO pins in
+       circuits/mixer_iq.spice and layout/mixer_iq.tcl alike, so LVS still passes.
+     - tests/test_iq.py (sidebands in both orders, Q swapped, I and Q exchanged, the image
+       tone negative); iq_image at tt reads -66.68 dB (``make iq``, extracted);
+       fault_iq_swap turns iq_irr_short to SWAP_IRR dB in ``signoff run``.
+   * - Q2
+     - The extraction holds capacitance only, so a resistance slip in one LO pair
+       (1.5 to 0.5 um over 100 um, 11.7 ohm) would cost about 3.4 degrees and an IRR near
+       31 dB that no extracted run shows.
+     - major
+     - One procedure draws both LO pairs, the Q pair as the mirror image of the I pair on
+       TopMetal1, 2.2 um wide, with four TopVia1 cuts at each landing. Each line's
+       resistance and capacitance is given in the design notes from the kit's figures.
+       The layout fault is an LVS slip.
+     - design notes, section 15 (1.43 and 0.95 ohm, 12.85 and 7.17 fF on each path, equal
+       between I and Q); fault_iq_layout (Q LO lines drawn with the I sign) fails LVS in
+       ``signoff run``.
+   * - Q4
+     - An extracted pair costs about twice a core, and thirty extracted samples would take
+       about 300 CPU minutes.
+     - major
+     - The pair's rows run on the extracted pair at tt in CI and at every corner in
+       ``make iq``. The mismatch row runs on the schematic pair at a 20 MHz test IF in
+       signoff/mixer_iq_mismatch.toml.
+     - ``make iq`` (doc/iq.md); ``signoff run signoff/mixer_iq_mismatch.toml`` (30 samples,
+       43.97 dB at worst, schematic).
+   * - C1
+     - CI's budget is CPU minutes, since CI may run on two cores, and the pair's runs would
+       take it past 120 minutes there.
+     - critical
+     - With the pair in, CI takes no more CPU minutes than before it on the same machine.
+       conv reads half an IF period and solves the 17 distinct static LO states of its
+       32-state noise mean, and the offset bench averages 40 to 60 ns of a 60 ns run, each
+       shown against the longer run first.
+     - two clean-clone runs of .ci/run on one machine, BASE_CPU and FINAL_CPU CPU minutes
+       (design notes, section 15); conv at tt 15.3687 and 15.3690 dB before and after; the
+       review bench offset_windows on eight samples, 0.031 mV at most between the windows
+       (design notes, section 14).
+   * - G1
+     - The gain readers held the RF frequency as a constant. conv_post read the RF at the
+       pins at 2.402 GHz whatever the bench drove, so a tone at 2.480 GHz (LO 2.478 GHz)
+       printed 50.9 dB of gain at tt without an error.
+     - major
+     - Every deck prints its frequencies, RF drive and window to a tones file, and every
+       reader takes them from there. A reading fails when the RF at the pins is below half
+       the source amplitude. The RF is fitted beside the LO and the product at
+       2 flo - frf. The block runs of model_fit.py keep their own plan, which writes and
+       reads them.
+     - tests/test_posts.py, test_mixmeas.py, test_twotone.py, test_model.py and
+       test_iq.py read a 2.480 GHz tone with a 2.478 GHz LO from its own tones file and
+       fail it against one that says 2.402 GHz, and fail on a missing or garbled tones
+       file; conv, model and model_twotone read as before at tt.
+   * - B1
+     - A fit of z to the +2 and -2 MHz terms alone is exact only over whole IF periods.
+       Over half a period 8.5 mV of complex offset against 60 mV of signal reads 20 dB of
+       IRR.
+     - critical
+     - iq_post fits z with both terms, a complex offset and a linear drift.
+     - tests/test_iq.py: 10 mV of offset on I and Q leaves the IRR within 0.001 dB, and
+       known gain and phase errors give the IRR of section 10.1 of the plan within
+       0.01 dB, at 2 MHz and at the 20 MHz test IF with a drift.
+   * - B2
+     - The swap fault would rerun the 2 MHz transient of the extracted pair, about 14 CPU
+       minutes after the clean run's own.
+     - major
+     - The fault aims at iq_irr_short, a signed run at a 20 MHz test IF over one 50 ns
+       period of the extracted pair at tt.
+     - iq_short in ``signoff run`` (IRR_SHORT dB, extracted); fault_iq_swap caught.
+   * - B3
+     - A conv run of the extracted pair for its power would add a third transient and 32
+       .noise solves.
+     - major
+     - The iq bench prints the pair's power from the mean supply current over its window.
+     - iq_power in ``signoff run`` (7.06 mW at tt, extracted).
+   * - B4
+     - A fixed CPU budget rests on the faster of two machines, whose runs differ by a
+       factor of 1.4.
+     - major
+     - The budget is relative, both runs made on one machine with nothing else running.
+     - as C1.
+   * - W1
+     - Wake-up is a serial chain. At ss_cold vbp settles 40 ns after EN, vgm and vlo then
+       slew for about 100 ns, and the transconductor turns on only 0.13 us after EN.
+     - minor
+     - None now. The row is met with about 0.2 us to spare. A later margin issue may speed
+       the bias lines at wake-up.
+     - wake and wake_iq at every corner in ``signoff run``.
+   * - W2
+     - In the pair the shared RF pins tie the two vgm lines together. At wake-up the
+       transconductor current overshoots its final value by 12 % and the IF common mode
+       of both paths peaks at 0.556 V at sf_cold (extracted; 0.548 V schematic), against
+       0.46 V for one mixer and the 0.55 V that the single mixer's row holds.
+     - major
+     - None yet. The cause lies in the mixer cell's wake-up chain, which the pair reuses
+       unchanged, and one mixer with faster RF pins (0.5 or 1 pF coupling) peaks at only
+       0.45 V. The row iq_wake_cm_peak stays in signoff/pending.
+     - wake_iq at every corner in ``signoff run`` (iq_wake_cm_peak, listed as not met).

@@ -15,6 +15,24 @@ gated by EN. The fold sources copy a replica of the transconductor whose gates s
 pins, so the fold current follows the real Gm current at wake-up. The whole cell is drawn in
 Magic from the kit's device generators, and every bench simulates the extracted core.
 
+The I/Q pair, cell mixer_iq, is what the low-IF receiver instantiates: two mixer cells on
+one pair of RF pins, driven by a quadrature LO, so that the complex IF filter can pass the
+wanted channel at +2 MHz and reject its image at -2 MHz. It adds no device of its own.
+
+```
+                 +----------- xi: mixer -----------+
+   loip, loin ---+ lop,lon                 ifp,ifn +--- ifip, ifin   (I)
+                 |         ibias                   |
+   ibias_i ------+---------'                       |
+                 +------+--------------------------+
+   rfp, rfn ------------+  shared RF pins, en, vdd, vss, vss_rf
+                 +------+--------------------------+
+   ibias_q ------+---------.                       |
+                 |         ibias                   |
+   loqp, loqn ---+ lop,lon                 ifp,ifn +--- ifqp, ifqn   (Q, LO 90 deg ahead)
+                 +----------- xq: mixer -----------+
+```
+
 ```
             VDD                                      VDD
              |                                        |
@@ -63,6 +81,27 @@ analysis.
 | Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | signoff run  |
 | Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
+The I/Q pair has rows of the project's own, held in signoff/mixer_core.toml on the
+extracted mixer_iq and, for mismatch, in signoff/mixer_iq_mismatch.toml on the schematic
+pair. The table gives them at tt and at their worst corner.
+
+| Row of the pair                        | Limit        | tt     | Worst  | Worst corner   | Source    | Run          |
+|----------------------------------------|--------------|--------|--------|----------------|-----------|--------------|
+| Conversion gain of each path (dB)      | at least 12  | 15.36 | 13.01 | ff_hot | extracted | signoff run, make iq |
+| Image rejection, no mismatch (dB)      | at least 35  | 70.99 | 68.80 | sf_cold | extracted | signoff run, make iq |
+| Image rejection, 20 MHz test IF (dB)   | at least 35  | IRR_SHORT |     | tt only        | extracted | signoff run  |
+| Image rejection, 30 samples (dB)       | at least 30  |        | 43.97  | tt, sample 10  | schematic | signoff run  |
+| Supply power of the pair (mW)          | at most 12   | 7.06 |      | tt only        | extracted | signoff run  |
+| Wake-up of the pair (us)               | at most 0.5  | 0.223 | 0.228 | ff_hot | extracted | signoff run |
+| IF common-mode peak at wake (V)        | at most 0.55 | 0.458 | 0.556 | sf_cold, missed | extracted | signoff run |
+| IF common-mode dip at wake (V)         | at least 0.2 | 0.308 | 0.303 | ff_hot | extracted | signoff run |
+| Power-down current of the pair (uA)    | at most 2    |        | 1.10  | ff_hot only    | extracted | signoff run  |
+
+The pair misses the single mixer's 0.55 V common-mode peak at sf_cold by 6 mV, because its
+shared RF pins let the transconductor current overshoot at wake-up, and that row stands in
+signoff/pending (doc/design_notes.md, section 15). doc/iq.md records `make iq`, and
+doc/datasheet.md, section 10, describes the pair.
+
 The model's switching core and fold shunt are fitted from block runs of the extracted core
 with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors
 within 0.07 dB at every corner, and its IIP3 lies 0.09 to 1.48 dB below the transistor
@@ -72,8 +111,8 @@ and the two-tone, both in `make twotone`, check how it splits them. The two wake
 common-mode rows and the two IM3 slope rows are the project's own, held in
 signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
 was narrowed for IIP3 (doc/design_notes.md, section 9). signoff/pending lists every row,
-cell and planted fault that is not met or not built yet, which is now the I/Q pair
-(mixer_iq) alone. doc/datasheet.md gives the full characterisation, with the model's
+cell and planted fault that is not met or not built yet, which is now the pair's
+common-mode peak at wake-up alone. doc/datasheet.md gives the full characterisation, with the model's
 parameters at each corner.
 
 ## 2. Ports
@@ -110,6 +149,23 @@ RF pins.
 | mixer_core | rfp rfn lop lon ifp ifn en ibias cm_out cm_ctl vdd vss vss_rf |
 | mixer      | rfp rfn lop lon ifp ifn en ibias vdd vss vss_rf               |
 
+The I/Q pair, mixer_iq, has the ports below. The RF pins, EN and the supplies are shared by
+both mixers, and each path keeps its own LO pair, IF pair and bench current.
+
+| Port             | Direction | Description                                                 |
+|------------------|-----------|-------------------------------------------------------------|
+| rfp, rfn         | input     | RF at 2.402 GHz, shared, about 2.5 kOhm and 0.74 pF per pin to the bias |
+| loip, loin       | input     | I LO at 2.400 GHz, 300 mV differential amplitude            |
+| loqp, loqn       | input     | Q LO, 90 degrees ahead of the I LO                          |
+| ifip, ifin       | output    | I path IF, 1 pF load per pin                                |
+| ifqp, ifqn       | output    | Q path IF, 1 pF load per pin                                |
+| en               | input     | CMOS level, high enables both mixers                        |
+| ibias_i, ibias_q | input     | 20 uA each, one per mixer                                   |
+| vdd, vss, vss_rf | supply    | shared by both mixers                                       |
+
+| Subcircuit | Ports                                                                        |
+|------------|------------------------------------------------------------------------------|
+| mixer_iq   | rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn en ibias_i ibias_q vdd vss vss_rf |
 ## 3. Layout
 
 Cell mixer measures 193 by 135 um (26036 um2, from `signoff run signoff/mixer_core.toml`).
@@ -119,6 +175,15 @@ runs DRC and LVS on both mixer_core and mixer, and its planted layout fault must
 The picture is drawn from the built GDS by scripts/layout_plot.py (`make plots`).
 
 ![Layout of cell mixer](doc/plots/layout.png)
+
+Cell mixer_iq places two mixer cells mirrored about the RF axis, I above and Q below, and
+measures 204 by 275 um (56261 um2, at most 60000). One procedure of layout/mixer_iq.tcl
+draws both LO pairs, the Q pair as the mirror image of the I pair, so the two are equal in
+width, layer, length, vias and neighbours. signoff/mixer_core.toml runs DRC and LVS on all
+three cells, and the pair's planted layout fault, its Q LO lines drawn with the I sign,
+must fail LVS.
+
+![Layout of the I/Q pair](doc/plots/layout_iq.png)
 
 ## 4. Use
 
@@ -137,18 +202,19 @@ build/layout (`make layout`) and compile the model into build/model (`make model
 runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
 transistor and model two-tones at every corner and the model against the transistors at LO
 amplitudes of 240, 300 and 360 mV at tt and sf_cold, and writes doc/twotone.md, and
-`make plots` draws the datasheet plots from those runs. The transistor two-tone takes too
-long for CI.
+`make iq` runs the iq testbench on the extracted pair at every corner and the image tone at
+tt, and writes doc/iq.md, and `make plots` draws the datasheet plots from those runs. The
+transistor two-tone and the pair's corners take too long for CI.
 
 ## 5. Contents
 
 | Folder    | Contents                                                          |
 |-----------|-------------------------------------------------------------------|
 | circuits/ | hand-written SPICE, one block a file                              |
-| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop, lo_sweep, node_probe |
+| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop, lo_sweep, node_probe, offset_windows, and the pair's iq, iq_short, iq_image, iq_period, wake_iq, pd_iq |
 | model/    | Verilog-A model of the mixer                                      |
-| scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept), the model fits and the model benches |
+| scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept, the pair's signed image rejection), the model fits and the model benches |
 | layout/   | Magic Tcl, one script a cell, and the shared drawing steps         |
 | tests/    | tests of the measurement and fit code, inputs and planted faults in tests/cases/ |
-| signoff/  | sign-off configuration, locked limits and the pending list        |
+| signoff/  | sign-off configurations (mixer, mixer_core with the pair, the pair's mismatch), locked limits and the pending list |
 | doc/      | datasheet, design review, design notes and review runs            |

@@ -265,14 +265,82 @@ comes from the bench source, not from VDD. At wake-up the replica stacks slew vg
 at 60 uA each, with a 2 pF coupling capacitor on every pin allowed for, and the fold current
 rises with the real transconductor current, because its replica sits on the RF pins.
 
-## 10. Verification Status
+## 10. I/Q Pair
+
+Cell mixer_iq holds two mixer cells, xi and xq, on one pair of RF pins. The Q LO runs
+90 degrees ahead of the I LO, so the wanted tone above the LO leaves as z = I + jQ at
++2 MHz and its image below the LO at -2 MHz, where the complex IF filter rejects it. The
+pair shares EN and the supplies, keeps a bench current, an LO pair and an IF pair for each
+path, and adds no device of its own.
+
+The pair has the pins below.
+
+| Pin              | Direction | Description                                                          |
+|------------------|-----------|----------------------------------------------------------------------|
+| rfp, rfn         | input     | RF at 2.402 GHz, shared, biased from both vgm lines through 5 kOhm each |
+| loip, loin       | input     | I LO at 2.400 GHz, 300 mV differential amplitude                     |
+| loqp, loqn       | input     | Q LO, 90 degrees ahead of the I LO, 300 mV                           |
+| ifip, ifin       | output    | I path IF at 2 MHz, common mode 0.35 V                               |
+| ifqp, ifqn       | output    | Q path IF at 2 MHz, common mode 0.35 V                               |
+| en               | input     | CMOS level, high enables both mixers                                 |
+| ibias_i, ibias_q | input     | 20 uA each into its mixer's reference diode                          |
+| vdd, vss, vss_rf | supply    | shared, as for one mixer                                             |
+
+Each RF pin carries two transconductor gates and two bias resistors, about 0.74 pF and
+2.5 kOhm to the mean of the two vgm lines. The testbenches drive the RF and each LO from a
+floating source with 50 ohm per side and load every IF pin with 1 pF. Both LO sources start
+45 degrees either side of zero, so both quads leave the operating point equally steered.
+The image rejection is the part of z at +2 MHz over the part at -2 MHz, fitted with a
+complex offset and a linear drift over half an IF period after 0.1 us, and it is negative
+where the image is the larger. The phase error is the Q path's lag behind the I path less
+90 degrees, and the gain imbalance is the Q path's gain less the I path's.
+
+The table gives the pair's figures. The tt column comes from `signoff run
+signoff/mixer_core.toml` on the extracted mixer_iq, the other corners from `make iq`
+(doc/iq.md), and the mismatch column from `signoff run signoff/mixer_iq_mismatch.toml` on
+the schematic pair without wire loads, at a 20 MHz test IF, worst of 30 samples.
+
+| Figure                          | Limit        | tt       | ss_cold  | sf_cold  | ff_hot   | 30 samples, tt |
+|---------------------------------|--------------|----------|----------|----------|----------|----------------|
+| Conversion gain, I path (dB)    | at least 12  | 15.36    | 17.60    | 17.82    | 13.01    |                |
+| Conversion gain, Q path (dB)    | at least 12  | 15.36    | 17.60    | 17.82    | 13.02    |                |
+| Gain imbalance, Q less I (dB)   |              | +0.004   | +0.004   | +0.006   | +0.004   | +0.104 (sigma 0.045) |
+| Phase error (deg)               |              | +0.019   | +0.012   | +0.006   | +0.020   | -0.378 (sigma 0.165) |
+| Image rejection (dB)            | at least 35, 30 under mismatch | 70.99 | 71.75 | 68.80 | 71.46 | 43.97 |
+| Supply power (mW)               | at most 12 at tt | 7.06 | 5.81    | 6.08     | 8.26     |                |
+| Wake-up (us)                    | at most 0.5  | 0.223    | 0.213    | 0.197    | 0.228    |                |
+| IF common-mode peak at wake (V) | at most 0.55 | 0.458    | 0.520    | 0.556, missed | 0.417 |              |
+| IF common-mode dip at wake (V)  | at least 0.2 | 0.308    | 0.319    | 0.306    | 0.303    |                |
+| Power-down current (uA)         | at most 2 at ff_hot |   |          |          | 1.10     |                |
+
+At tt the iq bench reads both paths within 0.004 dB and 0.02 degree of quadrature, so
+the image rejection without mismatch is limited by the residue of the fit, not by the pair.
+Under mismatch the gain sigma between the paths is 0.51 % and gain imbalance sets the worst
+samples. With the image tone at 2.398 GHz (bench iq_image, extracted, tt) the rejection
+reads -66.68 dB, which confirms the sign convention.
+
+Cell mixer_iq measures 204.2 by 275.5 um (56261 um2), with the two mixer cells mirrored
+about the horizontal axis, I above and Q below. The RF pair enters on the axis and splits
+into equal branches. Both LO pairs enter at the right edge on TopMetal1, each at its own
+quad's height, drawn by one procedure as mirror images, so they are equal in width, layer,
+length, vias and neighbours (1.43 and 0.95 ohm, 12.85 and 7.17 fF for lop and lon of each
+path, design notes section 15). The IF pins leave at the outer edges, and vdd is fed at
+the axis on TopMetal2.
+
+![Layout of the I/Q pair](plots/layout_iq.png)
+
+## 11. Verification Status
 
 `signoff run` judges every row at the four corners, on the extracted core for the
 transistor rows and on the model fitted at that corner for the model rows, and DRC and LVS
-pass on mixer_core and mixer. Every transistor row and every model row is met, and both
-configurations end in SIGNOFF PASS. The I/Q pair (mixer_iq) is not built yet and stands in
-signoff/pending under a key of the project's own, which signoff does not judge. Three
-planted faults must be caught in every run. A CMFB compensation capacitor at a tenth turns
+pass on mixer_core, mixer and mixer_iq. Every transistor row and every model row of the
+single mixer is met, and signoff/mixer.toml ends in SIGNOFF PASS. The pair's rows are met
+but for its IF common-mode peak at wake-up, 0.556 V at sf_cold against 0.55 V, which stands
+in signoff/pending, so signoff/mixer_core.toml ends in SIGNOFF OPEN.
+signoff/mixer_iq_mismatch.toml ends in SIGNOFF PASS. Five planted faults must be caught in
+every run. A CMFB compensation capacitor at a tenth turns
 the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the master diode
 turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the faulty core. A
-strap of the layout on the wrong pad fails LVS.
+strap of the layout on the wrong pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS,
+and the Q LO pins swapped in both the pair's netlist and its layout turn the signed image
+rejection of the short run to SWAP_IRR dB.

@@ -378,3 +378,187 @@ cmfb runs took under 0.1 minute each.
 The ff_hot runs now cost the same as the others. The conv transient still takes about 12
 CPU minutes at each corner, and the thirty offset samples are the largest single item. The
 wall time stands at the 30-minute aim, with nothing to spare.
+
+## 14. Bench Frequencies and CI Time of conv and offset
+
+**Readers held the RF frequency as a constant.** conv_post read the RF at the pins at
+2.402 GHz whatever the bench drove, so a run at 2.480 GHz (LO 2.478 GHz) printed 50.9 dB of
+gain. Every deck whose waveforms a reader fits now prints its LO and RF frequencies, its RF
+source amplitude and, where the reader needs it, its window to a tones file beside the
+table (`.csparam`, `set numdgt=12`, `print ... > NAME_tones.txt`), and the reader takes
+them from there, with the IF at |frf - flo|. A missing tones file, a line that is not
+name = value, a missing name or a value that is not positive fails the run, and so does an
+RF at the pins below half the source amplitude. The table lists the tones files.
+
+| Bench               | Tones file                                                    | Values                   |
+|---------------------|---------------------------------------------------------------|--------------------------|
+| conv                | conv_tones.txt                                                | flo frf arf tstart tstop |
+| lo_sweep            | lo_sweep_tones.txt, one for the seven runs                    | flo frf arf tstart tstop |
+| node_probe          | node_probe_tones.txt                                          | flo frf arf tstart tstop |
+| twotone             | twotone_low_tones.txt, twotone_high_tones.txt                 | flo f1 f2 arf            |
+| model, model_lo     | conv_transistor_tones.txt, conv_model_tones.txt (and _240mv)  | flo frf arf tstart tstop |
+| model_twotone       | model_twotone_low_tones.txt, model_twotone_high_tones.txt     | flo f1 f2 arf            |
+| iq, iq_short, iq_image, iq_period | iq_tones.txt                                    | flo frf arf tstart tstop |
+
+The running-LO block runs of model_fit.py are unchanged, because the script writes and
+reads their tables from one plan that holds their frequencies.
+
+**RF at the pins over half a beat period.** The RF pins carry the RF (10.406 mV at tt,
+extracted), a product at 2 flo - frf (2.398 GHz, 9.5 uV) and less than 0.5 uV at the LO.
+Over half the 2 MHz beat the product is not orthogonal to the LO term, so a fit of the RF
+and the LO alone read the RF 0.03 % high (10.409 mV), which is 0.0024 dB of gain. The one
+reader, mixmeas.rf_at_pins, fits the product too and reads 10.4058 mV over either half of
+the 0.5 us window, as over the whole window.
+
+**Conversion over half an IF period.** The conv transient now settles for 0.1 us and reads
+0.1 to 0.35 us, as the bench model does. State 32 - k of the noise estimate holds the same
+static LO voltage as state k, so states 0 to 16 are solved and all 32 lines are written,
+which leaves the 32-state mean unchanged. The table compares the bench before and after on
+the extracted core at tt (`signoff sim signoff/mixer.toml conv --corner tt` under
+`/usr/bin/time -v`, on a machine shared with other runs at a load of 6 to 9 on 8 cores).
+
+| conv at tt, extracted                  | cg_db   | power_mw | vn_nv  | CPU (min) |
+|----------------------------------------|---------|----------|--------|-----------|
+| 0.6 us transient, 32 .noise solves     | 15.3687 | 3.5317   | 8.7001 | 14.3      |
+| 0.35 us transient, 17 .noise solves    | 15.3690 | 3.5316   | 8.6998 | 7.7       |
+
+**Offset over 40 to 60 ns.** The review bench offset_windows runs the offset deck for 0.1 us
+and prints the mean over several windows. Eight samples at tt (`signoff sim
+signoff/mixer.toml offset_windows --samples 8`, extracted) gave the offsets in the table
+(mV). The last column is the offset bench itself with its new 60 ns transient.
+
+| Sample | 50 to 100 ns | 30 to 50 ns | 40 to 60 ns | offset, 60 ns run |
+|--------|--------------|-------------|-------------|-------------------|
+| 1      | -0.152       | -0.132      | -0.142      | -0.142            |
+| 2      | 4.482        | 4.476       | 4.480       | 4.480             |
+| 3      | -5.304       | -5.357      | -5.335      | -5.335            |
+| 4      | -4.001       | -3.983      | -3.990      | -3.990            |
+| 5      | -7.769       | -7.827      | -7.798      | -7.798            |
+| 6      | -1.087       | -1.071      | -1.082      | -1.082            |
+| 7      | 2.506        | 2.495       | 2.499       | 2.499             |
+| 8      | -13.367      | -13.366     | -13.368     | -13.368           |
+| sigma  | 5.788        | 5.797       | 5.793       | 5.793             |
+
+Every window from 20 to 40 ns onwards stays within 0.1 mV of 50 to 100 ns on every sample.
+The window 40 to 60 ns (48 LO periods) is the shortest of the grid whose sigma prints the
+same as the longer window's, with 0.031 mV at most between them on any sample. The offset
+still moves by a few tens of microvolts after 50 ns, so the windows agree to that level and
+no better.
+
+**One sample is refused.** `signoff sim --samples 1` is refused (it takes 0, or 2
+and more), so the paired timing of the two offset decks used two samples each.
+
+## 15. I/Q Pair
+
+Figures in this section come from `signoff sim` or `signoff run` on the extracted mixer_iq
+(signoff/mixer_core.toml) or on the schematic pair (signoff/mixer_iq_mismatch.toml, or
+`--schematic`), as each paragraph names.
+
+**Layout.** mixer_iq places xi above the RF axis and xq below it, flipped, and
+layout/mixer_iq.tcl draws every wire for the I half and its mirror image for the Q half, so
+both LO pairs come from one procedure. Apart from the pin labels, each drawn layer of the
+GDS equals its mirror image about the axis (a KLayout XOR of the built GDS). Both LO pairs
+enter at the right edge, each at its own quad's height, so neither crosses the other cell
+or any IF or RF wire. The LO lines run on TopMetal1 (18 mOhm/sq against 88 for Metal5),
+2.2 um wide, and each drops onto the mixer's Metal5 port through four TopVia1 cuts. The
+table gives each line from its pin to the port. R follows the centre line with the one bend
+counted as 0.56 square, from the SG13G2 Process Specification, sections 2.13 (TopMetal1,
+18 mOhm/sq, 15 to 21) and 2.14 (TopVia1, 2.2 ohm a cut, 1 to 4). C is the capacitance on the
+pin's net in the extracted mixer_iq less that on the port's net in the extracted mixer
+(`signoff extract signoff/mixer_core.toml mixer mixer_iq`, Magic, C only).
+
+| Line | Layer     | Width (um) | Length (um)        | Vias      | R (ohm)              | C, line (fF) | C, whole net (fF) |
+|------|-----------|------------|--------------------|-----------|----------------------|--------------|-------------------|
+| loip | TopMetal1 | 2.2        | 109.1, one bend    | 4 TopVia1 | 1.43 (0.88 + 0.55)   | 12.85        | 50.28             |
+| loqp | TopMetal1 | 2.2        | 109.1, one bend    | 4 TopVia1 | 1.43 (0.88 + 0.55)   | 12.85        | 50.28             |
+| loin | TopMetal1 | 2.2        | 48.2               | 4 TopVia1 | 0.95 (0.39 + 0.55)   | 7.17         | 44.14             |
+| loqn | TopMetal1 | 2.2        | 48.2               | 4 TopVia1 | 0.95 (0.39 + 0.55)   | 7.17         | 44.14             |
+
+The I and Q lines are equal to the last digit of the extraction. Within each pair lop has
+0.48 ohm and 5.7 fF more than lon, which is the same in both paths and so leaves the image
+rejection alone. Over the kit's range the lines span 0.99 to 2.03 ohm and 0.58 to 1.46 ohm.
+
+**Supplies of the pair.** Fed from the I rail through a Metal4 strap, the Q cell (2.9 mA)
+would have sat about 35 mV low, so vdd is fed at the axis on a TopMetal2 strap, about 1 mV
+to each half. The vss rails were first joined at one end only, which sent the Q current
+along 190 um of rail, and are now joined at both. vss_rf on Metal5 alone would have put
+about 1.5 ohm of common source resistance under both transconductors, so it runs on Metal5
+and TopMetal1 together (about 0.3 ohm).
+
+**Quadrature LO start.** With the I LO starting at zero and the Q LO at its peak, the
+operating point holds one quad at balance and the other fully steered, so the two IF common
+modes settle apart for about 100 ns. A first short run at a 20 MHz test IF (20 to 70 ns)
+read Q 0.021 dB above I on average against a whole 2 MHz period, and an IRR 2 to 7 dB off,
+on six mismatch samples of the schematic pair. A 10 MHz plan (30 to 130 ns) halved the
+error at 26.0 CPU minutes for thirty samples against 16.5. The two LO sources now start
+45 degrees either side of zero, still 90 degrees apart, so both quads leave the operating
+point equally steered. The table compares the 20 MHz short run with the iq bench (2 MHz,
+0.1 to 0.35 us) and with a whole 2 MHz period (iq_period, 0.1 to 0.6 us) on the same six
+samples (`signoff sim signoff/mixer_iq_mismatch.toml iq_short iq iq_period --samples 6`,
+schematic). Gain and phase are given as short run / whole period, and the last column is
+the I gain of the short run less that of the whole period.
+
+| Sample | IRR short (dB) | IRR half period (dB) | IRR whole period (dB) | Gain imbalance (dB) | Phase error (deg) | I gain, short less whole (dB) |
+|--------|----------------|----------------------|-----------------------|---------------------|-------------------|-------------------------------|
+| 1      | 58.88          | 61.23                | 62.58                 | +0.0036 / +0.0040   | -0.128 / -0.081   | -0.198                        |
+| 2      | 50.85          | 52.28                | 51.79                 | -0.0353 / -0.0345   | -0.232 / -0.188   | -0.199                        |
+| 3      | 49.17          | 48.93                | 48.70                 | -0.0563 / -0.0570   | -0.145 / -0.189   | -0.198                        |
+| 4      | 53.84          | 54.22                | 54.78                 | +0.0324 / +0.0307   | +0.092 / +0.053   | -0.200                        |
+| 5      | 54.12          | 56.88                | 56.50                 | +0.0050 / +0.0034   | +0.223 / +0.170   | -0.199                        |
+| 6      | 55.78          | 58.07                | 59.20                 | +0.0047 / +0.0066   | -0.184 / -0.118   | -0.197                        |
+
+The short run now reads the gain imbalance within 0.002 dB of the whole period, and the
+phase error within 0.066 degree. Near 50 to 60 dB that moves the rejection by up to
+3.7 dB, and at 30 dB by less than 0.1 dB. The I gain of each sample sits 0.2 dB lower at
+20 MHz, the IF pole's share, and alike in every sample, so every bench carries the same
+mismatch draw for a given seed.
+
+**Thirty samples.** `signoff run signoff/mixer_iq_mismatch.toml -j 3` ended in SIGNOFF PASS
+in 14.3 CPU minutes (schematic pair, 20 MHz test IF, tt). The table summarises the thirty
+samples.
+
+| Figure                        | Minimum | Mean    | Sigma  | Maximum |
+|-------------------------------|---------|---------|--------|---------|
+| Image rejection (dB)          | 43.97   | 53.28   | 5.32   | 65.10   |
+| Gain imbalance, Q over I (dB) | -0.0610 | +0.0100 | 0.0446 | +0.1038 |
+| Phase error (deg)             | -0.3783 | +0.0120 | 0.1653 | +0.2388 |
+
+The gain sigma is 0.51 %, about half of the budget of the plan, and gain imbalance sets the
+worst samples (10, 23 and 11, at 43.97, 44.48 and 45.93 dB). The table lists every sample.
+
+| Sample | IRR (dB) | Gain (dB) | Phase (deg) | Sample | IRR (dB) | Gain (dB) | Phase (deg) |
+|--------|----------|-----------|-------------|--------|----------|-----------|-------------|
+| 1      | 58.88    | +0.0036   | -0.1282     | 16     | 54.63    | +0.0221   | -0.1550     |
+| 2      | 50.85    | -0.0353   | -0.2319     | 17     | 49.04    | +0.0586   | +0.1208     |
+| 3      | 49.17    | -0.0563   | -0.1455     | 18     | 50.35    | -0.0471   | +0.1567     |
+| 4      | 53.84    | +0.0324   | +0.0916     | 19     | 53.35    | +0.0038   | -0.2450     |
+| 5      | 54.12    | +0.0050   | +0.2229     | 20     | 54.02    | +0.0287   | -0.1271     |
+| 6      | 55.78    | +0.0047   | -0.1836     | 21     | 47.41    | +0.0662   | +0.2187     |
+| 7      | 50.97    | -0.0476   | -0.0799     | 22     | 47.89    | -0.0402   | -0.3783     |
+| 8      | 60.73    | +0.0127   | +0.0638     | 23     | 44.48    | +0.0989   | +0.2079     |
+| 9      | 54.53    | +0.0320   | -0.0394     | 24     | 48.73    | +0.0628   | -0.0674     |
+| 10     | 43.97    | +0.1038   | +0.2388     | 25     | 53.04    | -0.0312   | +0.1516     |
+| 11     | 45.93    | +0.0848   | +0.1499     | 26     | 58.88    | +0.0026   | +0.1292     |
+| 12     | 63.66    | -0.0022   | -0.0738     | 27     | 49.06    | -0.0610   | -0.0376     |
+| 13     | 59.36    | +0.0044   | +0.1198     | 28     | 52.93    | -0.0392   | -0.0006     |
+| 14     | 65.10    | +0.0008   | -0.0635     | 29     | 58.51    | +0.0029   | +0.1347     |
+| 15     | 53.82    | +0.0012   | +0.2334     | 30     | 55.42    | +0.0270   | +0.0777     |
+
+**The 10 ps step cap.** Every transient here caps the step at 10 ps, and the extracted
+pair's iq_short run then takes exactly 7008 points in 4.4 CPU minutes. With the cap at
+20 ps ngspice takes 3547 points in 2.35 minutes, but the RF at the pins reads 0.07 dB lower
+and the IF output 0.12 dB lower (tt, extracted). The cap was kept, so every bench of the
+pair integrates as the single mixer's do.
+
+**Wake-up of the pair overshoots.** On the extracted pair the IF common mode of both paths
+peaks at 0.458, 0.520, 0.556 and 0.417 V at tt, ss_cold, sf_cold and ff_hot (wake_iq),
+against 0.430 to 0.462 V for one mixer, so the pair misses the 0.55 V of the single
+mixer's own row at sf_cold by 6 mV. The schematic pair peaks at 0.548 V there. The shared
+RF pins tie the two vgm lines together, the transconductor current rises sooner and
+overshoots its final value by 12 % (2.21 against 1.98 mA a side at 0.23 us), and the fold
+current, keyed to the same pins, carries the common mode up before the CMFB catches it.
+One mixer with 0.5 or 1 pF of coupling, whose pins charge faster than the pair's, peaks at
+only 0.449 and 0.452 V at sf_cold, so pin speed alone is not the cause. The pair adds no
+device, so the fix lies in the mixer cell's wake-up chain (design review, W1 and W2), and
+iq_wake_cm_peak stays in signoff/pending. Wake-up time itself is 0.197 to 0.228 us, within
+its 0.5 us row.
