@@ -381,7 +381,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        circuits/mixer_iq.spice and layout/mixer_iq.tcl alike, so LVS still passes.
      - tests/test_iq.py (sidebands in both orders, Q swapped, I and Q exchanged, the image
        tone negative); iq_image at tt reads -66.68 dB (``make iq``, extracted);
-       fault_iq_swap turns iq_irr_short to SWAP_IRR dB in ``signoff run``.
+       fault_iq_swap turns iq_irr_short to -69.17 dB in ``signoff run``.
    * - Q2
      - The extraction holds capacitance only, so a resistance slip in one LO pair
        (1.5 to 0.5 um over 100 um, 11.7 ohm) would cost about 3.4 degrees and an IRR near
@@ -444,7 +444,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
      - major
      - The fault aims at iq_irr_short, a signed run at a 20 MHz test IF over one 50 ns
        period of the extracted pair at tt.
-     - iq_short in ``signoff run`` (IRR_SHORT dB, extracted); fault_iq_swap caught.
+     - iq_short in ``signoff run`` (69.08     dB, extracted); fault_iq_swap caught.
    * - B3
      - A conv run of the extracted pair for its power would add a third transient and 32
        .noise solves.

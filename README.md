@@ -85,17 +85,17 @@ The I/Q pair has rows of the project's own, held in signoff/mixer_core.toml on t
 extracted mixer_iq and, for mismatch, in signoff/mixer_iq_mismatch.toml on the schematic
 pair. The table gives them at tt and at their worst corner.
 
-| Row of the pair                        | Limit        | tt     | Worst  | Worst corner   | Source    | Run          |
-|----------------------------------------|--------------|--------|--------|----------------|-----------|--------------|
-| Conversion gain of each path (dB)      | at least 12  | 15.36 | 13.01 | ff_hot | extracted | signoff run, make iq |
-| Image rejection, no mismatch (dB)      | at least 35  | 70.99 | 68.80 | sf_cold | extracted | signoff run, make iq |
-| Image rejection, 20 MHz test IF (dB)   | at least 35  | IRR_SHORT |     | tt only        | extracted | signoff run  |
-| Image rejection, 30 samples (dB)       | at least 30  |        | 43.97  | tt, sample 10  | schematic | signoff run  |
-| Supply power of the pair (mW)          | at most 12   | 7.06 |      | tt only        | extracted | signoff run  |
-| Wake-up of the pair (us)               | at most 0.5  | 0.223 | 0.228 | ff_hot | extracted | signoff run |
-| IF common-mode peak at wake (V)        | at most 0.55 | 0.458 | 0.556 | sf_cold, missed | extracted | signoff run |
-| IF common-mode dip at wake (V)         | at least 0.2 | 0.308 | 0.303 | ff_hot | extracted | signoff run |
-| Power-down current of the pair (uA)    | at most 2    |        | 1.10  | ff_hot only    | extracted | signoff run  |
+| Row of the pair                      | Limit        | tt        | Worst | Worst corner    | Source    | Run                  |
+|--------------------------------------|--------------|-----------|-------|-----------------|-----------|----------------------|
+| Conversion gain of each path (dB)    | at least 12  | 15.36     | 13.01 | ff_hot          | extracted | signoff run, make iq |
+| Image rejection, no mismatch (dB)    | at least 35  | 70.99     | 68.80 | sf_cold         | extracted | signoff run, make iq |
+| Image rejection, 20 MHz test IF (dB) | at least 35  | 69.08     |       | tt only         | extracted | signoff run          |
+| Image rejection, 30 samples (dB)     | at least 30  |           | 43.97 | tt, sample 10   | schematic | signoff run          |
+| Supply power of the pair (mW)        | at most 12   | 7.06      |       | tt only         | extracted | signoff run          |
+| Wake-up of the pair (us)             | at most 0.5  | 0.223     | 0.228 | ff_hot          | extracted | signoff run          |
+| IF common-mode peak at wake (V)      | at most 0.55 | 0.458     | 0.556 | sf_cold, missed | extracted | signoff run          |
+| IF common-mode dip at wake (V)       | at least 0.2 | 0.308     | 0.303 | ff_hot          | extracted | signoff run          |
+| Power-down current of the pair (uA)  | at most 2    |           | 1.10  | ff_hot only     | extracted | signoff run          |
 
 The pair misses the single mixer's 0.55 V common-mode peak at sf_cold by 6 mV, because its
 shared RF pins let the transconductor current overshoot at wake-up, and that row stands in

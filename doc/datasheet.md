@@ -295,26 +295,27 @@ complex offset and a linear drift over half an IF period after 0.1 us, and it is
 where the image is the larger. The phase error is the Q path's lag behind the I path less
 90 degrees, and the gain imbalance is the Q path's gain less the I path's.
 
-The table gives the pair's figures. The tt column comes from `signoff run
-signoff/mixer_core.toml` on the extracted mixer_iq, the other corners from `make iq`
-(doc/iq.md), and the mismatch column from `signoff run signoff/mixer_iq_mismatch.toml` on
-the schematic pair without wire loads, at a 20 MHz test IF, worst of 30 samples.
+The table gives the pair's figures on the extracted mixer_iq. The gain, balance, image
+rejection and power at ss_cold, sf_cold and ff_hot come from `make iq` (doc/iq.md), and
+every other figure from `signoff run signoff/mixer_core.toml`. The mismatch column comes
+from `signoff run signoff/mixer_iq_mismatch.toml` on the schematic pair without wire loads,
+at a 20 MHz test IF, as the worst of 30 samples.
 
-| Figure                          | Limit        | tt       | ss_cold  | sf_cold  | ff_hot   | 30 samples, tt |
-|---------------------------------|--------------|----------|----------|----------|----------|----------------|
-| Conversion gain, I path (dB)    | at least 12  | 15.36    | 17.60    | 17.82    | 13.01    |                |
-| Conversion gain, Q path (dB)    | at least 12  | 15.36    | 17.60    | 17.82    | 13.02    |                |
-| Gain imbalance, Q less I (dB)   |              | +0.004   | +0.004   | +0.006   | +0.004   | +0.104 (sigma 0.045) |
-| Phase error (deg)               |              | +0.019   | +0.012   | +0.006   | +0.020   | -0.378 (sigma 0.165) |
-| Image rejection (dB)            | at least 35, 30 under mismatch | 70.99 | 71.75 | 68.80 | 71.46 | 43.97 |
-| Supply power (mW)               | at most 12 at tt | 7.06 | 5.81    | 6.08     | 8.26     |                |
-| Wake-up (us)                    | at most 0.5  | 0.223    | 0.213    | 0.197    | 0.228    |                |
-| IF common-mode peak at wake (V) | at most 0.55 | 0.458    | 0.520    | 0.556, missed | 0.417 |              |
-| IF common-mode dip at wake (V)  | at least 0.2 | 0.308    | 0.319    | 0.306    | 0.303    |                |
-| Power-down current (uA)         | at most 2 at ff_hot |   |          |          | 1.10     |                |
+| Figure                          | Limit                          | tt     | ss_cold | sf_cold       | ff_hot | 30 samples, tt       |
+|---------------------------------|--------------------------------|--------|---------|---------------|--------|----------------------|
+| Conversion gain, I path (dB)    | at least 12                    | 15.36  | 17.60   | 17.82         | 13.01  |                      |
+| Conversion gain, Q path (dB)    | at least 12                    | 15.36  | 17.60   | 17.82         | 13.02  |                      |
+| Gain imbalance, Q less I (dB)   |                                | +0.004 | +0.004  | +0.006        | +0.004 | +0.104 (sigma 0.045) |
+| Phase error (deg)               |                                | +0.019 | +0.012  | +0.006        | +0.020 | -0.378 (sigma 0.165) |
+| Image rejection (dB)            | at least 35, 30 under mismatch | 70.99  | 71.75   | 68.80         | 71.46  | 43.97                |
+| Supply power (mW)               | at most 12 at tt               | 7.06   | 5.81    | 6.08          | 8.26   |                      |
+| Wake-up (us)                    | at most 0.5                    | 0.223  | 0.213   | 0.197         | 0.228  |                      |
+| IF common-mode peak at wake (V) | at most 0.55                   | 0.458  | 0.520   | 0.556, missed | 0.417  |                      |
+| IF common-mode dip at wake (V)  | at least 0.2                   | 0.308  | 0.319   | 0.306         | 0.303  |                      |
+| Power-down current (uA)         | at most 2 at ff_hot            |        |         |               | 1.10   |                      |
 
-At tt the iq bench reads both paths within 0.004 dB and 0.02 degree of quadrature, so
-the image rejection without mismatch is limited by the residue of the fit, not by the pair.
+Without mismatch the paths agree within 0.006 dB and 0.02 degree at every corner, which
+sets the image rejection at 69 to 72 dB, far above its 35 dB row.
 Under mismatch the gain sigma between the paths is 0.51 % and gain imbalance sets the worst
 samples. With the image tone at 2.398 GHz (bench iq_image, extracted, tt) the rejection
 reads -66.68 dB, which confirms the sign convention.
@@ -343,4 +344,4 @@ the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the mas
 turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the faulty core. A
 strap of the layout on the wrong pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS,
 and the Q LO pins swapped in both the pair's netlist and its layout turn the signed image
-rejection of the short run to SWAP_IRR dB.
+rejection of the short run to -69.17 dB.
