@@ -411,7 +411,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        conv reads half an IF period and solves the 17 distinct static LO states of its
        32-state noise mean, and the offset bench averages 40 to 60 ns of a 60 ns run, each
        shown against the longer run first.
-     - two clean-clone runs of .ci/run on one machine, BASE_CPU and FINAL_CPU CPU minutes
+     - two clean-clone runs of .ci/run on one machine, 236.6 and 216.8 CPU minutes
        (design notes, section 15); conv at tt 15.3687 and 15.3690 dB before and after; the
        review bench offset_windows on eight samples, 0.031 mV at most between the windows
        (design notes, section 14).
@@ -461,7 +461,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
      - Wake-up is a serial chain. At ss_cold vbp settles 40 ns after EN, vgm and vlo then
        slew for about 100 ns, and the transconductor turns on only 0.13 us after EN.
      - minor
-     - None now. The row is met with about 0.2 us to spare. A later margin issue may speed
+     - None now. The row is met with about 0.2 us to spare. A later change may speed
        the bias lines at wake-up.
      - wake and wake_iq at every corner in ``signoff run``.
    * - W2

@@ -562,3 +562,38 @@ only 0.449 and 0.452 V at sf_cold, so pin speed alone is not the cause. The pair
 device, so the fix lies in the mixer cell's wake-up chain (design review, W1 and W2), and
 iq_wake_cm_peak stays in signoff/pending. Wake-up time itself is 0.197 to 0.228 us, within
 its 0.5 us row.
+
+**CI time with the pair.** Two clean clones were run as CI runs them (`time bash .ci/run`
+with an empty HOME, CI=true and no standard input) on one 8-core machine with nothing else
+running: the commit before the pair and the commit that added it with the single mixer's
+shorter conv and offset runs. The first took 236.6 CPU minutes (user and system) and
+38.4 minutes, the second 216.8 CPU minutes and 50.9 minutes, so the pair pays for its own
+runs with 19.8 CPU minutes to spare. The table gives each bench's CPU minutes at each
+corner in the second run, read from /proc for every simulator process every 2 s, so a run
+shorter than 2 s does not show. The offset and mismatch figures cover all 30 samples, the
+bench model includes its fits and both conversion transients, and the fault rows are the
+reruns that each planted fault makes.
+
+| Bench, CPU (min)                        | tt    | ss_cold | sf_cold | ff_hot | All corners |
+|-----------------------------------------|-------|---------|---------|--------|-------------|
+| conv                                    | 7.45  | 7.55    | 7.27    | 7.21   | 29.5        |
+| model                                   | 12.79 | 13.27   | 12.12   | 11.40  | 49.6        |
+| model_twotone                           | 6.03  | 6.05    | 5.21    | 5.07   | 22.4        |
+| wake                                    | 0.22  | 0.20    | 0.18    | 0.17   | 0.8         |
+| pd                                      |       |         |         | 0.13   | 0.1         |
+| offset, 30 samples                      | 37.55 |         |         |        | 37.6        |
+| model_twotone, fault_circuit_model      |       |         |         |        | 20.4        |
+| iq, extracted pair                      | 18.20 |         |         |        | 18.2        |
+| iq_short, extracted pair                | 3.44  |         |         |        | 3.4         |
+| iq_short, fault_iq_swap                 | 4.41  |         |         |        | 4.4         |
+| wake_iq, extracted pair                 | 0.62  | 0.59    | 0.56    | 0.59   | 2.4         |
+| pd_iq, extracted pair                   |       |         |         | 0.32   | 0.3         |
+| iq_short, schematic pair, 30 samples    | 16.95 |         |         |        | 17.0        |
+
+The cmfb runs of both configurations and of fault_circuit took under 0.05 minute each. The
+rest, about 13 minutes, went to the tests, the layout, the model and signoff's own work,
+DRC, LVS and extraction among them. Against section 13 the conv bench fell from about 12 to
+7.4 CPU minutes a corner and the offset bench from 59.5 to 37.6, which pays for the pair's
+46 minutes. The configurations ran one after the other, so the wall time was 50.9
+minutes, with the 18-minute iq run of the extracted pair after the whole of
+signoff/mixer.toml.
