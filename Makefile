@@ -25,23 +25,11 @@ test: pytest signoff
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# the configurations run side by side, each into its own log, so the wall
-# time is that of the longest
 signoff: setup layout model
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@echo "Not met or not built yet (signoff/pending):"
 	@sed 's/^/    /' signoff/pending
-	@mkdir -p build/logs
-	@pids=""; for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		echo "signoff run $$config > build/logs/$$name.log"; \
-		signoff run $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	status=0; for entry in $$pids; do \
-		wait $${entry%%:*} || status=1; \
-		cat build/logs/$${entry#*:}.log; \
-	done; \
-	exit $$status
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # layout from the Magic scripts, GDS and .mag in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
