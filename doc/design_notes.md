@@ -597,3 +597,11 @@ DRC, LVS and extraction among them. Against section 13 the conv bench fell from 
 46 minutes. The configurations ran one after the other, so the wall time was 50.9
 minutes, with the 18-minute iq run of the extracted pair after the whole of
 signoff/mixer.toml.
+
+**Configurations side by side cost CPU time.** To bring the wall time toward 30 minutes,
+`make signoff` once ran the three configurations side by side. A clean clone of that
+commit, run the same way, took 39.9 minutes but 263.6 CPU minutes, because about twenty
+simulator processes then shared eight cores and each ran slower, and the iq run of the
+extracted pair passed signoff's 30-minute limit, so the run failed. The configurations run
+one after the other again, the iq bench may take 60 minutes (`minutes = 60`), and the wall
+time stays above its 30-minute aim.
