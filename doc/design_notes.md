@@ -544,6 +544,12 @@ worst samples (10, 23 and 11, at 43.97, 44.48 and 45.93 dB). The table lists eve
 | 14     | 65.10    | +0.0008   | -0.0635     | 29     | 58.51    | +0.0029   | +0.1347     |
 | 15     | 53.82    | +0.0012   | +0.2334     | 30     | 55.42    | +0.0270   | +0.0777     |
 
+**The pair at every corner.** doc/iq.md holds the iq bench on the extracted pair at the
+four corners and the image tone at tt. Its runs are the two `signoff sim` commands of
+`make iq`, started side by side by hand, and the record was written by
+scripts/iq_record.py as the target writes it. The paths give 13.01 to 17.82 dB and the
+image rejection 68.80 to 71.75 dB, and the image tone reads -66.68 dB.
+
 **The 10 ps step cap.** Every transient here caps the step at 10 ps, and the extracted
 pair's iq_short run then takes exactly 7008 points in 4.4 CPU minutes. With the cap at
 20 ps ngspice takes 3547 points in 2.35 minutes, but the RF at the pins reads 0.07 dB lower
