@@ -411,7 +411,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        conv reads half an IF period and solves the 17 distinct static LO states of its
        32-state noise mean, and the offset bench averages 40 to 60 ns of a 60 ns run, each
        shown against the longer run first.
-     - two clean-clone runs of .ci/run on one machine, 236.6 and 216.8 CPU minutes
+     - clean-clone runs of .ci/run on one machine, 236.6 CPU minutes before the pair, 216.8 and 239.4 with it
        (design notes, section 15); conv at tt 15.3687 and 15.3690 dB before and after; the
        review bench offset_windows on eight samples, 0.031 mV at most between the windows
        (design notes, section 14).

@@ -573,8 +573,11 @@ its 0.5 us row.
 with an empty HOME, CI=true and no standard input) on one 8-core machine with nothing else
 running: the commit before the pair and the commit that added it with the single mixer's
 shorter conv and offset runs. The first took 236.6 CPU minutes (user and system) and
-38.4 minutes, the second 216.8 CPU minutes and 50.9 minutes, so the pair pays for its own
-runs with 19.8 CPU minutes to spare. The table gives each bench's CPU minutes at each
+38.4 minutes, the second 216.8 CPU minutes and 50.9 minutes. A last run of the same
+benches (the commit that gave the iq bench 60 minutes) took 239.4 CPU minutes and
+53.9 minutes, so the pair's CI stands within the spread between runs of the same benches
+(about 10 %), 19.8 CPU minutes under today's in one run and 2.8 over it in the other. One
+run of today's CI was made, so its own spread is not known. The table gives each bench's CPU minutes at each
 corner in the second run, read from /proc for every simulator process every 2 s, so a run
 shorter than 2 s does not show. The offset and mismatch figures cover all 30 samples, the
 bench model includes its fits and both conversion transients, and the fault rows are the
