@@ -6,20 +6,14 @@ import os
 
 import numpy as np
 
+import conv_post
 import mixmeas
 
-TONES = ("flo", "frf", "arf", "tstart", "tstop")
 
 def iq_figures(vdd, tones, time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd):
-    if tones["tstop"] <= tones["tstart"]:
-        raise mixmeas.MeasurementError("the window ends before it starts")
-    if time[-1] < tones["tstop"] * (1 - 1e-6):
-        raise mixmeas.MeasurementError(f"the run ends at {time[-1]:.4g} s, before its window")
-    time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd = mixmeas.select(
-        time, tones["tstart"], tones["tstop"], ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd)
+    time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd = conv_post.windowed(
+        tones, time, ifip, ifin, ifqp, ifqn, rfp, rfn, i_vdd)
     if_hz = abs(tones["frf"] - tones["flo"])
-    if if_hz == 0:
-        raise mixmeas.MeasurementError("RF and LO are at one frequency")
 
     rf = mixmeas.rf_at_pins(time, rfp - rfn, tones["frf"], tones["flo"], tones["arf"])
     path_i, = mixmeas.phasors(time, ifip - ifin, [if_hz])
@@ -51,7 +45,7 @@ def main():
     if "SIGNOFF_VDD" not in os.environ:
         raise mixmeas.MeasurementError("SIGNOFF_VDD is not set")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    tones = mixmeas.read_tones(os.path.join(folder, "iq_tones.txt"), TONES)
+    tones = conv_post.read_tones(os.path.join(folder, "iq_tones.txt"))
     time, signals = mixmeas.read_wrdata(os.path.join(folder, "iq_tran.txt"), 7)
     print("note: irr_db is the part of I + jQ at +IF over the part at -IF, "
           "negative where the image is the larger")
