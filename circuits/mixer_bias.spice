@@ -73,8 +73,13 @@ xmd4 vlo enb vss vss sg13_lv_nmos w=2u l=0.5u
 * decoupling
 * vbc needs 2 pF, because the cascode gates otherwise follow the common mode at
 * na and add 10 degrees of phase to the CMFB loop
-xmcg vss vgm vss vss sg13_lv_nmos w=10u l=10u
-xmcl vss vlo vss vss sg13_lv_nmos w=10u l=10u
+* vgm must not outrun vlo at wake-up: the replica's switch finger sits on vlo,
+* so while vlo lags, vgm overshoots and with it the Gm current. In the I/Q pair
+* each vgm line charges only half of the shared RF pins, so xmcg takes most of
+* the band and xmcl the rest; vlo reaches both LO pins alike, and the smaller
+* xmcl left the noise at tt unchanged (8.6998 nV/rtHz)
+xmcg vss vgm vss vss sg13_lv_nmos w=10u l=20u
+xmcl vss vlo vss vss sg13_lv_nmos w=10u l=6u
 xmcc vdd vbc vdd vdd sg13_lv_pmos w=14u l=14u ng=2
 xmcf vdd vbf vdd vdd sg13_lv_pmos w=10u l=10u
 .ends mixer_bias

@@ -70,8 +70,8 @@ set vbp_x       6.23
 set vbc_x       13.37
 set ref_x       22.89
 set vbf_x       44.31
-set gm_cap_x    60.97
-set lo_cap_x    70.49
+set gm_cap_x    65.73
+set lo_cap_x    80.01
 
 # right edge lines and tracks
 set vgm_x       84.6
@@ -487,14 +487,15 @@ cut 1 53.59 25.1 53.89 25.5
 # NMOS decoupling
 # ============================================================================
 # xmcg under the vgm track and xmcl under the vlo track, each gate reached by
-# one short drop from its own track
-device mcg sg13_lv_nmos 55.3 $band_y w 10 l 10 nf 1 \
+# one short drop from its own track; together they fill the band to the tie
+# drop at the right
+device mcg sg13_lv_nmos 55.3 $band_y w 10 l 20 nf 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
-device mcl sg13_lv_nmos 66.5 $band_y w 10 l 10 nf 1 \
+device mcl sg13_lv_nmos 76.5 $band_y w 10 l 6 nf 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
 
 # strips down to their tie row, which drops to the vss row at the right
-foreach x {55.45 65.83 66.65 77.03} {
+foreach x {55.45 75.83 76.65 83.03} {
     draw metal1 [expr {$x - 0.13}] 24.35 [expr {$x + 0.13}] [expr {$band_y + 0.25}]
 }
 tie_row psubdiff 55.1 23.85 83.8 24.35
