@@ -22,8 +22,10 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn)
-* 40 to 60 ns reads within 0.031 mV of 50 to 100 ns, sigma 5.793 against 5.788 mV (offset_windows, 8 samples, tt)
-tran 10p 60n 0 10p
+* 40 to 60 ns reads within 0.032 mV of 50 to 100 ns, sigma 6.604 against 6.602 mV
+* (offset_windows at a 10 ps cap, 8 samples, tt), and the 20 ps cap here within
+* 0.068 mV of the 10 ps cap, sigma 6.623 mV, for about 40 % less CPU time
+tran 20p 60n 0 20p
 let vdiff = v(ifp) - v(ifn)
 meas tran vos avg vdiff from=40n to=60n
 let vos_mv = 1e3 * vos

@@ -130,7 +130,7 @@ layout.
      - The largest coupling capacitor allowed is 2 pF on every RF and LO pin. The wake
        bench drives each pin from ground through 50 ohm and 2 pF, and the replica stacks
        run at 60 uA to slew vgm and vlo with that load.
-     - wake bench at every corner: t_wake_us 0.297 at ss_cold.
+     - wake bench at every corner: t_wake_us 0.314 at ss_cold (``make review``).
 
 2. Findings on the Layout and Model Plan
 =========================================
@@ -158,7 +158,7 @@ names the schematic.
        stacked under a switch finger, so the fold current is 1.25 times the real Gm
        current at every instant.
      - wake bench at every corner, rows wake_cm_peak (at most 0.55 V) and wake_cm_dip (at
-       least 0.2 V): peak 0.40 to 0.46 V, dip at least 0.30 V, wake-up 0.30 us at
+       least 0.2 V): peak 0.40 to 0.46 V, dip at least 0.30 V, wake-up 0.31 us at
        ss_cold. tests/test_posts.py holds the peak and dip measures.
    * - D2
      - The cmfb row bench read the OTA tail by a device probe, which extraction renumbers.
@@ -461,8 +461,9 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
      - Wake-up is a serial chain. At ss_cold vbp settles 40 ns after EN, vgm and vlo then
        slew for about 100 ns, and the transconductor turns on only 0.13 us after EN.
      - minor
-     - None now. The row is met with about 0.2 us to spare. A later change may speed
-       the bias lines at wake-up.
+     - None now. The row is met with about 0.19 us to spare (0.314 us at ss_cold after
+       the change of W2, which slows vgm on purpose). A later change may speed the bias
+       lines at wake-up.
      - wake and wake_iq at every corner in ``signoff run``.
    * - W2
      - In the pair the shared RF pins tie the two vgm lines together. At wake-up the
@@ -470,7 +471,10 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        of both paths peaks at 0.556 V at sf_cold (extracted; 0.548 V schematic), against
        0.46 V for one mixer and the 0.55 V that the single mixer's row holds.
      - major
-     - None yet. The cause lies in the mixer cell's wake-up chain, which the pair reuses
-       unchanged, and one mixer with faster RF pins (0.5 or 1 pF coupling) peaks at only
-       0.45 V. The row iq_wake_cm_peak stays in signoff/pending.
-     - wake_iq at every corner in ``signoff run`` (iq_wake_cm_peak, listed as not met).
+     - Each vgm line of the pair charges half of the shared RF pins while vlo still
+       charges its own LO pins, so vgm ran ahead of vlo, on which its replica's switch
+       finger sits, and overshot. The vgm decoupling now takes most of the bias cell's
+       decoupling band (xmcg 10/20 um, xmcl 10/6 um, same outline), which brings the
+       peak to 0.476 V at sf_cold (design notes, section 15).
+     - wake_iq at every corner in ``signoff run`` (iq_wake_cm_peak, 0.476 V at sf_cold,
+       extracted); wake of one mixer 0.314 us at most.

@@ -72,13 +72,13 @@ analysis.
 | Model gain error (dB)           | at most 0.5 | 0.060  | 0.070  | sf_cold        | model and extracted | signoff run |
 | IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.05, 3.04 | 3.09 | sf_cold      | model     | signoff run  |
 | IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
-| Wake-up (us)                    | at most 0.5 | 0.275  | 0.297  | ss_cold        | extracted | make review  |
-| IF common-mode peak at wake (V) | at most 0.55 | 0.430 | 0.462  | sf_cold        | extracted | make review  |
-| IF common-mode dip at wake (V)  | at least 0.2 | 0.304 | 0.301  | ff_hot         | extracted | make review  |
-| CMFB phase margin (deg)         | at least 55 | 80.3   | 73.1   | sf_cold        | extracted | make review  |
+| Wake-up (us)                    | at most 0.5 | 0.288  | 0.314  | ss_cold        | extracted | make review  |
+| IF common-mode peak at wake (V) | at most 0.55 | 0.428 | 0.458  | sf_cold        | extracted | make review  |
+| IF common-mode dip at wake (V)  | at least 0.2 | 0.3025 | 0.3025 | tt            | extracted | make review  |
+| CMFB phase margin (deg)         | at least 55 | 80.2   | 72.9   | sf_cold        | extracted | make review  |
 | Supply power (mW)               | at most 6   | 3.53   |        | tt only        | extracted | make review  |
 | Power-down current (uA)         | at most 1   |        | 0.55   | ff_hot only    | extracted | make review  |
-| Offset sigma, stretch (mV)      | at most 10  | 7.03   |        | tt, 30 samples | extracted | signoff run  |
+| Offset sigma, stretch (mV)      | at most 10  | 6.94   |        | tt, 30 samples | extracted | signoff run  |
 | Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
 
 The I/Q pair has rows of the project's own, held in signoff/mixer_core.toml on the
@@ -92,15 +92,15 @@ pair. The table gives them at tt and at their worst corner.
 | Image rejection, 20 MHz test IF (dB) | at least 35  | 69.08     |       | tt only         | extracted | signoff run          |
 | Image rejection, 30 samples (dB)     | at least 30  |           | 43.97 | tt, sample 10   | schematic | signoff run          |
 | Supply power of the pair (mW)        | at most 12   | 7.06      |       | tt only         | extracted | signoff run          |
-| Wake-up of the pair (us)             | at most 0.5  | 0.223     | 0.228 | ff_hot          | extracted | signoff run          |
-| IF common-mode peak at wake (V)      | at most 0.55 | 0.458     | 0.556 | sf_cold, missed | extracted | signoff run          |
-| IF common-mode dip at wake (V)       | at least 0.2 | 0.308     | 0.303 | ff_hot          | extracted | signoff run          |
+| Wake-up of the pair (us)             | at most 0.5  | 0.249     | 0.254 | ss_cold         | extracted | signoff run          |
+| IF common-mode peak at wake (V)      | at most 0.55 | 0.434     | 0.476 | sf_cold         | extracted | signoff run          |
+| IF common-mode dip at wake (V)       | at least 0.2 | 0.313     | 0.300 | ff_hot          | extracted | signoff run          |
 | Power-down current of the pair (uA)  | at most 2    |           | 1.10  | ff_hot only     | extracted | signoff run          |
 
-The pair misses the single mixer's 0.55 V common-mode peak at sf_cold by 6 mV, because its
-shared RF pins let the transconductor current overshoot at wake-up, and that row stands in
-signoff/pending (doc/design_notes.md, section 15). doc/iq.md records `make iq`, and
-doc/datasheet.md, section 10, describes the pair.
+Every row of the pair is met. Its common-mode peak at wake-up stood at 0.556 V at sf_cold
+until the bias cell's vgm decoupling was raised against that of vlo (doc/design_notes.md,
+section 15). doc/iq.md records `make iq`, and doc/datasheet.md, section 10, describes the
+pair.
 
 The model's switching core and fold shunt are fitted from block runs of the extracted core
 with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors
@@ -111,8 +111,8 @@ and the two-tone, both in `make twotone`, check how it splits them. The two wake
 common-mode rows and the two IM3 slope rows are the project's own, held in
 signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
 was narrowed for IIP3 (doc/design_notes.md, section 9). signoff/pending lists every row,
-cell and planted fault that is not met or not built yet, which is now the pair's
-common-mode peak at wake-up alone. doc/datasheet.md gives the full characterisation, with the model's
+cell and planted fault that is not met or not built yet, and the project's own CI CPU
+budget (ci_cpu_budget). doc/datasheet.md gives the full characterisation, with the model's
 parameters at each corner.
 
 ## 2. Ports

@@ -14,11 +14,11 @@ The conv bench runs on the schematic, where it takes about a minute a corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 12.836 | dB | ff_hot_low | 12.836 | 18.483 | met on the schematic |
-| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 12.836 | dB | ff_hot_low | 12.836 | 18.483 | met on the schematic |
-| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 10.448 | nV/rtHz | ss_hot_low | 6.1244 | 10.448 | met on the schematic |
-| Supply power, transistors, typical corner | at most 6 | 4.1868 | mW | ff_cold_high | 2.8919 | 4.1868 | met on the schematic |
-| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 10.448 | nV/rtHz | ss_hot_low | 6.1244 | 10.448 | missed on the schematic (stretch) |
+| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 12.836 | dB | ff_hot_low | 12.836 | 18.484 | met on the schematic |
+| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 12.836 | dB | ff_hot_low | 12.836 | 18.484 | met on the schematic |
+| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 10.448 | nV/rtHz | ss_hot_low | 6.1242 | 10.448 | met on the schematic |
+| Supply power, transistors, typical corner | at most 6 | 4.1868 | mW | ff_cold_high | 2.8924 | 4.1868 | met on the schematic |
+| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 10.448 | nV/rtHz | ss_hot_low | 6.1242 | 10.448 | missed on the schematic (stretch) |
 
 ## Extracted mixer_core
 
@@ -26,11 +26,11 @@ The wake, cmfb, pd and model_twotone benches run on the extracted core, the last
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| IIP3, model, two tones at 2.402 and 2.405 GHz, input power referred to 50 ohm, worst corner | at least 0 | 3.8189 | dBm | ff_cold_high | 3.8189 | 13.481 | met |
-| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.3348 | us | ss_cold_bcs | 0.233 | 0.3348 | met |
-| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 76.078 | deg | ff_cold_high | 76.078 | 89.063 | met |
-| Power-down supply current, bench bias excluded, transistors, fast corner at 85 C | at most 1 | 0.55111 | uA | ff_hot_wcs | 0.0039515 | 0.55111 | met |
-| Highest IF common mode after EN rises, transistors, every corner | at most 0.55 | 0.5135 | V | ff_hot_wcs | 0.3348 | 0.5135 | met |
-| Lowest IF common mode after it first reaches 0.3 V at wake-up, transistors, every corner | at least 0.2 | 0.3018 | V | ss_cold_bcs | 0.3018 | 0.3136 | met |
-| Rise of the 1 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.5175 | dB/dB | ss_hot_low | 3.0476 | 3.5175 | missed |
-| Rise of the 8 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.3582 | dB/dB | ss_hot_low | 3.053 | 3.3582 | missed |
+| IIP3, model, two tones at 2.402 and 2.405 GHz, input power referred to 50 ohm, worst corner | at least 0 | 1.5683 | dBm | ss_cold_bcs | 1.5683 | 6.6845 | met |
+| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.3521 | us | ss_cold_bcs | 0.2435 | 0.3521 | met |
+| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 75.948 | deg | ff_cold_high | 75.948 | 89.087 | met |
+| Power-down supply current, bench bias excluded, transistors, fast corner at 85 C | at most 1 | 0.55111 | uA | ff_hot_wcs | 0.0039526 | 0.55111 | met |
+| Highest IF common mode after EN rises, transistors, every corner | at most 0.55 | 0.5093 | V | ff_hot_wcs | 0.3341 | 0.5093 | met |
+| Lowest IF common mode after it first reaches 0.3 V at wake-up, transistors, every corner | at least 0.2 | 0.3002 | V | fs_cold | 0.3002 | 0.3097 | met |
+| Rise of the 1 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.1357 | dB/dB | ss_hot_low | 3.0407 | 3.1357 | met |
+| Rise of the 8 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.1352 | dB/dB | ss_hot_low | 3.0564 | 3.1352 | met |

@@ -89,19 +89,20 @@ on the extracted core at each corner before it runs.
 | Model gain less transistor gain (dB)       | +0.060 | +0.070 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
 | IM3 slope, model (dB/dB)                   | 3.05  | 3.09  | sf_cold  | 2.7 to 3.3   | model, signoff run |
 | IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
-| Wake-up from EN (us)                       | 0.275 | 0.297 | ss_cold  | at most 0.5  | extracted, make review |
-| IF common-mode peak at wake-up (V)         | 0.430 | 0.462 | sf_cold  | at most 0.55 | extracted, make review |
-| IF common-mode dip at wake-up (V)          | 0.304 | 0.301 | ff_hot   | at least 0.2 | extracted, make review |
-| CMFB phase margin (deg)                    | 80.3  | 73.1  | sf_cold  | at least 55  | extracted, make review |
+| Wake-up from EN (us)                       | 0.288 | 0.314 | ss_cold  | at most 0.5  | extracted, make review |
+| IF common-mode peak at wake-up (V)         | 0.428 | 0.458 | sf_cold  | at most 0.55 | extracted, make review |
+| IF common-mode dip at wake-up (V)          | 0.3025 | 0.3025 | tt     | at least 0.2 | extracted, make review |
+| CMFB phase margin (deg)                    | 80.2  | 72.9  | sf_cold  | at least 55  | extracted, make review |
 | CMFB unity-gain frequency (MHz)            | 9.0   | 12.8  | sf_cold  |              | extracted, make review |
 | Supply power (mW)                          | 3.53  | 4.13  | ff_hot   | at most 6, tt | extracted, make review |
 | Power-down supply current (uA)             |       | 0.55  | ff_hot only | at most 1 | extracted, make review |
-| Offset sigma, 30 samples (mV)              | 7.03  |       | tt only  | stretch, 10  | extracted, signoff run |
+| Offset sigma, 30 samples (mV)              | 6.94  |       | tt only  | stretch, 10  | extracted, signoff run |
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
-The conversion gain of the extracted core lies 0.45 to 0.47 dB below that of the schematic
-at every corner, and wake-up and phase margin move by less than 2 ns and 1.1 degrees (the
-schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic`). The
+The conversion gain of the extracted core lies 0.47 to 0.50 dB below that of the schematic
+at every corner, and wake-up and phase margin move by less than 2 ns and 1.2 degrees (the
+schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic` at the
+four corners, against `make review`). The
 noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
 IIP3 at the cold corners. The model's IIP3 lies 0.09 to 1.48 dB below the transistor
 two-tone (doc/twotone.md), within the 2 dB that it must follow, and the transistor IIP3
@@ -240,7 +241,7 @@ where the OTA's transconductance is highest (`make review`, cmfb, extracted).
 
 At wake-up the fold current follows the transconductor current, so the IF common mode
 rises from ground to at most 0.46 V, and the CMFB then brings it to 0.35 to 0.39 V. It
-settles within 0.30 us of EN at every corner (`make review`, wake, extracted).
+settles within 0.32 us of EN at every corner (`make review`, wake, extracted).
 
 ![Wake-up](plots/wake.png)
 
@@ -263,7 +264,10 @@ and cm_out is parked at ground so the trim sinks draw nothing. The bench current
 flowing into its reference diode, and it is excluded from the power-down current because it
 comes from the bench source, not from VDD. At wake-up the replica stacks slew vgm and vlo
 at 60 uA each, with a 2 pF coupling capacitor on every pin allowed for, and the fold current
-rises with the real transconductor current, because its replica sits on the RF pins.
+rises with the real transconductor current, because its replica sits on the RF pins. vgm
+carries the larger decoupling (xmcg 200 um2 against 60 um2 on vlo), so it does not run
+ahead of vlo, on which its replica's switch finger sits, even where two mixers share the RF
+pins and each vgm line charges only half of them (design notes, section 15).
 
 ## 10. I/Q Pair
 
@@ -309,9 +313,9 @@ at a 20 MHz test IF, as the worst of 30 samples.
 | Phase error (deg)               |                                | +0.019 | +0.012  | +0.006        | +0.020 | -0.378 (sigma 0.165) |
 | Image rejection (dB)            | at least 35, 30 under mismatch | 70.99  | 71.75   | 68.80         | 71.46  | 43.97                |
 | Supply power (mW)               | at most 12 at tt               | 7.06   | 5.81    | 6.08          | 8.26   |                      |
-| Wake-up (us)                    | at most 0.5                    | 0.223  | 0.213   | 0.197         | 0.228  |                      |
-| IF common-mode peak at wake (V) | at most 0.55                   | 0.458  | 0.520   | 0.556, missed | 0.417  |                      |
-| IF common-mode dip at wake (V)  | at least 0.2                   | 0.308  | 0.319   | 0.306         | 0.303  |                      |
+| Wake-up (us)                    | at most 0.5                    | 0.249  | 0.254   | 0.228         | 0.248  |                      |
+| IF common-mode peak at wake (V) | at most 0.55                   | 0.434  | 0.444   | 0.476         | 0.406  |                      |
+| IF common-mode dip at wake (V)  | at least 0.2                   | 0.313  | 0.301   | 0.312         | 0.300  |                      |
 | Power-down current (uA)         | at most 2 at ff_hot            |        |         |               | 1.10   |                      |
 
 Without mismatch the paths agree within 0.006 dB and 0.02 degree at every corner, which
@@ -335,9 +339,10 @@ the axis on TopMetal2.
 `signoff run` judges every row at the four corners, on the extracted core for the
 transistor rows and on the model fitted at that corner for the model rows, and DRC and LVS
 pass on mixer_core, mixer and mixer_iq. Every transistor row and every model row of the
-single mixer is met, and signoff/mixer.toml ends in SIGNOFF PASS. The pair's rows are met
-but for its IF common-mode peak at wake-up, 0.556 V at sf_cold against 0.55 V, which stands
-in signoff/pending, so signoff/mixer_core.toml ends in SIGNOFF OPEN.
+single mixer is met, and signoff/mixer.toml ends in SIGNOFF PASS. Every row of the pair is
+met, its IF common-mode peak at wake-up at 0.476 V at sf_cold after the bias cell's
+decoupling change (it stood at 0.556 V before), and signoff/mixer_core.toml ends in SIGNOFF
+PASS.
 signoff/mixer_iq_mismatch.toml ends in SIGNOFF PASS. Five planted faults must be caught in
 every run. A CMFB compensation capacitor at a tenth turns
 the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the master diode

@@ -246,8 +246,14 @@ are -115 dBV, 87 dB below the fundamentals and 11 dB above the floor, and the ri
 the two levels is not that of a cubic, probably because the transconductor's gm3 and the
 fold's bend nearly cancel. The model IIP3 there is +13.5 dBm from the low level and
 +12.7 dBm from the high level, far from its limit, and nothing was changed for it. These
-model figures predate the running-LO fits of section 13, and `make crossed` has not been
-run again since.
+model figures predate the running-LO fits of section 13.
+
+`make crossed` was run again after the decoupling change of section 15, with the model of
+section 13. The transistor rows still hold: the lowest gain is 12.84 dB at ff_hot_low on
+the schematic, the slowest wake-up 0.352 us at ss_cold_bcs (0.335 us before the change),
+the highest common-mode peak 0.509 V at ff_hot_wcs and the lowest dip 0.300 V at fs_cold.
+The model now meets its IM3 slope rows at all six corners (3.04 to 3.14 dB/dB), and its
+lowest IIP3 is +1.57 dBm at ss_cold_bcs, against +2.41 dBm at the locked ss_cold.
 
 ## 13. Model with the LO running
 
@@ -554,7 +560,8 @@ image rejection 68.80 to 71.75 dB, and the image tone reads -66.68 dB.
 pair's iq_short run then takes exactly 7008 points in 4.4 CPU minutes. With the cap at
 20 ps ngspice takes 3547 points in 2.35 minutes, but the RF at the pins reads 0.07 dB lower
 and the IF output 0.12 dB lower (tt, extracted). The cap was kept, so every bench of the
-pair integrates as the single mixer's do.
+pair integrates as the single mixer's conversion benches do (the offset bench alone now
+takes 20 ps, see below).
 
 **Wake-up of the pair overshoots.** On the extracted pair the IF common mode of both paths
 peaks at 0.458, 0.520, 0.556 and 0.417 V at tt, ss_cold, sf_cold and ff_hot (wake_iq),
@@ -565,9 +572,67 @@ overshoots its final value by 12 % (2.21 against 1.98 mA a side at 0.23 us), and
 current, keyed to the same pins, carries the common mode up before the CMFB catches it.
 One mixer with 0.5 or 1 pF of coupling, whose pins charge faster than the pair's, peaks at
 only 0.449 and 0.452 V at sf_cold, so pin speed alone is not the cause. The pair adds no
-device, so the fix lies in the mixer cell's wake-up chain (design review, W1 and W2), and
-iq_wake_cm_peak stays in signoff/pending. Wake-up time itself is 0.197 to 0.228 us, within
-its 0.5 us row.
+device, so the fix lies in the mixer cell's wake-up chain (design review, W1 and W2).
+Wake-up time itself was 0.197 to 0.228 us, within its 0.5 us row.
+
+**vgm ahead of vlo.** The bias lines of the schematic pair at sf_cold (a copy of the
+wake_iq deck saving them) showed the cause. Each vgm line of the pair charges half of the
+shared RF pins' coupling, while each vlo line still charges the whole of its own LO pins,
+so vgm runs ahead: 0.478 against 0.329 V for one mixer 80 ns after EN, while vlo stands at
+0.329 and 0.314 V. The vgm replica's switch finger has its gate on vlo, so while vlo lags the
+replica needs a higher vgm to pass its 60 uA. vgm peaked at 0.613 V against its final
+0.537 V, the RF pins followed to 0.604 V, and the transconductor current overshot. In the
+test with 0.5 or 1 pF of coupling the LO pins charged faster too, which is why that mixer
+did not overshoot. The decoupling of vgm (xmcg) was raised against that of vlo (xmcl) in
+the same band of the bias cell. The table gives the peak of the schematic pair at sf_cold
+and the slowest wake-up of one schematic mixer (ss_cold, the last exit of its IF common
+mode from the 10 mV band), from copies of the wake_iq and wake decks at the four corners
+with the sizes edited:
+
+| xmcg W/L (um) | xmcl W/L (um) | Pair peak, sf_cold (V) | One mixer, wake-up (us) |
+|---------------|---------------|------------------------|-------------------------|
+| 10/10         | 10/10         | 0.548                  | 0.296                   |
+| 20/10         | 10/10         | 0.487                  | 0.308                   |
+| 40/10         | 10/10         | 0.459                  | 0.331                   |
+| 10/17         | 10/9          | 0.496                  | 0.306                   |
+| 10/20         | 10/6          | 0.471                  | 0.311                   |
+| 10/22         | 10/4          | 0.462                  | 0.315                   |
+
+xmcg went to 10/20 and xmcl to 10/6 (10/22 and 10/4 gave 9 mV more for a third less
+vlo decoupling), which fill the band from the old xmcg to the tie drop
+at its right edge, so the cell keeps its outline (`make layout`; `signoff run
+signoff/mixer_core.toml --only drc,lvs,pex`: DRC, LVS and extraction pass on all three
+cells). On the extracted pair (`signoff sim signoff/mixer_core.toml wake_iq`, four
+corners) the peak is now 0.434, 0.444, 0.476 and 0.406 V at tt, ss_cold, sf_cold and
+ff_hot, the dip at least 0.300 V, the wake-up 0.228 to 0.254 us and the transconductor
+overshoot 4.7 % at most (ss_cold). One extracted mixer (`signoff sim signoff/mixer.toml
+wake`) peaks at 0.401 to 0.458 V and wakes in 0.277 to 0.314 us, against 0.264 to
+0.297 us before. The steady state is unchanged: conv at tt on the extracted core gives
+15.3690 dB and 8.6998 nV/rtHz before and after, so the smaller xmcl adds no noise.
+
+**Offset at a 20 ps step cap.** The offset bench reads a DC mean, where the step cap of
+the other transients matters less than for an IF amplitude. After the decoupling change the
+extraction numbers the devices anew, so every mismatch sample draws a new set of offsets,
+and the windows were checked again on the new set. Eight samples at tt, extracted
+(`signoff sim signoff/mixer.toml offset_windows --samples 8`, and `offset --samples 8` with
+the cap at 10 ps and at 20 ps), give these offsets (mV):
+
+| Sample | 50 to 100 ns, 10 ps | 40 to 60 ns, 10 ps | offset, 20 ps | 20 ps less 10 ps |
+|--------|---------------------|--------------------|---------------|------------------|
+| 1      | 2.658               | 2.668              | 2.679         | +0.011           |
+| 2      | 0.850               | 0.849              | 0.868         | +0.019           |
+| 3      | -2.616              | -2.648             | -2.658        | -0.009           |
+| 4      | -7.185              | -7.172             | -7.195        | -0.023           |
+| 5      | -11.537             | -11.560            | -11.573       | -0.013           |
+| 6      | -6.496              | -6.485             | -6.531        | -0.046           |
+| 7      | 6.171               | 6.163              | 6.155         | -0.008           |
+| 8      | -11.700             | -11.703            | -11.771       | -0.068           |
+| sigma  | 6.602               | 6.604              | 6.623         |                  |
+
+The 40 to 60 ns window still reads within 0.032 mV of 50 to 100 ns. The 20 ps cap moves
+each sample by 0.068 mV at most and the sigma by 0.3 %, against a stretch row of 10 mV,
+and the eight runs took 380 CPU seconds against 667 at 10 ps (43 % less). The offset bench
+now caps its step at 20 ps; offset_windows stays at 10 ps as the reference.
 
 **CI time with the pair.** Two clean clones were run as CI runs them (`time bash .ci/run`
 with an empty HOME, CI=true and no standard input) on one 8-core machine with nothing else

@@ -26,10 +26,10 @@ Operating point, bench dcop:
 | v_cm_ctl | 0.3775 | 0.4053 | 0.4192 | 0.3351 |
 | v_if_cm | 0.3721 | 0.3785 | 0.3909 | 0.3551 |
 | v_na | 0.8155 | 0.7333 | 0.7026 | 0.9318 |
-| v_sp | 0.3217 | 0.3132 | 0.3224 | 0.3221 |
+| v_sp | 0.3217 | 0.3132 | 0.3225 | 0.3221 |
 | v_vbc | 0.2597 | 0.1088 | 0.1434 | 0.4596 |
 | v_vcmref | 0.3764 | 0.3828 | 0.3944 | 0.3606 |
-| v_vgm | 0.5105 | 0.5594 | 0.5369 | 0.4665 |
+| v_vgm | 0.5105 | 0.5594 | 0.5369 | 0.4664 |
 | v_vlo | 0.7273 | 0.8075 | 0.7961 | 0.6377 |
 
 R1, bench steer:
@@ -75,30 +75,30 @@ R2, R5, bench noise_parts:
 | dev_steered_xquad_xms2_nv | 1.446 | 2.502 |
 | dev_steered_xquad_xms3_nv | 1.446 | 2.502 |
 | dev_steered_xquad_xms4_nv | 1.113 | 1.385 |
-| out_balanced_bias_nv | 5.847e-13 | 4.324e-13 |
+| out_balanced_bias_nv | 1.154e-12 | 5.594e-13 |
 | out_balanced_cascode_nv | 8.718 | 8.232 |
-| out_balanced_cmfb_nv | 1.648e-13 | 5.977e-14 |
+| out_balanced_cmfb_nv | 1.735e-13 | 1.283e-13 |
 | out_balanced_fold_source_nv | 27.58 | 27.04 |
-| out_balanced_gm_nv | 6.396e-14 | 4.2e-12 |
-| out_balanced_gm_pin_bias_nv | 6.348e-14 | 1.79e-13 |
-| out_balanced_lo_pin_bias_nv | 4.842e-14 | 7.397e-14 |
+| out_balanced_gm_nv | 7.011e-14 | 3.706e-14 |
+| out_balanced_gm_pin_bias_nv | 3.055e-13 | 1.342e-13 |
+| out_balanced_lo_pin_bias_nv | 4.891e-14 | 6.303e-14 |
 | out_balanced_load_nv | 6.957 | 7.328 |
 | out_balanced_nv | 49.02 | 46.31 |
-| out_balanced_other_nv | 9.902e-15 | 2.108e-14 |
+| out_balanced_other_nv | 2.722e-14 | 6.086e-15 |
 | out_balanced_quad_nv | 38.61 | 35.57 |
 | out_balanced_sense_nv | 1.669 | 1.761 |
 | out_balanced_trim_sink_nv | 4.919 | 4.871 |
 | out_steered_bias_nv | 0.001221 | 0.001816 |
 | out_steered_cascode_nv | 2.425 | 2.899 |
-| out_steered_cmfb_nv | 1.795e-13 | 2.007e-14 |
+| out_steered_cmfb_nv | 1.514e-13 | 5.852e-14 |
 | out_steered_fold_source_nv | 35.92 | 34.1 |
 | out_steered_gm_nv | 38.55 | 33.61 |
 | out_steered_gm_pin_bias_nv | 1.598 | 1.434 |
-| out_steered_lo_pin_bias_nv | 2.299e-13 | 8.305e-15 |
+| out_steered_lo_pin_bias_nv | 2.843e-13 | 1.207e-13 |
 | out_steered_load_nv | 7.165 | 7.469 |
 | out_steered_nv | 53.45 | 48.95 |
-| out_steered_other_nv | 4.416e-13 | 1.044e-14 |
-| out_steered_quad_nv | 2.581 | 4.045 |
+| out_steered_other_nv | 4.11e-13 | 3.171e-13 |
+| out_steered_quad_nv | 2.581 | 4.044 |
 | out_steered_sense_nv | 1.72 | 1.795 |
 | out_steered_trim_sink_nv | 3.358 | 4.189 |
 
@@ -112,15 +112,15 @@ R4, bench cmfb:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| ugb_mhz | 9.018 | 9.366 | 12.76 | 7.111 |
-| pm_deg | 80.28 | 79.76 | 73.13 | 84.56 |
+| ugb_mhz | 9.037 | 9.397 | 12.8 | 7.121 |
+| pm_deg | 80.24 | 79.67 | 72.93 | 84.56 |
 
 R4, bench wake:
 
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
-| t_cm_out_us | 0.268 | 0.2877 | 0.2545 | 0.264 |
-| t_wake_us | 0.275 | 0.2967 | 0.2635 | 0.267 |
+| t_cm_out_us | 0.2817 | 0.3057 | 0.2686 | 0.2783 |
+| t_wake_us | 0.2877 | 0.3137 | 0.2766 | 0.2793 |
 
 R6, bench conv:
 
@@ -133,8 +133,8 @@ Conversion, bench conv:
 | Figure | tt | ss_cold | sf_cold | ff_hot |
 |---|---|---|---|---|
 | cg_db | 15.37 | 17.61 | 17.83 | 13.03 |
-| vn_nv | 8.7 | 7.006 | 6.921 | 10.52 |
-| power_mw | 3.532 | 2.907 | 3.039 | 4.133 |
+| vn_nv | 8.7 | 7.006 | 6.92 | 10.52 |
+| power_mw | 3.532 | 2.907 | 3.039 | 4.132 |
 | rf_in_mv | 10.41 | 10.42 | 10.41 | 10.37 |
 
 LO drive, bench lo_sweep:
@@ -165,17 +165,17 @@ benches, with the corners and samples of the specification unless the run named 
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.833 | met |
-| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.833 | met |
-| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 10.52 | nV/rtHz | ff_hot | 6.9206 | 10.52 | met |
-| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.2967 | us | ss_cold | 0.2635 | 0.2967 | met |
-| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 73.134 | deg | sf_cold | 73.134 | 84.562 | met |
-| Supply power, transistors, typical corner | at most 6 | 4.1326 | mW | ff_hot | 2.9068 | 4.1326 | met |
-| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 10.52 | nV/rtHz | ff_hot | 6.9206 | 10.52 | missed (stretch) |
-| Highest IF common mode after EN rises, transistors, every corner | at most 0.55 | 0.4615 | V | sf_cold | 0.4038 | 0.4615 | met |
-| Lowest IF common mode after it first reaches 0.3 V at wake-up, transistors, every corner | at least 0.2 | 0.3006 | V | ff_hot | 0.3006 | 0.3134 | met |
+| Conversion gain at 2 MHz IF, extracted transistors, every corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.834 | met |
+| Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 13.03 | dB | ff_hot | 13.03 | 17.834 | met |
+| Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 10.52 | nV/rtHz | ff_hot | 6.92 | 10.52 | met |
+| Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.3137 | us | ss_cold | 0.2766 | 0.3137 | met |
+| CMFB loop phase margin, extracted transistors, every corner | at least 55 | 72.926 | deg | sf_cold | 72.926 | 84.561 | met |
+| Supply power, transistors, typical corner | at most 6 | 4.1324 | mW | ff_hot | 2.9068 | 4.1324 | met |
+| Stretch: input-referred noise at 2 MHz, estimate, worst corner | at most 9 | 10.52 | nV/rtHz | ff_hot | 6.92 | 10.52 | missed (stretch) |
+| Highest IF common mode after EN rises, transistors, every corner | at most 0.55 | 0.4579 | V | sf_cold | 0.4008 | 0.4579 | met |
+| Lowest IF common mode after it first reaches 0.3 V at wake-up, transistors, every corner | at least 0.2 | 0.3025 | V | tt | 0.3025 | 0.3112 | met |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Power-down supply current, bench bias excluded, transistors, fast corner at 85 C | at most 1 | 0.55117 | uA | ff_hot | 0.55117 | 0.55117 | met |
-| Stretch: untrimmed differential IF output offset, sigma under fixed-seed mismatch, typical corner | at most 10 | 7.0325 | mV | tt, sigma of 30 samples | 7.0325 | 7.0325 | met (stretch) |
+| Stretch: untrimmed differential IF output offset, sigma under fixed-seed mismatch, typical corner | at most 10 | 6.9396 | mV | tt, sigma of 30 samples | 6.9396 | 6.9396 | met (stretch) |
