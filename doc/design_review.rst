@@ -227,7 +227,7 @@ sp differs from the current probes by 0.9 dB on the schematic, and the running q
 1.7 dB less at node S than the probes read with the LO steered, each more than the whole
 budget. The bench model measures the sum of every term against the transistor transient: -1.12, -1.17, -1.26 and
 -0.96 dB at tt, ss_cold, sf_cold and ff_hot. With the running-LO fits of section 5 it reads
-+0.060, +0.065, +0.070 and +0.047 dB in ``signoff run``.
++0.060, +0.065, +0.071 and +0.047 dB in ``signoff run``.
 
 The supply, gain and IF-pole budgets of the plan held. The CPU time of CI was recomputed
 from the runs of ``make review`` on the extracted core, which ran twelve jobs on 8 cores:
@@ -317,7 +317,7 @@ case, severity, fix and the run or test that covers it.
        i_shunt from the running fold run against the steered fold gain. The steered
        readings stay printed as fit_core_steered_ms, fit_fold_steered_ohm,
        fit_node_loss_steered and fit_i_shunt_steered_ua.
-     - bench model at every corner in ``signoff run`` (cg_error_db 0.047 to 0.070 dB);
+     - bench model at every corner in ``signoff run`` (cg_error_db 0.047 to 0.071 dB);
        tests/test_model.py recovers a known core
        current and a known transimpedance from synthetic waveforms within 1 %, with both
        signs of the test current, and fails on a swapped output, a missing test current
@@ -381,7 +381,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        circuits/mixer_iq.spice and layout/mixer_iq.tcl alike, so LVS still passes.
      - tests/test_iq.py (sidebands in both orders, Q swapped, I and Q exchanged, the image
        tone negative); iq_image at tt reads -66.68 dB (``make iq``, extracted);
-       fault_iq_swap turns iq_irr_short to -69.17 dB in ``signoff run``.
+       fault_iq_swap turns iq_irr_short to -69.16 dB in ``signoff run``.
    * - Q2
      - The extraction holds capacitance only, so a resistance slip in one LO pair
        (1.5 to 0.5 um over 100 um, 11.7 ohm) would cost about 3.4 degrees and an IRR near
@@ -409,12 +409,14 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
      - critical
      - With the pair in, CI takes no more CPU minutes than before it on the same machine.
        conv reads half an IF period and solves the 17 distinct static LO states of its
-       32-state noise mean, and the offset bench averages 40 to 60 ns of a 60 ns run, each
-       shown against the longer run first.
-     - clean-clone runs of .ci/run on one machine, 236.6 CPU minutes before the pair, 216.8 and 239.4 with it
-       (design notes, section 15); conv at tt 15.3687 and 15.3690 dB before and after; the
-       review bench offset_windows on eight samples, 0.031 mV at most between the windows
-       (design notes, section 14).
+       32-state noise mean, and the offset bench averages 40 to 60 ns of a 60 ns run at a
+       20 ps step cap, each shown against the longer or finer run first.
+     - clean-clone runs of .ci/run on one machine, the last pair made the same day:
+       245.1 CPU minutes before the pair and 204.0 with it (earlier 236.6 before, 216.8
+       and 239.4 with it, before the 20 ps offset cap; design notes, section 15); conv at
+       tt 15.3687 and 15.3690 dB before and after; offset_windows and offset on eight
+       samples, 0.032 mV between the windows and 0.068 mV between the caps at most
+       (design notes, sections 14 and 15).
    * - G1
      - The gain readers held the RF frequency as a constant. conv_post read the RF at the
        pins at 2.402 GHz whatever the bench drove, so a tone at 2.480 GHz (LO 2.478 GHz)
@@ -444,7 +446,7 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
      - major
      - The fault aims at iq_irr_short, a signed run at a 20 MHz test IF over one 50 ns
        period of the extracted pair at tt.
-     - iq_short in ``signoff run`` (69.08     dB, extracted); fault_iq_swap caught.
+     - iq_short in ``signoff run`` (69.11 dB, extracted); fault_iq_swap caught.
    * - B3
      - A conv run of the extracted pair for its power would add a third transient and 32
        .noise solves.

@@ -86,7 +86,7 @@ on the extracted core at each corner before it runs.
 | Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 13.03 | ff_hot   | at least 12  | extracted, make review |
 | Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.52 | ff_hot   | at most 12 (stretch 9) | extracted, make review |
 | IIP3, model (dBm)                          | 4.51  | 2.41  | ss_cold  | at least 0   | model, signoff run |
-| Model gain less transistor gain (dB)       | +0.060 | +0.070 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
+| Model gain less transistor gain (dB)       | +0.060 | +0.071 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
 | IM3 slope, model (dB/dB)                   | 3.05  | 3.09  | sf_cold  | 2.7 to 3.3   | model, signoff run |
 | IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
 | Wake-up from EN (us)                       | 0.288 | 0.314 | ss_cold  | at most 0.5  | extracted, make review |
@@ -311,7 +311,7 @@ at a 20 MHz test IF, as the worst of 30 samples.
 | Conversion gain, Q path (dB)    | at least 12                    | 15.36  | 17.60   | 17.82         | 13.02  |                      |
 | Gain imbalance, Q less I (dB)   |                                | +0.004 | +0.004  | +0.006        | +0.004 | +0.104 (sigma 0.045) |
 | Phase error (deg)               |                                | +0.019 | +0.012  | +0.006        | +0.020 | -0.378 (sigma 0.165) |
-| Image rejection (dB)            | at least 35, 30 under mismatch | 70.99  | 71.75   | 68.80         | 71.46  | 43.97                |
+| Image rejection (dB)            | at least 35, 30 under mismatch | 71.01  | 71.76   | 68.83         | 71.49  | 43.97                |
 | Supply power (mW)               | at most 12 at tt               | 7.06   | 5.81    | 6.08          | 8.26   |                      |
 | Wake-up (us)                    | at most 0.5                    | 0.249  | 0.254   | 0.228         | 0.248  |                      |
 | IF common-mode peak at wake (V) | at most 0.55                   | 0.434  | 0.444   | 0.476         | 0.406  |                      |
@@ -349,4 +349,4 @@ the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the mas
 turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the faulty core. A
 strap of the layout on the wrong pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS,
 and the Q LO pins swapped in both the pair's netlist and its layout turn the signed image
-rejection of the short run to -69.17 dB.
+rejection of the short run to -69.16 dB.

@@ -554,7 +554,10 @@ worst samples (10, 23 and 11, at 43.97, 44.48 and 45.93 dB). The table lists eve
 four corners and the image tone at tt. Its runs are the two `signoff sim` commands of
 `make iq`, started side by side by hand, and the record was written by
 scripts/iq_record.py as the target writes it. The paths give 13.01 to 17.82 dB and the
-image rejection 68.80 to 71.75 dB, and the image tone reads -66.68 dB.
+image rejection 68.80 to 71.75 dB, and the image tone reads -66.68 dB. After the
+decoupling change `make iq` was run again as the target runs it (36 minutes, 92 CPU
+minutes): the gains, balance and power print the same, and the image rejection reads
+68.83 to 71.76 dB, the image tone again -66.68 dB.
 
 **The 10 ps step cap.** Every transient here caps the step at 10 ps, and the extracted
 pair's iq_short run then takes exactly 7008 points in 4.4 CPU minutes. With the cap at
@@ -641,8 +644,7 @@ shorter conv and offset runs. The first took 236.6 CPU minutes (user and system)
 38.4 minutes, the second 216.8 CPU minutes and 50.9 minutes. A last run of the same
 benches (the commit that gave the iq bench 60 minutes) took 239.4 CPU minutes and
 53.9 minutes, so the pair's CI stands within the spread between runs of the same benches
-(about 10 %), 19.8 CPU minutes under today's in one run and 2.8 over it in the other. One
-run of today's CI was made, so its own spread is not known. The table gives each bench's CPU minutes at each
+(about 10 %), 19.8 CPU minutes under today's in one run and 2.8 over it in the other. At that point one run of the single mixer's CI had been made, so its own spread was not known. The table gives each bench's CPU minutes at each
 corner in the second run, read from /proc for every simulator process every 2 s, so a run
 shorter than 2 s does not show. The offset and mismatch figures cover all 30 samples, the
 bench model includes its fits and both conversion transients, and the fault rows are the
@@ -671,6 +673,37 @@ DRC, LVS and extraction among them. Against section 13 the conv bench fell from 
 46 minutes. The configurations ran one after the other, so the wall time was 50.9
 minutes, with the 18-minute iq run of the extracted pair after the whole of
 signoff/mixer.toml.
+
+**CI time after the decoupling change.** With the session's work on the circuit and the
+offset bench done, both runs were made again the same way on one 8-core machine, nothing
+else running, the commit before the pair first: dc86c75 took 245.1 CPU minutes (243.3 user
+and 1.8 system) and 36.4 minutes, 126 passed and SIGNOFF PASS on both configurations; the
+commit with the pair, the decoupling change and the 20 ps offset cap (89580de) took
+204.0 CPU minutes (202.2 and 1.8) and 47.5 minutes, 204 passed and SIGNOFF PASS on all
+three configurations. The pair's CI is 41.1 CPU minutes (17 %) below that of the single
+mixer alone, beyond the 10 % spread seen between runs of the same benches (236.6 and
+245.1 CPU minutes for dc86c75 on two days). Each bench's CPU minutes in the second run,
+read from /proc as above:
+
+| Bench, CPU (min)                        | tt    | ss_cold | sf_cold | ff_hot | All corners | dc86c75 |
+|-----------------------------------------|-------|---------|---------|--------|-------------|---------|
+| conv                                    | 8.12  | 8.43    | 8.18    | 7.97   | 32.7        | 58.4    |
+| model                                   | 14.12 | 14.65   | 13.50   | 13.13  | 55.4        | 55.9    |
+| model_twotone                           | 5.93  | 5.94    | 5.15    | 5.18   | 22.2        | 26.2    |
+| wake                                    | 0.28  | 0.28    | 0.25    | 0.21   | 1.0         | 1.1     |
+| pd                                      |       |         |         | 0.16   | 0.2         | 0.2     |
+| offset, 30 samples, 20 ps cap           | 19.80 |         |         |        | 19.8        | 70.7    |
+| model_twotone, fault_circuit_model      |       |         |         |        | 22.1        | 25.2    |
+| iq, extracted pair                      | 16.74 |         |         |        | 16.7        |         |
+| iq_short, extracted pair                | 3.32  |         |         |        | 3.3         |         |
+| iq_short, fault_iq_swap                 | 3.62  |         |         |        | 3.6         |         |
+| wake_iq, extracted pair                 | 0.55  | 0.61    | 0.58    | 0.55   | 2.3         |         |
+| pd_iq, extracted pair                   |       |         |         | 0.36   | 0.4         |         |
+| iq_short, schematic pair, 30 samples    | 13.08 |         |         |        | 13.1        |         |
+
+The offset cap saves about 18 CPU minutes against the run of bb2d44b (37.6), and the pair's
+benches take 39.4. The wall time, 47.5 minutes, stays above the 30-minute aim, because the
+17-minute iq run of the extracted pair starts after the whole of signoff/mixer.toml.
 
 **Configurations side by side cost CPU time.** To bring the wall time toward 30 minutes,
 `make signoff` once ran the three configurations side by side. A clean clone of that

@@ -15,12 +15,12 @@ failed is recorded with the last line of its log.
 
 | Corner | Netlist | RF at pins (mV) | Gain I (dB) | Gain Q (dB) | Q less I (dB) | Phase error (deg) | IRR (dB) | Power (mW) | Rows met |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | extracted | 9.26 | 15.36 | 15.36 | +0.004 | +0.019 | 70.99 | 7.06 | yes |
-| ss_cold | extracted | 9.29 | 17.60 | 17.60 | +0.004 | +0.012 | 71.75 | 5.81 | yes |
-| sf_cold | extracted | 9.27 | 17.82 | 17.82 | +0.006 | +0.006 | 68.80 | 6.08 | yes |
-| ff_hot | extracted | 9.18 | 13.01 | 13.02 | +0.004 | +0.020 | 71.46 | 8.26 | yes |
+| tt | extracted | 9.26 | 15.36 | 15.36 | +0.004 | +0.019 | 71.01 | 7.06 | yes |
+| ss_cold | extracted | 9.29 | 17.60 | 17.60 | +0.004 | +0.012 | 71.76 | 5.81 | yes |
+| sf_cold | extracted | 9.27 | 17.82 | 17.82 | +0.006 | +0.006 | 68.83 | 6.08 | yes |
+| ff_hot | extracted | 9.18 | 13.01 | 13.02 | +0.004 | +0.020 | 71.49 | 8.26 | yes |
 
-The lowest path gain is 13.01 dB at ff_hot and the lowest IRR 68.80 dB at sf_cold.
+The lowest path gain is 13.01 dB at ff_hot and the lowest IRR 68.83 dB at sf_cold.
 
 ## 2. Image Tone
 
