@@ -614,9 +614,12 @@ wake`) peaks at 0.401 to 0.458 V and wakes in 0.277 to 0.314 us, against 0.264 t
 15.3690 dB and 8.6998 nV/rtHz before and after, so the smaller xmcl adds no noise.
 
 **Offset at a 20 ps step cap.** The offset bench reads a DC mean, where the step cap of
-the other transients matters less than for an IF amplitude. After the decoupling change the
-extraction numbers the devices anew, so every mismatch sample draws a new set of offsets,
-and the windows were checked again on the new set. Eight samples at tt, extracted
+the other transients matters less than for an IF amplitude. After the decoupling change every
+mismatch sample of the extracted core gives a new offset, most likely because the
+extraction numbers the devices anew and each draw lands on another device (the schematic
+pair, whose device order did not change, gives the same worst sample as before, 43.97 dB
+at sample 10), so
+the windows were checked again on the new set. Eight samples at tt, extracted
 (`signoff sim signoff/mixer.toml offset_windows --samples 8`, and `offset --samples 8` with
 the cap at 10 ps and at 20 ps), give these offsets (mV):
 
