@@ -54,13 +54,16 @@ $(MODEL_OSDI): model/mixer.va
 	mkdir -p $(dir $@)
 	openvaf $< -o $@
 
+# the locked corners, for the make targets below
+CORNERS := tt,ss_cold,sf_cold,ff_hot,ff_hot_low
+
 # design review runs, recorded in doc/review_runs.md
 REVIEW := build/review
 review: setup layout model
 	signoff sim signoff/mixer.toml steer noise_parts node_probe --corner tt,ff_hot --schematic -j 8 --out $(REVIEW)/parts
 	signoff sim signoff/mixer.toml lo_sweep --corner tt --schematic --out $(REVIEW)/lo
-	signoff sim signoff/mixer.toml dcop --corner tt,ss_cold,sf_cold,ff_hot --schematic -j 8 --out $(REVIEW)/probes
-	signoff sim signoff/mixer.toml conv wake cmfb --corner tt,ss_cold,sf_cold,ff_hot -j 8 --out $(REVIEW)/corners
+	signoff sim signoff/mixer.toml dcop --corner $(CORNERS) --schematic -j 8 --out $(REVIEW)/probes
+	signoff sim signoff/mixer.toml conv wake cmfb --corner $(CORNERS) -j 8 --out $(REVIEW)/corners
 	signoff sim signoff/mixer.toml pd offset -j 8 --out $(REVIEW)/rows
 	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/lo $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
 
@@ -69,8 +72,8 @@ review: setup layout model
 # failures are recorded too
 TWOTONE := build/twotone
 twotone: setup layout model
-	-signoff sim signoff/mixer.toml twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/transistor
-	-signoff sim signoff/mixer.toml model_twotone --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(TWOTONE)/model
+	-signoff sim signoff/mixer.toml twotone --corner $(CORNERS) -j 5 --out $(TWOTONE)/transistor
+	-signoff sim signoff/mixer.toml model_twotone --corner $(CORNERS) -j 5 --out $(TWOTONE)/model
 	-signoff sim signoff/mixer.toml model_lo --corner tt,sf_cold -j 2 --out $(TWOTONE)/lo
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/lo
 
@@ -78,17 +81,19 @@ twotone: setup layout model
 # for CI; failures are recorded too
 IQ := build/iq
 iq: setup layout
-	-signoff sim signoff/mixer_core.toml iq --corner tt,ss_cold,sf_cold,ff_hot -j 4 --out $(IQ)/corners
+	-signoff sim signoff/mixer_core.toml iq --corner $(CORNERS) -j 5 --out $(IQ)/corners
 	-signoff sim signoff/mixer_core.toml iq_image --corner tt --out $(IQ)/image
 	$(PYTHON) scripts/iq_record.py doc/iq.md $(IQ)/corners $(IQ)/image
 
-# crossed corners, run once outside CI; failures are recorded too
+# crossed corners on the extracted core, run once outside CI; a failed run is
+# recorded, a configuration that signoff refuses fails the target
 CROSSED := build/crossed
-CROSSED_CORNERS := ss_hot_low,ff_hot_low,ff_cold_high,fs_cold,ss_cold_bcs,ff_hot_wcs
+CROSSED_CORNERS := ss_hot_low,ff_cold_high,fs_cold,ss_cold_bcs,ff_hot_wcs
 crossed: setup layout model
-	-signoff sim signoff/crossed/crossed.toml conv --corner $(CROSSED_CORNERS) --schematic -j 6 --out $(CROSSED)/schematic
-	-signoff sim signoff/crossed/crossed.toml wake cmfb pd model_twotone --corner $(CROSSED_CORNERS) -j 6 --out $(CROSSED)/extracted
-	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/schematic $(CROSSED)/extracted
+	signoff validate signoff/crossed/crossed.toml
+	signoff sim signoff/crossed/crossed.toml conv wake cmfb pd model_twotone --corner $(CROSSED_CORNERS) -j 5 \
+		--out $(CROSSED)/extracted; test $$? -ne 2
+	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted
 
 # the layout picture needs the klayout module, which the kit's Python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
