@@ -77,13 +77,14 @@ twotone: setup layout model
 	-signoff sim signoff/mixer.toml model_lo --corner tt,sf_cold -j 2 --out $(TWOTONE)/lo
 	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/lo
 
-# the extracted I/Q pair at every corner and the image tone at tt, too long
-# for CI; failures are recorded too
+# the extracted I/Q pair at every corner, the image tone and the Q LO's
+# amplitude imbalance at tt, too long for CI; failures are recorded too
 IQ := build/iq
 iq: setup layout
 	-signoff sim signoff/mixer_core.toml iq --corner $(CORNERS) -j 5 --out $(IQ)/corners
 	-signoff sim signoff/mixer_core.toml iq_image --corner tt --out $(IQ)/image
-	$(PYTHON) scripts/iq_record.py doc/iq.md $(IQ)/corners $(IQ)/image
+	-signoff sim signoff/mixer_core.toml iq_short --corner tt --at lo_q_ratio=0.90,0.95,1.00,1.05,1.10 -j 5 --out $(IQ)/lo
+	$(PYTHON) scripts/iq_record.py doc/iq.md $(IQ)/corners $(IQ)/image $(IQ)/lo
 
 # crossed corners on the extracted core, run once outside CI; a failed run is
 # recorded, a configuration that signoff refuses fails the target
@@ -93,7 +94,7 @@ crossed: setup layout model
 	signoff validate signoff/crossed/crossed.toml
 	signoff sim signoff/crossed/crossed.toml conv wake cmfb pd model_twotone --corner $(CROSSED_CORNERS) -j 5 \
 		--out $(CROSSED)/extracted; test $$? -ne 2
-	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted
+	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted $(CROSSED_CORNERS)
 
 # the layout picture needs the klayout module, which the kit's Python has
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)

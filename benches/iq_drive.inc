@@ -13,6 +13,9 @@ rrfn rfb rfn 50
 vloi loia loib dc 0 sin(0 {alo} {flo} 0 0 -45)
 rloip loia loip 50
 rloin loib loin 50
-vloq loqa loqb dc 0 sin(0 {alo} {flo} 0 0 45)
+* lo_q_ratio sets the Q LO's amplitude against the I LO's for the LO
+* imbalance runs of make iq
+.param lo_q_ratio=1
+vloq loqa loqb dc 0 sin(0 {alo*lo_q_ratio} {flo} 0 0 45)
 rloqp loqa loqp 50
 rloqn loqb loqn 50

@@ -2,6 +2,7 @@
 # iq_record.py    I/Q pair runs table from a signoff sim folder
 # ----------------------------------------------------------------------------
 import os
+import re
 import sys
 import textwrap
 
@@ -10,6 +11,9 @@ from twotone_record import corners_of, failure, netlist
 
 BENCH = "iq"
 IMAGE_BENCH = "iq_image"
+LO_BENCH = "iq_short"
+LO_FOLDER = re.compile(r"^tt_lo_q_ratio_([0-9.]+)$")
+LO_MV = 300.0
 GAIN_MIN_DB = 12.0
 IRR_MIN_DB = 35.0
 
@@ -84,7 +88,71 @@ def image_lines(root):
     return lines
 
 
-def main(output, root, image_root):
+LO = ("The bench iq_short runs the extracted pair at tt with the Q LO's amplitude set "
+      "against the I LO's 300 mV, at the 20 MHz test IF of the signed row. A lower Q LO "
+      "lowers the Q path's gain and moves its phase, and so the image rejection.")
+
+
+def lo_points(root):
+    """(ratio, figures or None, table row) of each LO imbalance run, by ratio."""
+    bench_dir = os.path.join(root, "spec", LO_BENCH)
+    if not os.path.isdir(bench_dir):
+        sys.exit(f"iq_record: {bench_dir} does not exist")
+    points = []
+    for name in os.listdir(bench_dir):
+        match = LO_FOLDER.match(name)
+        if match:
+            ratio = float(match.group(1))
+            found, text = row(f"{ratio:.2f} ({ratio * LO_MV:.0f} mV)",
+                              os.path.join(bench_dir, name), judged=False)
+            points.append((ratio, found, text))
+    if not points:
+        sys.exit(f"iq_record: no LO imbalance run in {bench_dir}")
+    return sorted(points, key=lambda point: point[0])
+
+
+def matching(points, irr_min=IRR_MIN_DB):
+    """Q LO ratios below and above 1 at which the IRR falls to irr_min.
+
+    The image amplitude grows about in proportion to the imbalance, so the
+    crossing is interpolated on the image's linear amplitude. A side whose
+    runs never fall below irr_min gives None."""
+    target = 10 ** (-irr_min / 20)
+    ran = [(ratio, 10 ** (-found["irr_db"] / 20)) for ratio, found, _ in points
+           if found is not None]
+    crossings = []
+    for (x1, y1), (x2, y2) in zip(ran, ran[1:]):
+        if (y1 - target) * (y2 - target) < 0:
+            crossings.append(x1 + (target - y1) / (y2 - y1) * (x2 - x1))
+    low = max((x for x in crossings if x < 1), default=None)
+    high = min((x for x in crossings if x > 1), default=None)
+    return low, high
+
+
+def lo_lines(root):
+    points = lo_points(root)
+    heading = "| Q LO ratio | Netlist | " + " | ".join(name for name, *_ in COLUMNS) + " |"
+    lines = [heading, "|---" * (len(COLUMNS) + 2) + "|"] + [text for *_, text in points]
+    ran = [ratio for ratio, found, _ in points if found is not None]
+    if not ran:
+        return lines + ["", "No LO imbalance run printed its figures."]
+    low, high = matching(points)
+    sides = []
+    for bound, edge, word in ((low, min(ran), "below"), (high, max(ran), "above")):
+        if bound is None:
+            sides.append(f"stays above {IRR_MIN_DB:.0f} dB down to a ratio of {edge:.2f}"
+                         if word == "below" else
+                         f"stays above {IRR_MIN_DB:.0f} dB up to a ratio of {edge:.2f}")
+        else:
+            sides.append(f"falls to {IRR_MIN_DB:.0f} dB at a ratio of {bound:.3f}, "
+                         f"{abs(bound - 1) * 100:.1f} % {word} the I LO")
+    text = (f"Interpolated on the image's linear amplitude between the runs, the IRR "
+            f"{sides[0]}, and {sides[1]}. The Q LO's amplitude must match the I LO's within "
+            f"the narrower of the two for {IRR_MIN_DB:.0f} dB, before any mismatch of the pair.")
+    return lines + ["", textwrap.fill(text, 92)]
+
+
+def main(output, root, image_root, lo_root):
     bench_dir = os.path.join(root, "spec", BENCH)
     if not os.path.isdir(bench_dir):
         sys.exit(f"iq_record: {bench_dir} does not exist")
@@ -106,6 +174,8 @@ def main(output, root, image_root):
                f"{irr:.2f} dB at {irr_corner}.")
     if failed:
         summary += f" No figures were recorded at {', '.join(failed)}."
+    image = image_lines(image_root)
+    lo = lo_lines(lo_root)
     with open(output, "w") as handle:
         handle.write(TITLE)
         for paragraph in (DESIGN, TABLE):
@@ -113,10 +183,12 @@ def main(output, root, image_root):
         handle.write("\n" + "\n".join([heading, rule] + rows) + "\n")
         handle.write("\n" + textwrap.fill(summary, 92) + "\n")
         handle.write("\n## 2. Image Tone\n\n" + textwrap.fill(IMAGE, 92) + "\n\n")
-        handle.write("\n".join(image_lines(image_root)) + "\n")
+        handle.write("\n".join(image) + "\n")
+        handle.write("\n## 3. LO Amplitude Imbalance\n\n" + textwrap.fill(LO, 92) + "\n\n")
+        handle.write("\n".join(lo) + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: iq_record.py OUTPUT CORNERS_FOLDER IMAGE_FOLDER")
+    if len(sys.argv) != 5:
+        sys.exit("usage: iq_record.py OUTPUT CORNERS_FOLDER IMAGE_FOLDER LO_FOLDER")
     main(*sys.argv[1:])

@@ -21,7 +21,7 @@ LO_RUNS = "build/review/lo/spec"
 TWOTONE_RUNS = {"transistors, extracted": ("build/twotone/transistor/spec", "twotone", "post.log"),
                 "model": ("build/twotone/model/spec", "model_twotone", "command.log")}
 OUT = "doc/plots"
-CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot", "ff_hot_low"]
 
 
 def run_file(bench, corner, name, runs=RUNS, make="make review"):

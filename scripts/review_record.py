@@ -21,7 +21,7 @@ RECORD = [
     ("L3", "node_probe", ["node_loss_sp", "node_loss_probe", "node_sp_error_db",
                           "quad_conversion"]),
 ]
-CORNER_ORDER = ["tt", "ss_cold", "sf_cold", "ff_hot"]
+CORNER_ORDER = ["tt", "ss_cold", "sf_cold", "ff_hot", "ff_hot_low"]
 
 
 def figures(folder):

@@ -97,21 +97,46 @@ def crossed_run(root, table):
     (root / "spec" / "table.md").write_text(table)
 
 
-def test_crossed_record_keeps_each_table(tmp_path):
-    crossed_run(tmp_path / "schematic", "| Row | Limit |\n|---|---|\n| gain | missed 11.5 |\n")
-    crossed_run(tmp_path / "extracted", "| Row | Limit |\n|---|---|\n| wakeup | met 0.3 |\n")
-    result = subprocess.run([sys.executable, CROSSED, str(tmp_path / "out.md"),
-                             str(tmp_path / "schematic"), str(tmp_path / "extracted")],
-                            capture_output=True, text=True)
+def crossed_bench(root, bench, corner, text):
+    folder = root / "spec" / bench / corner
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def crossed(tmp_path, *folders_and_corners):
+    return subprocess.run([sys.executable, CROSSED, str(tmp_path / "out.md"), *folders_and_corners],
+                          capture_output=True, text=True)
+
+
+def test_crossed_record_gives_each_corner_and_the_table(tmp_path):
+    root = tmp_path / "extracted"
+    crossed_run(root, "| Row | Limit |\n|---|---|\n| noise | missed 11.3 |\n")
+    crossed_bench(root, "conv", "ss_hot_low", "cg_db = 13.5\nvn_nv = 11.31\npower_mw = 3.1\n")
+    crossed_bench(root, "conv", "fs_cold", "cg_db = 16.25\nvn_nv = 7.5\npower_mw = 3.4\n")
+    crossed_bench(root, "wake", "fs_cold", "Error: timestep too small\n")
+    result = crossed(tmp_path, str(root), "ss_hot_low,fs_cold,ff_cold_high")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "out.md").read_text()
-    assert "| gain | missed 11.5 |" in text and "| wakeup | met 0.3 |" in text
-    assert text.index("## Schematic") < text.index("## Extracted")
+    rows = {line.split("|")[1].strip(): line for line in text.splitlines()
+            if line.startswith("| ss_hot_low") or line.startswith("| fs_cold")
+            or line.startswith("| ff_cold_high")}
+    assert "| 13.50 | 11.31 | 3.10 |" in rows["ss_hot_low"]
+    assert "| 16.25 | 7.50 | 3.40 |" in rows["fs_cold"]
+    assert "failed: run.log: Error: timestep too small" in rows["fs_cold"]
+    assert "failed: not run" in rows["ff_cold_high"]
+    assert "| noise | missed 11.3 |" in text
+    assert text.index("## 1.") < text.index("## 2.")
 
 
 def test_crossed_record_without_a_table_fails(tmp_path):
     (tmp_path / "extracted").mkdir()
-    result = subprocess.run([sys.executable, CROSSED, str(tmp_path / "out.md"),
-                             str(tmp_path / "extracted")], capture_output=True, text=True)
+    result = crossed(tmp_path, str(tmp_path / "extracted"), "ss_hot_low")
+    assert result.returncode != 0
+    assert not (tmp_path / "out.md").exists()
+
+
+def test_crossed_record_without_its_corners_fails(tmp_path):
+    crossed_run(tmp_path / "extracted", "| Row | Limit |\n|---|---|\n| noise | met 9.0 |\n")
+    result = crossed(tmp_path, str(tmp_path / "extracted"))
     assert result.returncode != 0
     assert not (tmp_path / "out.md").exists()
