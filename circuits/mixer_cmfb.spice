@@ -23,4 +23,10 @@ xmcc vdd cm_out vdd vdd sg13_lv_pmos w=30u l=10u ng=3
 xmi1 enb en vdd vdd sg13_lv_pmos w=1u l=0.5u
 xmi2 enb en vss vss sg13_lv_nmos w=0.5u l=0.5u
 xmp cm_out enb vss vss sg13_lv_nmos w=1u l=0.5u
+
+* antenna protection of en, which reaches only gates through Metal4 and Metal5
+* 0.78 by 0.78 um, the model's own size, above the 0.16 um2 minimum of Ant.g
+* reverse-biased to vdd, because a dantenna to vss (0.7 us transit time in its
+* model) stalls ngspice's transient at the en edge
+xdant en vdd dpantenna w=0.78u l=0.78u
 .ends mixer_cmfb

@@ -23,6 +23,8 @@ set xdummy2 22.13
 set xmp     26.0
 set xmi2    30.0
 set xmi1    32.5
+set xdiode  35.4
+set ydiode  6.0
 
 # ============================================================================
 # Devices
@@ -47,6 +49,9 @@ device mdr sg13_lv_nmos $xdummy2 $ynmos w 2 l 1 nf 1 guard 0 botc 0 viagate 0
 device mp  sg13_lv_nmos $xmp  $ynmos w 1 l 0.5 nf 1 guard 0 botc 0 viagate 0
 device mi2 sg13_lv_nmos $xmi2 $ynmos w 0.5 l 0.5 nf 1 guard 0 botc 0 viagate 0
 device mi1 sg13_lv_pmos $xmi1 $ynmos w 1 l 0.5 nf 1 guard 0 topc 0 viagate 0
+
+# en antenna diode, anode on en, cathode its own well, tied to vdd
+device dant dpantenna $xdiode $ydiode w 0.78 l 0.78
 
 # ============================================================================
 # Wells and ties
@@ -251,6 +256,28 @@ rect metal1 31.5 2.3 32.1 2.9
 rect metal1 31.6 2.85 [expr {$xmi1 + 1.13}] 3.05
 vias 1 3 31.55 2.35 32.05 2.85
 rect metal3 0 2.3 32.05 2.9
+
+# ============================================================================
+# Antenna diode on en
+# ============================================================================
+# The generator's box is its well, 2.42 um square around the diode
+set xdc [expr {$xdiode + 1.21}]
+set ydc [expr {$ydiode + 1.21}]
+
+# The ring's own Metal1 has no enclosure of its contacts, so it is widened
+# by 0.05 um on both sides (M1.c1)
+rect metal1 [expr {$xdc - 0.88}] [expr {$ydc - 0.88}] [expr {$xdc + 0.88}] [expr {$ydc - 0.62}]
+rect metal1 [expr {$xdc - 0.88}] [expr {$ydc + 0.62}] [expr {$xdc + 0.88}] [expr {$ydc + 0.88}]
+rect metal1 [expr {$xdc - 0.88}] [expr {$ydc - 0.88}] [expr {$xdc - 0.62}] [expr {$ydc + 0.88}]
+rect metal1 [expr {$xdc + 0.62}] [expr {$ydc - 0.88}] [expr {$xdc + 0.88}] [expr {$ydc + 0.88}]
+
+# well ring to the vdd feed at the right edge
+rect metal1 [expr {$xdc + 0.8}] [expr {$ydc - 0.2}] 38.7 [expr {$ydc + 0.2}]
+
+# anode pad up to Metal3, down to the en track, which runs on past the inverter
+rect via2   [expr {$xdc - 0.25}] [expr {$ydc - 0.3}] [expr {$xdc + 0.25}] [expr {$ydc + 0.3}]
+rect metal3 [expr {$xdc - 0.3}] 2.3 [expr {$xdc + 0.3}] [expr {$ydc + 0.36}]
+rect metal3 31.55 2.3 [expr {$xdc + 0.3}] 2.9
 
 # ============================================================================
 # Ports
