@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest signoff layout model review twotone iq crossed plots clean
+.PHONY: setup sim test pytest antenna antenna-fault signoff layout model review twotone iq crossed plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -20,7 +20,7 @@ $(VENV)/.done: requirements.txt
 sim: setup layout model
 	signoff sim signoff/mixer.toml conv --corner tt
 
-test: pytest signoff
+test: pytest antenna antenna-fault signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +44,34 @@ layout:
 			../../layout/build.tcl > $$top.log 2>&1 ) && test -s build/layout/$$top.gds \
 			|| { echo "layout: $$top failed"; tail -20 build/layout/$$top.log; exit 1; }; \
 	done
+
+# kit's antenna deck on the drawn cells, which signoff does not run; it and
+# the layout picture need the klayout module, which the kit's Python has
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+ANTENNA_CELLS := mixer_core mixer mixer_iq
+antenna: setup layout
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "antenna: set PYTHON_EXE to a Python with klayout"; exit 1; }
+	$(KLAYOUT_PYTHON) scripts/antenna_check.py --cells $(ANTENNA_CELLS)
+
+# planted antenna fault: a copy of the tracked files without the en diode
+# must fail the check on an Ant.b violation of en in every cell; a failed
+# build or a check that cannot run is not a catch
+ANTENNA_FAULT := build/antenna_fault
+antenna-fault:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "antenna-fault: set PYTHON_EXE to a Python with klayout"; exit 1; }
+	rm -rf $(ANTENNA_FAULT) && mkdir -p $(ANTENNA_FAULT)/tree
+	git ls-files -z | xargs -0 cp --parents -t $(ANTENNA_FAULT)/tree
+	cd $(ANTENNA_FAULT)/tree && patch -p1 --batch --forward -i tests/cases/fault_antenna.patch
+	$(MAKE) -C $(ANTENNA_FAULT)/tree layout
+	cd $(ANTENNA_FAULT)/tree && $(KLAYOUT_PYTHON) scripts/antenna_check.py --cells $(ANTENNA_CELLS) \
+		> ../check.log 2>&1; echo $$? > ../check.rc
+	@sed 's/^/    /' $(ANTENNA_FAULT)/check.log
+	@test "$$(cat $(ANTENNA_FAULT)/check.rc)" = 1 || { echo "antenna-fault: the check did not fail on violations"; exit 1; }
+	@caught=$$(awk '/^[a-z_]+: [0-9]+ violations/ { cell = $$1 } \
+		/^ +Ant\.b .* nets (.* )?en( |$$)/ { print cell }' $(ANTENNA_FAULT)/check.log | sort -u | tr -d ':' | xargs); \
+	test "$$(echo $$caught | wc -w)" = $(words $(ANTENNA_CELLS)) \
+		|| { echo "antenna-fault: Ant.b on en not reported in every cell (found in: $$caught)"; exit 1; }; \
+	echo "antenna-fault: caught, Ant.b violation of en in $$caught"
 
 # Verilog-A model, compiled for ngspice
 MODEL_OSDI := build/model/mixer.osdi
@@ -95,8 +123,6 @@ crossed: setup layout model
 		--out $(CROSSED)/extracted; test $$? -ne 2
 	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted
 
-# the layout picture needs the klayout module, which the kit's Python has
-KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 plots: setup
 	$(PYTHON) scripts/plots.py
 	@test -n "$(KLAYOUT_PYTHON)" || { echo "plots: set PYTHON_EXE to a Python with klayout"; exit 1; }

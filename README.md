@@ -193,11 +193,15 @@ is signed off. On a fresh machine two commands do all the set-up:
 
 ```
 make sim     # the conversion testbench at the typical corner, on the extracted core
-make test    # the measurement tests, then signoff run on every configuration
+make test    # the measurement tests, the antenna check, then signoff run on every configuration
 ```
 
 Both create a Python environment in build/venv from requirements.txt, draw the layout into
 build/layout (`make layout`) and compile the model into build/model (`make model`).
+signoff runs no antenna rules, so `make test` runs the kit's antenna deck on mixer_core, mixer
+and mixer_iq after the layout is built (`make antenna`, scripts/antenna_check.py, with the
+kit's Python in `$PYTHON_EXE`), and `make antenna-fault` checks that the deck reports en once
+its protection diode is taken out of a copy of the project.
 `.ci/run` installs the system packages and then calls `make test`. `make review` repeats the
 runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
 transistor and model two-tones at every corner and the model against the transistors at LO
