@@ -48,7 +48,7 @@ The cell mixer has the pins below. RF and LO are DC-coupled and biased inside th
 | rfp, rfn | input     | RF at 2.402 GHz, differential, biased from vgm through 5 kOhm each |
 | lop, lon | input     | LO at 2.400 GHz, differential, biased from vlo through 5 kOhm each |
 | ifp, ifn | output    | IF at 2 MHz, common mode 0.35 V                                  |
-| en       | input     | CMOS level, high enables the cell                                |
+| en       | input     | CMOS level, high enables the cell, antenna diode to vdd inside   |
 | ibias    | input     | 20 uA into a diode to vss, kept flowing while disabled           |
 | vdd      | supply    | 1.08 to 1.32 V                                                   |
 | vss      | supply    | ground and bulk of every NMOS                                    |
@@ -252,8 +252,10 @@ transconductor and the quad are stacked on one centre line, the fold block sits 
 quad and the CMFB amplifier beside it. The transconductor pair and the quad are
 common-centroid, with dummies and guard rings, and the fold sources, cascodes, trim sinks,
 loads and mirrors are interdigitated with dummies at the row ends. Blocks use Metal1 to
-Metal3, and the straps between them run on Metal4 and Metal5. The picture is drawn from the
-GDS of `make layout` by scripts/layout_plot.py (`make plots`).
+Metal3, and the straps between them run on Metal4 and Metal5. en reaches only gates, so a
+dpantenna of 0.61 um2 to vdd sits beside its inverter in the CMFB block, and the kit's antenna
+deck finds no violation in mixer_core, mixer or mixer_iq (`make antenna`). The picture is
+drawn from the GDS of `make layout` by scripts/layout_plot.py (`make plots`).
 
 ![Layout of cell mixer](plots/layout.png)
 
@@ -350,3 +352,5 @@ turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the fault
 strap of the layout on the wrong pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS,
 and the Q LO pins swapped in both the pair's netlist and its layout turn the signed image
 rejection of the short run to -69.16 dB.
+signoff runs no antenna rules, so `make test` runs the kit's antenna deck on the three cells,
+and a copy without the en diode must fail it on an Ant.b violation of en in each of them.

@@ -715,3 +715,69 @@ simulator processes then shared eight cores and each ran slower, and the iq run 
 extracted pair passed signoff's 30-minute limit, so the run failed. The configurations run
 one after the other again, the iq bench may take 60 minutes (`minutes = 60`), and the wall
 time stays above its 30-minute aim.
+
+## 16. Revision B
+
+**EN antenna.** signoff runs the kit's DRC deck without its antenna rules, so nothing judged
+en until the kit's antenna deck (antenna rules only) was run on the drawn cells. en reaches
+only gates, those of the enable inverters of the bias and CMFB blocks (1.5 um2 in all), and
+it runs between the blocks on the Metal4 and Metal5 straps of the core. Without a
+protection diode on the net its cumulative metal-to-gate ratio may be at most 200 (Ant.b),
+and with one it may be 20000 (Ant.e). A dpantenna of 0.78 by 0.78 um (0.61 um2, the Ant.g
+minimum being 0.16) is placed in the CMFB block to the right of the enable inverter, with
+its anode on en and its own well tied to the vdd feed, and it is entered as xdant in
+circuits/mixer_cmfb.spice. The diode is reverse-biased while en is at or below vdd, and it
+fits in the empty corner of the block, so the areas stay at 26036 and 56261 um2. signoff's
+extraction writes it as `X94 en vdd dpantenna l=0.78u w=0.78u`, and its LVS matches it
+against the circuit file (`signoff run signoff/mixer_core.toml --only drc,lvs,pex`, DRC,
+LVS and extraction pass on mixer_core, mixer and mixer_iq).
+
+The table gives scripts/antenna_check.py on the built GDS. The cells before the diode were
+built in the copy of `make antenna-fault`, whose patch takes the diode out and leaves the
+cells as they were drawn before it, and the cells after it come from `make antenna`.
+
+| Cell       | Before: items | Before: worst Ant.b ratio | After: items | After: en ratio, limit |
+|------------|---------------|---------------------------|--------------|------------------------|
+| mixer_core | 6             | 228.4 at Metal5           | 0            | 228.4 / 20000          |
+| mixer      | 6             | 228.4 at Metal5           | 0            | 228.4 / 20000          |
+| mixer_iq   | 12            | 238.2 at Metal5           | 0            | 238.2 / 20000          |
+
+Every item before the diode lies on en, two gate regions each at Metal5, TopMetal1 and
+TopMetal2 (four in the pair). A passing net is not listed, so the ratio after the diode was
+read once from the kit's antenna.drc run directly with Ant.e set to 0 in a copy of its rule
+table, so that every net with a diode was listed, and the en items were picked out by their
+net.
+
+**A dantenna stalls the wake testbench.** The first diode was the kit's dantenna to vss, as
+planned. It passed DRC, LVS and the antenna deck, but the extracted wake testbench at tt was
+stopped after 20 CPU minutes without an answer (0.3 minutes without the diode), and the
+schematic wake at tt (`--schematic`) after 12, while sf_cold and ss_cold finished in about
+20 s. The schematic deck of that run, given to ngspice alone with a limit of 15 to 60 s
+where it needs 3 s, stalls just after en reaches vdd. The dantenna's area diode (darea)
+stalls alone, and it runs when any one of its transit time (0.7 us), series resistance or
+soft breakdown (bv, nbv) is taken out. The size only moves the stall: 0.45 to 0.85 um stall
+at 27 C and 1.2 V, 0.9 to 3 um run there, and 2 um stalls again at 85 C and 1.2 V. A
+dpantenna, whose model has a transit time of 1 ps, ran the same deck at 0.78 and 1 um in
+seven combinations of -40, 27 and 85 C with 1.08, 1.2 and 1.32 V. The dpantenna to vdd is
+used instead, and it meets Ant.e in the same way.
+
+The rows that the diode could move were run with `signoff sim` on the extracted cells, the
+single mixer's from signoff/mixer.toml and the pair's from signoff/mixer_core.toml, once with
+the diode and once in the copy of `make antenna-fault` without it. The table gives the worst
+corner of each.
+
+| Row                        | Bench, corners                 | Limit           | Without the diode    | With the diode       |
+|----------------------------|--------------------------------|-----------------|----------------------|----------------------|
+| CMFB phase margin          | cmfb, tt, sf_cold, ss_cold     | at least 55 deg | 72.93 at sf_cold     | 72.93 at sf_cold     |
+| Wake-up                    | wake, all five                 | at most 0.5 us  | 0.3137 at ss_cold    | 0.3136 at ss_cold    |
+| IF common-mode peak, wake  | wake, all five                 | at most 0.55 V  | 0.4579 at sf_cold    | 0.4579 at sf_cold    |
+| Power-down current         | pd, ff_hot                     | at most 1 uA    | 0.5511695            | 0.5511737            |
+| Pair wake-up               | wake_iq, all five              | at most 0.5 us  | 0.2658 at ff_hot_low | 0.2658 at ff_hot_low |
+| Pair IF common-mode peak   | wake_iq, all five              | at most 0.55 V  | 0.4764 at sf_cold    | 0.4764 at sf_cold    |
+| Pair power-down current    | pd_iq, ff_hot                  | at most 2 uA    | 1.102339             | 1.102348             |
+
+With en high the diode sits at zero bias. In power-down en is low and vdd reverse-biases the
+diode, which adds 4 pA to the power-down current at ff_hot (9 pA for the pair's two). The
+planted CMFB fault (tests/cases/fault_circuit.patch, its layout hunks moved by five lines)
+still turns the phase margin to 26.98 deg at sf_cold (`make layout` and `signoff sim
+signoff/mixer.toml cmfb --corner sf_cold` in a patched copy).
