@@ -8,8 +8,8 @@
 
 .include supplies.inc
 
-* EN rises at 0.1 us
-ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* EN rises at 0.1 us and falls again at 1.5 us, after the final window
+ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.5u {vdd} 1.501u 0)
 ren enx en 1k
 
 * RF and LO from AC-coupled buffers at ground, each pin through the
@@ -31,7 +31,7 @@ xdut rfp rfn lop lon ifp ifn en ibias vdd 0 vss_rf mixer
 
 .control
 save v(ifp) v(ifn) i(vrt) v(xdut.cm)
-tran 1n 1.5u 0 1n
+tran 1n 1.6u 0 1n
 wrdata wake_tran.txt v(ifp) v(ifn) i(vrt) v(xdut.cm)
 .endc
 .end

@@ -8,8 +8,8 @@
 
 .include iq_supplies.inc
 
-* EN rises at 0.1 us
-ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd})
+* EN rises at 0.1 us and falls again at 1.5 us, after the final window
+ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.5u {vdd} 1.501u 0)
 ren enx en 1k
 
 * every RF and LO pin through the largest coupling capacitor allowed
@@ -34,7 +34,7 @@ xdut rfp rfn loip loin loqp loqn ifip ifin ifqp ifqn en ibias_i ibias_q vdd 0 vs
 
 .control
 save v(ifip) v(ifin) v(ifqp) v(ifqn) i(vrt)
-tran 1n 1.5u 0 1n
+tran 1n 1.6u 0 1n
 wrdata wake_iq_tran.txt v(ifip) v(ifin) v(ifqp) v(ifqn) i(vrt)
 .endc
 .end

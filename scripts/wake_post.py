@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# wake_post.py    Wake-up time from the wake run
+# wake_post.py    Wake-up time and power-down kick from the wake runs
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -10,10 +10,33 @@ import mixmeas
 
 EN_RISE = 0.1e-6
 FINAL = (1.3e-6, 1.5e-6)
+EN_FALL = 1.5e-6
+RUN_END = 1.6e-6
 CM_BAND = 10e-3
 GM_BAND = 0.02
 CM_OUT_BAND = 20e-3
 CM_REACHED = 0.3
+
+# The loads pull the IF to vss once the fold sources are off, so a common
+# mode still above this at the end of the run means that EN never fell.
+CM_OFF = 0.1
+
+
+def before_fall(time, *signals):
+    """Samples up to the fall of EN, which the wake-up figures read."""
+    keep = time <= EN_FALL
+    return (time[keep],) + tuple(signal[keep] for signal in signals)
+
+
+def off_peak(time, cm):
+    """Highest common mode from the fall of EN to the end of the run."""
+    if not time[-1] >= RUN_END - 1e-12:
+        raise mixmeas.MeasurementError(
+            f"the run ends at {time[-1] * 1e6:.4g} us, before {RUN_END * 1e6:.4g} us")
+    if not cm[-1] <= CM_OFF:
+        raise mixmeas.MeasurementError(
+            f"the IF common mode ends at {cm[-1]:.3f} V, so EN did not fall")
+    return float(np.max(cm[time >= EN_FALL]))
 
 
 def settle_time(time, signal, band):
@@ -33,6 +56,9 @@ def excursion(time, cm):
 
 
 def wake_figures(time, ifp, ifn, i_gm, cm_out):
+    off = off_peak(time, (ifp + ifn) / 2)
+
+    time, ifp, ifn, i_gm, cm_out = before_fall(time, ifp, ifn, i_gm, cm_out)
     cm = (ifp + ifn) / 2
     peak, dip = excursion(time, cm)
     t_cm = settle_time(time, cm, lambda final: CM_BAND)
@@ -45,12 +71,17 @@ def wake_figures(time, ifp, ifn, i_gm, cm_out):
         "t_wake_us": max(t_cm, t_gm) * 1e6,
         "cm_peak_v": peak,
         "cm_dip_v": dip,
+        "cm_off_peak_v": off,
     }
 
 
 def pair_figures(time, ifip, ifin, ifqp, ifqn, i_gm):
     """Both paths' common mode and the shared transconductor current."""
+    off = {path: off_peak(time, (positive + negative) / 2)
+           for path, (positive, negative) in (("i", (ifip, ifin)), ("q", (ifqp, ifqn)))}
+
     figures = {}
+    time, ifip, ifin, ifqp, ifqn, i_gm = before_fall(time, ifip, ifin, ifqp, ifqn, i_gm)
     for path, (positive, negative) in (("i", (ifip, ifin)), ("q", (ifqp, ifqn))):
         cm = (positive + negative) / 2
         peak, dip = excursion(time, cm)
@@ -60,6 +91,8 @@ def pair_figures(time, ifip, ifin, ifqp, ifqn, i_gm):
     figures["t_wake_us"] = max(figures["t_cm_i_us"], figures["t_cm_q_us"], figures["t_gm_us"])
     figures["cm_peak_v"] = max(figures["cm_peak_i_v"], figures["cm_peak_q_v"])
     figures["cm_dip_v"] = min(figures["cm_dip_i_v"], figures["cm_dip_q_v"])
+    figures.update({"cm_off_peak_i_v": off["i"], "cm_off_peak_q_v": off["q"],
+                    "cm_off_peak_v": max(off.values())})
     return figures
 
 

@@ -12,6 +12,7 @@ import pytest
 import iq_post
 import mixmeas
 import wake_post
+from waveforms import power_down
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -228,10 +229,13 @@ def step(time, at, tau, final):
     return np.where(time < at, 0.0, final * (1 - np.exp(-(time - at) / tau)))
 
 
-def pair_wake(i_tau, q_tau, gm_tau=10e-9):
-    time = np.linspace(0, 1.5e-6, 15001)
-    cm_i, cm_q = step(time, 0.1e-6, i_tau, 0.37), step(time, 0.1e-6, q_tau, 0.36)
-    return time, cm_i, cm_i, cm_q, cm_q, step(time, 0.1e-6, gm_tau, 4e-3)
+def pair_wake(i_tau, q_tau, gm_tau=10e-9, i_kick=None, q_kick=None, end=1.6e-6):
+    time = np.linspace(0, 1.6e-6, 16001)
+    cm_i = power_down(time, step(time, 0.1e-6, i_tau, 0.37), i_kick)
+    cm_q = power_down(time, step(time, 0.1e-6, q_tau, 0.36), q_kick)
+    i_gm = power_down(time, step(time, 0.1e-6, gm_tau, 4e-3))
+    keep = time <= end
+    return time[keep], cm_i[keep], cm_i[keep], cm_q[keep], cm_q[keep], i_gm[keep]
 
 
 @pytest.mark.parametrize("i_tau, q_tau", [(20e-9, 60e-9), (60e-9, 20e-9)])
@@ -260,3 +264,44 @@ def test_pair_wake_script_fails_on_missing_file(tmp_path):
     result = run_script(tmp_path, "pair", script="wake_post.py")
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
+
+
+@pytest.mark.parametrize("i_kick, q_kick", [(0.69, 0.60), (0.60, 0.69)])
+def test_pair_off_peak_takes_the_higher_path(i_kick, q_kick):
+    result = wake_post.pair_figures(*pair_wake(20e-9, 20e-9, i_kick=i_kick, q_kick=q_kick))
+    assert result["cm_off_peak_i_v"] == pytest.approx(i_kick, abs=1e-6)
+    assert result["cm_off_peak_q_v"] == pytest.approx(q_kick, abs=1e-6)
+    assert result["cm_off_peak_v"] == pytest.approx(0.69, abs=1e-6)
+    assert result["cm_peak_v"] == pytest.approx(0.37, abs=1e-3)
+
+
+def test_pair_off_peak_fails_when_the_run_ends_before_the_fall():
+    with pytest.raises(mixmeas.MeasurementError, match="before 1.6 us"):
+        wake_post.pair_figures(*pair_wake(20e-9, 20e-9, end=1.45e-6))
+
+
+def test_pair_off_peak_fails_when_one_path_stays_up():
+    time, cm_i, _, cm_q, _, i_gm = pair_wake(20e-9, 20e-9)
+    held = step(time, 0.1e-6, 20e-9, 0.36)
+    with pytest.raises(mixmeas.MeasurementError, match="EN did not fall"):
+        wake_post.pair_figures(time, cm_i, cm_i, held, held, i_gm)
+
+
+def test_pair_wake_script_prints_each_path(tmp_path):
+    time, *signals = pair_wake(20e-9, 20e-9, i_kick=0.48, q_kick=0.52)
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(tmp_path / "wake_iq_tran.txt", np.column_stack(columns))
+    result = run_script(tmp_path, "pair", script="wake_post.py")
+    assert result.returncode == 0, result.stderr
+    for line in ("cm_off_peak_i_v = 0.4800", "cm_off_peak_q_v = 0.5200", "cm_off_peak_v = 0.5200"):
+        assert line in result.stdout
+
+
+def test_pair_wake_script_fails_on_garbled_file(tmp_path):
+    with open(os.path.join(CASES, "garbled_tran.txt")) as source:
+        (tmp_path / "wake_iq_tran.txt").write_text(source.read())
+    result = run_script(tmp_path, "pair", script="wake_post.py")
+    assert result.returncode == 1
+    assert "cm_off_peak_v" not in result.stdout

@@ -14,6 +14,7 @@ import lo_sweep_post
 import mixmeas
 import node_probe_post
 import wake_post
+from waveforms import power_down
 
 SCRIPTS = os.path.join(os.path.dirname(__file__), "..", "scripts")
 
@@ -166,10 +167,13 @@ def step(time, at, tau, final):
     return np.where(time < at, 0.0, final * (1 - np.exp(-(time - at) / tau)))
 
 
-def wake_signals(cm_tau, gm_tau):
-    time = np.linspace(0, 1.5e-6, 15001)
-    cm = step(time, 0.1e-6, cm_tau, 0.37)
-    return time, cm, cm, step(time, 0.1e-6, gm_tau, 2e-3), step(time, 0.1e-6, cm_tau, 0.45)
+def wake_signals(cm_tau, gm_tau, kick=None, end=1.6e-6):
+    time = np.linspace(0, 1.6e-6, 16001)
+    cm = power_down(time, step(time, 0.1e-6, cm_tau, 0.37), kick)
+    i_gm = power_down(time, step(time, 0.1e-6, gm_tau, 2e-3))
+    cm_out = power_down(time, step(time, 0.1e-6, cm_tau, 0.45))
+    keep = time <= end
+    return time[keep], cm[keep], cm[keep], i_gm[keep], cm_out[keep]
 
 
 def test_wake_known_settling():
@@ -216,6 +220,65 @@ def test_wake_script_fails_on_missing_file(tmp_path):
     result = run_script("wake_post.py", tmp_path)
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
+
+
+def test_wake_off_peak_reads_the_kick():
+    figures = wake_post.wake_figures(*wake_signals(20e-9, 10e-9, kick=0.69))
+    assert figures["cm_off_peak_v"] == pytest.approx(0.69, abs=1e-6)
+
+
+def test_wake_off_peak_without_a_kick_is_the_level_at_the_fall():
+    figures = wake_post.wake_figures(*wake_signals(20e-9, 10e-9))
+    assert figures["cm_off_peak_v"] == pytest.approx(0.37, abs=2e-3)
+
+
+def test_wake_keeps_the_two_edges_apart():
+    # a wake-up peak of 0.60 V and a power-down kick of 0.45 V, each read on its own edge
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9, kick=0.45)
+    cm = cm + 0.23 * np.exp(-((time - 0.3e-6) / 20e-9) ** 2)
+    figures = wake_post.wake_figures(time, cm, cm, i_gm, cm_out)
+    assert figures["cm_peak_v"] == pytest.approx(0.60, abs=2e-3)
+    assert figures["cm_off_peak_v"] == pytest.approx(0.45, abs=1e-6)
+    assert figures["cm_dip_v"] > 0.3
+
+
+@pytest.mark.parametrize("end", [1.45e-6, 1.55e-6])
+def test_wake_fails_when_the_run_ends_early(end):
+    with pytest.raises(wake_post.mixmeas.MeasurementError, match="before 1.6 us"):
+        wake_post.wake_figures(*wake_signals(20e-9, 10e-9, end=end))
+
+
+def test_wake_fails_when_en_never_falls():
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    held = step(time, 0.1e-6, 20e-9, 0.37)
+    with pytest.raises(wake_post.mixmeas.MeasurementError, match="EN did not fall"):
+        wake_post.wake_figures(time, held, held, i_gm, cm_out)
+
+
+def write_wrdata(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_wake_script_prints_the_off_peak(tmp_path):
+    write_wrdata(tmp_path / "wake_tran.txt", *wake_signals(20e-9, 10e-9, kick=0.69))
+    result = run_script("wake_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cm_off_peak_v = 0.6900" in result.stdout
+
+
+@pytest.mark.parametrize("end", [1.45e-6, None])
+def test_wake_script_fails_on_a_short_or_garbled_file(tmp_path, end):
+    if end is None:
+        with open(os.path.join(os.path.dirname(__file__), "cases", "garbled_tran.txt")) as source:
+            (tmp_path / "wake_tran.txt").write_text(source.read())
+    else:
+        write_wrdata(tmp_path / "wake_tran.txt", *wake_signals(20e-9, 10e-9, end=end))
+    result = run_script("wake_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "cm_off_peak_v" not in result.stdout
 
 
 # ============================================================================
