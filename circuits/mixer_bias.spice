@@ -65,8 +65,11 @@ xrc10 r9 vss vss rppd w=2u l=13.3u
 * power-down switches
 * vbc is left to float up through its replica, because a pull-down would draw
 * current from vdd through the 21k
+* xmd2 must turn the fold sources off before the transconductor current falls,
+* within about 5 ns where two mixers share the RF pins. At 8u and minimum L it
+* lifts the 5 pF on vbf in about 3 ns, so the IF common mode falls at once.
 xmd1 vbp eni vdd vdd sg13_lv_pmos w=2u l=0.5u
-xmd2 vbf eni vdd vdd sg13_lv_pmos w=2u l=0.5u
+xmd2 vbf eni vdd vdd sg13_lv_pmos w=8u l=0.13u
 xmd3 vgm enb vss vss sg13_lv_nmos w=2u l=0.5u
 xmd4 vlo enb vss vss sg13_lv_nmos w=2u l=0.5u
 

@@ -424,7 +424,7 @@ device md1 sg13_lv_pmos 1.5 $band_y w 2 l 0.5 nf 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
 device mcc sg13_lv_pmos 3.6 $band_y w 7 l 14 nf 2 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
-device md2 sg13_lv_pmos 33.6 $band_y w 2 l 0.5 nf 1 \
+device md2 sg13_lv_pmos 33.97 $band_y w 8 l 0.13 nf 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
 device mcf sg13_lv_pmos 35.7 $band_y w 10 l 10 nf 1 \
     topc 1 botc 0 viagate 0 viasrc 0 viadrn 0 doports 0
@@ -437,7 +437,7 @@ set band_strip  [expr {$band_y + 0.38}]
 set tie_top     24.6
 
 # vdd strips down to the tie row
-foreach x {1.96 4.06 18.44 32.82 34.06 36.16 46.54 47.76 50.52} {
+foreach x {1.96 4.06 18.44 32.82 34.43 36.16 46.54 47.76 50.52} {
     draw metal1 [expr {$x - 0.13}] $tie_top [expr {$x + 0.13}] $band_strip
 }
 
@@ -455,10 +455,11 @@ draw metal1 4.27 32.05 32.61 32.35
 cut 1 [expr {$vbc_x - 0.15}] 32.05 [expr {$vbc_x + 0.15}] 32.35
 
 # ---------------------------------------------------------------- xmd2
-draw metal1 34.27 27.05 34.73 27.45
-draw metal2 34.35 [expr {$eni_track - 0.25}] 34.55 27.45
-draw metal2 34.3 27.05 34.6 27.45
-cut 1 34.3 27.05 34.6 27.45
+# eni climbs beside the drain line to the gate at the head of the finger
+draw metal1 34.2 33.05 34.915 33.45
+draw metal2 34.25 [expr {$eni_track - 0.25}] 34.45 33.45
+draw metal2 34.2 33.05 34.5 33.45
+cut 1 34.2 33.05 34.5 33.45
 strip_link 34.94 25.5 26.3
 draw metal2 34.84 25.5 35.04 35.35
 draw metal1 34.79 35.05 35.09 35.35
@@ -619,7 +620,7 @@ foreach x [list $enb_x [expr {$down_x - 0.4}]] {
 }
 
 draw metal3 2.2 [expr {$eni_track - 0.25}] 34.65 [expr {$eni_track + 0.25}]
-foreach x [list 2.4 $eni_x 34.45] {
+foreach x [list 2.4 $eni_x 34.35] {
     link 2 [expr {$x - 0.15}] [expr {$eni_track - 0.25}] [expr {$x + 0.15}] [expr {$eni_track + 0.25}]
 }
 
