@@ -715,3 +715,62 @@ simulator processes then shared eight cores and each ran slower, and the iq run 
 extracted pair passed signoff's 30-minute limit, so the run failed. The configurations run
 one after the other again, the iq bench may take 60 minutes (`minutes = 60`), and the wall
 time stays above its 30-minute aim.
+
+## 16. Revision B
+
+**Power-down edge.** When EN falls, the IF common mode of the extracted pair rose to 0.688 V
+at ss_cold and sf_cold and to 0.603 V at tt for about 6 ns, against the 0.55 V that the IF
+filter's input is held to at wake-up. One extracted mixer reached 0.447 V. enb pulls vgm and
+vlo most of the way down within 4 ns, so the transconductor and the quad stop, but the 2u/0.5u pull-up
+on vbf took 30 to 40 ns to lift the fold gates (about 5 pF with xmcf), and meanwhile the fold
+sources pushed their whole current through the cascodes into the loads. Copies of the wake
+decks that save the bias lines (extracted, ss_cold) show why the pair kicks harder. Each
+shared RF pin discharges through the pin resistors of both mixers into both vgm pull-downs,
+so 8 ns after the fall the pins stand at 0.356 V against 0.430 V in one mixer, and 2.7 % of
+the transconductor current is left against 16 %. vbf had risen only from 0.374 to 0.496 V
+in both. The pull-up therefore has to beat the pair's faster fall, about 5 ns, and not the
+single mixer's. xmd2 went to 8u at minimum length on the same eni gate, in the slot of the
+old device in the PMOS band, so the cell keeps its outline and areas (26036 and 56261 um2).
+vbf now reaches 0.94 V 6 ns after the fall, and the common mode falls at once apart from a
+bump of about 40 mV in the first 3 ns, while enb leads eni by one inverter. Because the fold
+sources now stop first, the falling quad gates pull the floating na and nb down to 0.21 V
+below ground (pair, ss_cold), too little to forward-bias the quad drains. `make layout` and `signoff run
+signoff/mixer_core.toml --only drc,lvs,pex` pass on all three cells.
+
+The table gives each figure before and after the change, from `signoff sim
+signoff/mixer.toml wake` (one extracted mixer) and `signoff sim signoff/mixer_core.toml
+wake_iq` (extracted pair) at the five corners, both with EN falling at 1.5 us. The wake-up
+figures are read before the fall, and each path of the pair gives the same off peak to
+0.1 mV.
+
+| Figure, before / after               | tt              | ss_cold         | sf_cold         | ff_hot          | ff_hot_low      |
+|--------------------------------------|-----------------|-----------------|-----------------|-----------------|-----------------|
+| Mixer, wake-up (us)                  | 0.2877 / 0.2878 | 0.3137 / 0.3137 | 0.2766 / 0.2771 | 0.2793 / 0.2801 | 0.2981 / 0.2980 |
+| Mixer, peak at wake-up (V)           | 0.4275 / 0.4275 | 0.4209 / 0.4209 | 0.4579 / 0.4579 | 0.4008 / 0.4007 | 0.3679 / 0.3678 |
+| Mixer, dip at wake-up (V)            | 0.3025 / 0.3033 | 0.3071 / 0.3069 | 0.3112 / 0.3052 | 0.3027 / 0.3012 | 0.3008 / 0.3003 |
+| Mixer, peak after EN falls (V)       | 0.4162 / 0.3952 | 0.4470 / 0.4071 | 0.4439 / 0.4175 | 0.3865 / 0.3730 | 0.3709 / 0.3520 |
+| Pair, wake-up (us)                   | 0.2491 / 0.2492 | 0.2535 / 0.2538 | 0.2275 / 0.2275 | 0.2475 / 0.2476 | 0.2658 / 0.2658 |
+| Pair, peak at wake-up (V)            | 0.4338 / 0.4338 | 0.4436 / 0.4435 | 0.4764 / 0.4764 | 0.4064 / 0.4063 | 0.3713 / 0.3711 |
+| Pair, dip at wake-up (V)             | 0.3131 / 0.3007 | 0.3008 / 0.3061 | 0.3120 / 0.3120 | 0.3004 / 0.3010 | 0.3035 / 0.3033 |
+| Pair, peak after EN falls (V)        | 0.6030 / 0.4037 | 0.6882 / 0.4204 | 0.6876 / 0.4275 | 0.4850 / 0.3784 | 0.5179 / 0.3587 |
+
+The rows wake_off_cm_peak (signoff/mixer.toml) and iq_off_cm_peak (signoff/mixer_core.toml)
+hold the peak after the fall to 0.55 V at every corner. The worst is now 0.428 V, in the pair
+at sf_cold. The wake-up moves by 0.8 ns at most and the dip by 12 mV at most (the pair at
+tt), against rows of 0.5 us and 0.2 V.
+
+The steady state did not move. The table gives the figures before the change, from
+section 15 and the datasheet, against single runs after it (`signoff sim` of conv at tt, pd
+at ff_hot and cmfb at sf_cold in signoff/mixer.toml, and pd_iq at ff_hot and cmfb at sf_cold
+in signoff/mixer_core.toml, all extracted).
+
+| Figure                                   | Before  | After   | Limit       |
+|------------------------------------------|---------|---------|-------------|
+| Conversion gain, tt (dB)                 | 15.3690 | 15.3690 | at least 12 |
+| Noise at 2 MHz, tt (nV/rtHz)             | 8.6998  | 8.6998  | at most 12  |
+| Power-down current, mixer, ff_hot (uA)   | 0.55    | 0.551   | at most 1   |
+| Power-down current, pair, ff_hot (uA)    | 1.10    | 1.102   | at most 2   |
+| CMFB phase margin, sf_cold (deg)         | 72.9    | 72.93   | at least 55 |
+
+The longer wake runs cost little. One extracted mixer at tt now takes 1742 time points
+against 1567 when the deck stopped at 1.5 us (11 % more).
