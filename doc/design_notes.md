@@ -721,27 +721,30 @@ time stays above its 30-minute aim.
 **Power-down edge.** When EN falls, the IF common mode of the extracted pair rose to 0.688 V
 at ss_cold and sf_cold and to 0.603 V at tt for about 6 ns, against the 0.55 V that the IF
 filter's input is held to at wake-up. One extracted mixer reached 0.447 V. enb pulls vgm and
-vlo most of the way down within 4 ns, so the transconductor and the quad stop, but the 2u/0.5u pull-up
-on vbf took 30 to 40 ns to lift the fold gates (about 5 pF with xmcf), and meanwhile the fold
-sources pushed their whole current through the cascodes into the loads. Copies of the wake
-decks that save the bias lines (extracted, ss_cold) show why the pair kicks harder. Each
-shared RF pin discharges through the pin resistors of both mixers into both vgm pull-downs,
-so 8 ns after the fall the pins stand at 0.356 V against 0.430 V in one mixer, and 2.7 % of
-the transconductor current is left against 16 %. vbf had risen only from 0.374 to 0.496 V
-in both. The pull-up therefore has to beat the pair's faster fall, about 5 ns, and not the
-single mixer's. xmd2 went to 8u at minimum length on the same eni gate, in the slot of the
-old device in the PMOS band, so the cell keeps its outline and areas (26036 and 56261 um2).
-vbf now reaches 0.94 V 6 ns after the fall, and the common mode falls at once apart from a
-bump of about 40 mV in the first 3 ns, while enb leads eni by one inverter. Because the fold
-sources now stop first, the falling quad gates pull the floating na and nb down to 0.21 V
-below ground (pair, ss_cold), too little to forward-bias the quad drains. `make layout` and `signoff run
-signoff/mixer_core.toml --only drc,lvs,pex` pass on all three cells.
+vlo most of the way down within 4 ns, so the transconductor and the quad stop, but the
+2u/0.5u pull-up on vbf took 30 to 40 ns to lift the fold gates (about 5 pF with xmcf), and
+meanwhile the fold sources pushed their whole current through the cascodes into the loads.
+
+Copies of the wake decks that save the bias lines (extracted, ss_cold) show why the pair
+kicks harder. Each shared RF pin discharges through the pin resistors of both mixers into
+both vgm pull-downs, so 8 ns after the fall the pins stand at 0.356 V against 0.430 V in one
+mixer, and 2.7 % of the transconductor current is left against 16 %. vbf had risen only
+from 0.374 to 0.496 V in both. The pull-up therefore has to beat the pair's faster fall,
+about 5 ns, and not the single mixer's.
+
+xmd2 went to 8u at minimum length on the same eni gate, in the slot of the old device in the
+PMOS band, so the cell keeps its outline and areas (26036 and 56261 um2). `make layout` and
+`signoff run signoff/mixer_core.toml --only drc,lvs,pex` pass on all three cells. vbf now
+reaches 0.94 V 6 ns after the fall, and the common mode falls at once apart from a bump of
+about 40 mV in the first 3 ns, while enb leads eni by one inverter. Because the fold sources
+now stop first, the falling quad gates pull the floating na and nb down to 0.21 V below
+ground (pair, ss_cold), too little to forward-bias the quad drains.
 
 The table gives each figure before and after the change, from `signoff sim
 signoff/mixer.toml wake` (one extracted mixer) and `signoff sim signoff/mixer_core.toml
-wake_iq` (extracted pair) at the five corners, both with EN falling at 1.5 us. The wake-up
-figures are read before the fall, and each path of the pair gives the same off peak to
-0.1 mV.
+wake_iq` (extracted pair) at the five corners, both with EN falling at 1.5 us, before on
+5fdcac8 and after on c8b632b. The wake-up figures are read before the fall, and each path
+of the pair gives the same peak after it to 0.1 mV.
 
 | Figure, before / after               | tt              | ss_cold         | sf_cold         | ff_hot          | ff_hot_low      |
 |--------------------------------------|-----------------|-----------------|-----------------|-----------------|-----------------|
