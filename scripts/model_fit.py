@@ -22,8 +22,9 @@ LO_STEERED = 0.3            # differential LO source held at its peak
 LO_HZ = 2.400e9
 RF_HZ = 2.402e9
 IF_LOAD = 1e-12             # per IF pin, in supplies.inc
-STEER_COUNT = 73
-STEER_STATES = " ".join(f"{-0.36 + 0.01 * k:.3f}" for k in range(STEER_COUNT))
+STEER_COUNT = 37            # static LO states of the source, 20 mV apart
+STEER_FIRST = -0.36
+STEER_STEP = 0.02
 GM_SPAN = 0.025             # widest pin span of the transconductor fit
 POLE_BAND = (10e6, 200e6)   # output capacitance read here, below the fold poles
 
@@ -225,18 +226,33 @@ let z_re = real(v(ifp, ifn))
 let z_im = imag(v(ifp, ifn))
 wrdata fit_zout.txt z_re z_im
 
-* small-signal gain at the IF against a static LO
+* pins at every static LO state, from one sweep
+* An ac run solves its own operating point from the start, gmin stepping
+* included, so the states below run no op of their own.
+dc vlo {STEER_FIRST} {STEER_FIRST + STEER_STEP * (STEER_COUNT - 1):.6g} {STEER_STEP}
+let vd = v(lop) - v(lon)
+let vs = (v(xdut.sp) + v(xdut.sn)) / 2
+let states = length(vd)
+if states <> {STEER_COUNT}
+  echo "error: the LO sweep gave $&states states"
+end
+set pinplot = $curplot
+
+* small-signal gain at the IF against each static LO state
 alter @iout[acmag] = 0
 alter @vrf[acmag] = 1
-foreach vk {STEER_STATES}
-  alter vlo dc = $vk
-  op
-  let vd = v(lop) - v(lon)
-  let vs = (v(xdut.sp) + v(xdut.sn)) / 2
-  set pins = "$&vd $&vs"
+let k = 0
+while k < {STEER_COUNT}
+  let vk = {STEER_FIRST} + {STEER_STEP} * k
+  alter vlo dc = $&vk
   ac lin 1 2meg 2meg
   let t = real(v(ifp, ifn) / v(rfp, rfn))
-  echo "$pins $&t" >> fit_steer.txt
+  set gain = "$&t"
+  setplot $pinplot
+  let vdk = vd[k]
+  let vsk = vs[k]
+  echo "$&vdk $&vsk $gain" >> fit_steer.txt
+  let k = k + 1
 end
 .endc
 .end

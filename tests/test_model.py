@@ -69,8 +69,8 @@ def test_lo_swing_of_known_pins():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_steering_keeps_the_peak_and_the_fundamental(sign):
-    # a ramp that saturates at 0.1 V, sampled every 10 mV as the bias deck does
-    v_lo = np.linspace(-0.36, 0.36, 73)
+    # a ramp that saturates at 0.1 V, sampled every 20 mV as the bias deck does
+    v_lo = np.linspace(-0.36, 0.36, 37)
     gain = -sign * 12.0 * np.clip(v_lo / 0.1, -1, 1)
     width, peak = model_fit.steering(v_lo, gain, 0.28)
     assert peak == pytest.approx(12.0)
@@ -88,6 +88,15 @@ def test_steering_of_a_tanh_sampled_at_its_peak():
     width, peak = model_fit.steering(v_lo, 12.0 * np.tanh(v_lo / 0.03), 0.28)
     assert width == pytest.approx(0.03, rel=2e-2)
     assert peak == pytest.approx(12.0, rel=1e-6)
+
+
+def test_bias_deck_solves_each_steering_state_once():
+    deck = model_fit.bias_deck("header.spice", "netlist.spice")
+    assert "dc vlo -0.36 0.36 0.02" in deck
+    loop = deck[deck.index("while k < 37"):deck.index(".endc")]
+    assert loop.count("ac lin 1 2meg 2meg") == 1
+    assert "op\n" not in loop
+    assert "vlo dc = $&vk" in loop and "let vk = -0.36 + 0.02 * k" in loop
 
 
 def test_steering_sweep_narrower_than_the_lo_fails():
