@@ -7,8 +7,8 @@
 .param flo=2.400e9 frf=2.402e9
 .param alo=0.3 arf=11m
 
-* half an IF period after 0.1 us of settling
-.param tstart=0.1u tstop=0.35u
+* half an IF period after 20 ns of settling
+.param tstart=20n tstop=270n
 
 .csparam flo={flo}
 .csparam frf={frf}

@@ -33,7 +33,7 @@ TITLE = """\
 
 DESIGN = ("The wanted tone at 2.402 GHz and -30 dBm drives the shared RF pins of mixer_iq through "
           "50 ohm per side, and the Q LO runs 90 degrees ahead of the I LO, both at 300 mV. "
-          "The bench iq fits z = I + jQ over half an IF period after 0.1 us with components at "
+          "The bench iq fits z = I + jQ over half an IF period after 20 ns with components at "
           "+2 and -2 MHz, a complex offset and a linear drift. The IRR is the +2 MHz part over "
           "the -2 MHz part, so it is negative where the image is the larger. The phase error "
           "is Q's lag behind I less 90 degrees.")
