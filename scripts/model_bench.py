@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # model_bench.py    Model against the transistors, and the model's two-tone
 # ----------------------------------------------------------------------------
+import collections
 import os
 import sys
 
@@ -19,18 +20,22 @@ MODEL = "nmix rfp rfn lop lon ifp ifn 0 mixer_fit\n"
 CORE = "xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core\n"
 CONV_SAVE = "v(ifp) v(ifn) v(rfp) v(rfn)"
 MODES = ("model", "model_twotone", "model_running", "model_lo")
-# half an IF period after settling, as in conv.sp; against a whole period it
-# moved the gain error by 0.003 dB at most, at every corner
-WINDOW = (0.1e-6, 0.35e-6)
+
+# conversion runs: RF frequency and the window, half an IF period after 20 ns
+Conversion = collections.namedtuple("Conversion", "rf_hz start stop")
+CONV_IF = Conversion(2.402e9, 20e-9, 270e-9)
+# The gain row compares at a 10 MHz test IF, a fifth of conv.sp's transient,
+# because the bench conv already runs the 2 MHz one and benches share nothing.
+TEST_IF = Conversion(2.410e9, 20e-9, 70e-9)
 
 
 def include(name):
     return f".include {model_fit.ROOT}/benches/{name}\n"
 
 
-def conv_params(amplitude):
-    return (f".param flo=2.400e9 frf=2.402e9 alo={amplitude:g} arf=11m\n"
-            f".param tstart={WINDOW[0]:.6g} tstop={WINDOW[1]:.6g}\n"
+def conv_params(amplitude, plan):
+    return (f".param flo=2.400e9 frf={plan.rf_hz:.6g} alo={amplitude:g} arf=11m\n"
+            f".param tstart={plan.start:.6g} tstop={plan.stop:.6g}\n"
             + "".join(f".csparam {name}={{{name}}}\n" for name in conv_post.TONES))
 
 
@@ -49,15 +54,15 @@ def conv_control(table):
             ".endc\n.end\n")
 
 
-def transistor_conv_deck(header, netlist, table="conv_transistor.txt", amplitude=0.3):
+def transistor_conv_deck(header, netlist, plan, table="conv_transistor.txt", amplitude=0.3):
     # the extracted core first, so no schematic copy can take its place
     return (model_fit.deck_head("Conversion transient, extracted core", header, netlist)
-            + conv_params(amplitude) + include("conv_drive.inc") + CORE + conv_control(table))
+            + conv_params(amplitude, plan) + include("conv_drive.inc") + CORE + conv_control(table))
 
 
-def model_conv_deck(card, table="conv_model.txt", amplitude=0.3):
-    return ("* Conversion transient, model\n" + conv_params(amplitude) + include("conv_drive.inc")
-            + LOADS + MODEL + card + conv_control(table))
+def model_conv_deck(card, plan, table="conv_model.txt", amplitude=0.3):
+    return ("* Conversion transient, model\n" + conv_params(amplitude, plan)
+            + include("conv_drive.inc") + LOADS + MODEL + card + conv_control(table))
 
 
 def model_twotone_deck(card):
@@ -96,8 +101,8 @@ def fit_beside(folder, header, netlist, *runs):
 
 def gain_match(folder, header, netlist):
     card = fit_beside(folder, header, netlist, lambda: model_fit.simulate(
-        folder, "conv_transistor", transistor_conv_deck(header, netlist)))
-    model_fit.simulate(folder, "conv_model", model_conv_deck(card))
+        folder, "conv_transistor", transistor_conv_deck(header, netlist, TEST_IF)))
+    model_fit.simulate(folder, "conv_model", model_conv_deck(card, TEST_IF))
     return gain_figures(folder)
 
 
@@ -108,14 +113,14 @@ def lo_amplitudes(folder, header, netlist):
     def transistor(amplitude):
         name = f"conv_transistor_{amplitude * 1e3:.0f}mv"
         return lambda: model_fit.simulate(folder, name, transistor_conv_deck(
-            header, netlist, f"{name}.txt", amplitude))
+            header, netlist, CONV_IF, f"{name}.txt", amplitude))
 
     card = fit_beside(folder, header, netlist, *(transistor(value) for value in LO_AMPLITUDES))
     figures = {}
     for amplitude in LO_AMPLITUDES:
         suffix = f"_{amplitude * 1e3:.0f}mv"
         model_fit.simulate(folder, f"conv_model{suffix}",
-                           model_conv_deck(card, f"conv_model{suffix}.txt", amplitude))
+                           model_conv_deck(card, CONV_IF, f"conv_model{suffix}.txt", amplitude))
         figures.update(gain_figures(folder, suffix))
     return figures
 

@@ -278,15 +278,18 @@ def test_gain_db_garbled_table_fails(tmp_path):
 
 def test_conv_decks_print_their_tones_beside_each_table():
     decks = {"conv_transistor_240mv.txt": model_bench.transistor_conv_deck(
-                 "header.spice", "netlist.spice", "conv_transistor_240mv.txt", 0.24),
-             "conv_model.txt": model_bench.model_conv_deck(".model mixer_fit mixer_fit\n")}
+                 "header.spice", "netlist.spice", model_bench.CONV_IF, "conv_transistor_240mv.txt", 0.24),
+             "conv_model.txt": model_bench.model_conv_deck(".model mixer_fit mixer_fit\n",
+                                                           model_bench.TEST_IF)}
     for table, deck in decks.items():
         tones = table.replace(".txt", "_tones.txt")
         assert f"print flo frf arf tstart tstop > {tones}" in deck
         assert "tran 10p $&tstop 0 10p" in deck
         for name in conv_post.TONES:
             assert f".csparam {name}={{{name}}}" in deck
-    assert ".param tstart=1e-07 tstop=3.5e-07" in decks["conv_model.txt"]
+    assert ".param tstart=2e-08 tstop=2.7e-07" in decks["conv_transistor_240mv.txt"]
+    assert ".param flo=2.400e9 frf=2.41e+09 alo=0.3" in decks["conv_model.txt"]
+    assert ".param tstart=2e-08 tstop=7e-08" in decks["conv_model.txt"]
 
 
 def test_model_twotone_deck_prints_the_tones_of_each_level():
@@ -407,8 +410,15 @@ def test_gain_db_of_a_table_short_of_its_window_fails(tmp_path):
         conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
 
 
-def test_model_window_reads_the_same_gain(tmp_path):
-    start, stop = model_bench.WINDOW
-    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20), tones=dict(TONES, tstart=start, tstop=stop))
+@pytest.mark.parametrize("plan", [model_bench.CONV_IF, model_bench.TEST_IF])
+def test_model_window_reads_the_same_gain(tmp_path, plan):
+    tones = dict(TONES, frf=plan.rf_hz, tstart=plan.start, tstop=plan.stop)
+    conv_table(tmp_path / "conv.txt", 10 ** (15 / 20), tones=tones)
     gain = conv_post.gain_db(str(tmp_path / "conv.txt"), str(tmp_path / "conv_tones.txt"))
     assert gain == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("plan", [model_bench.CONV_IF, model_bench.TEST_IF])
+def test_conversion_windows_hold_half_an_if_period(plan):
+    if_hz = plan.rf_hz - 2.400e9
+    assert (plan.stop - plan.start) * if_hz == pytest.approx(0.5)
