@@ -715,3 +715,161 @@ simulator processes then shared eight cores and each ran slower, and the iq run 
 extracted pair passed signoff's 30-minute limit, so the run failed. The configurations run
 one after the other again, the iq bench may take 60 minutes (`minutes = 60`), and the wall
 time stays above its 30-minute aim.
+
+## 16. Revision B
+
+Figures in this section come from `signoff sim` on the extracted core (signoff/mixer.toml)
+or on the extracted pair (signoff/mixer_core.toml) at the corner named. Where a figure was
+read again from a run's own tables over another window, or from a deck run by hand on the
+run's netlist, the paragraph says so. CPU times are user and system seconds of the whole
+`signoff sim` command under `/usr/bin/time`, which counts the simulators it waits for, with
+the files before and after the change run side by side on the shared 8-core machine.
+
+**CPU time.** A clean clone of 1c5f2ed, the commit before the fifth corner, took
+197.2 CPU minutes (195.5 user, 1.7 system) and 52.5 minutes under `time bash .ci/run` on this
+machine. With ff_hot_low in both configurations CI must take at most 80 % of that
+(157.8 CPU minutes), and 70 % (138.0) is the aim. At the cost per corner of the last CI
+(section 15) the fifth corner adds about 33 CPU minutes, so today's benches at five corners
+would take about 230. Four changes make room, each shown against today's figures below.
+None removes a corner or a sample that a row names, and every conversion transient keeps
+its 10 ps step cap. The table gives the CPU time of each change in runs side by side (the
+model's transistor conversion decks were run by hand on the netlist of the bench model at
+ss_cold).
+
+| Change                                   | Run, corner                       | Before (s) | After (s) |
+|------------------------------------------|-----------------------------------|------------|-----------|
+| Model fault aimed at iip3_ss_cold        | faulty copy's model_twotone       | 5 runs     | 1 run     |
+| 37 steering states, one ac run each      | model_twotone, tt                 | 343.5      | 244.1     |
+| 37 steering states, one ac run each      | model_twotone, ff_hot_low         | 268.8      | 247.4     |
+| 20 ns of settling before each window     | conv, ff_hot_low                  | 404.7      | 297.8     |
+| 20 ns of settling before each window     | iq, tt, extracted pair            | 1066.9     | 850.8     |
+| Model gain row at a 10 MHz test IF       | model's transistor deck, ss_cold  | 420.0      | 82.6      |
+
+**Predicted CI.** The per-bench CPU minutes of the last CI (section 15) were scaled to
+today's 197.2, given a fifth corner at their mean cost per corner, and cut by the measured
+ratios above. The fits save most where the bias deck's operating points are slow (0.71 of
+today's CPU time at tt, 0.92 at ff_hot_low), so sf_cold and ff_hot were taken at 0.80, and
+ss_cold at the ratio of tt, whose bias deck took as long in the locked run. The table gives
+the result. A clean-clone run of the new files has not been made.
+
+| Bench, CPU (min)                     | Today, five corners | After |
+|--------------------------------------|---------------------|-------|
+| conv                                 | 39.5                | 29.1  |
+| model                                | 66.9                | 28.8  |
+| model_twotone                        | 26.8                | 21.3  |
+| model_twotone, fault_circuit_model   | 26.7                | 3.8   |
+| iq, extracted pair                   | 16.1                | 12.9  |
+| every other bench, tests and layout  | 54.0                | 54.0  |
+| Total                                | 230.0               | 149.7 |
+
+At 149.7 CPU minutes CI would take 76 % of 1c5f2ed's (75 % to 77 % with the fits of
+sf_cold and ff_hot at 0.71 or 0.92). That meets the 80 % bar by about 8 CPU minutes, which
+is less than the 10 to 20 % spread between runs of one commit, and misses the 70 % aim by
+about 12. The offset and mismatch benches (32 CPU minutes) were not changed.
+
+**Model fault at ss_cold.** A fault reruns its row at every corner of the row, so
+fault_circuit_model reran the model two-tone and its fits at every corner (22.1 CPU minutes
+at four corners in the last CI), although the planted mirror slip is caught at ss_cold,
+where the model IIP3 has the least margin. The fault now fails the project's own row
+iip3_ss_cold (model_twotone.iip3_dbm, at least 0 dBm, ss_cold only), and the locked row
+iip3 still judges every corner of the clean copy. In a copy with
+tests/cases/fault_circuit_model.patch applied (`make layout model`, then `signoff sim
+signoff/mixer.toml model_twotone --corner ss_cold`) the model IIP3 reads -4.85 dBm with the
+new fits, against -4.86 dBm before, so the fault is still caught.
+
+**Steering states.** The bias deck read the small-signal IF gain at 73 static LO states,
+10 mV apart, each with an explicit operating point and then an ac run, which solves its
+own operating point again from the start (with noopiter, by gmin stepping). It now takes
+the pin voltages of every state from one DC sweep of the LO source and runs one ac
+analysis for each of 37 states, 20 mV apart over the same +-0.36 V. With 73 states and
+one ac run each, fit_steer.txt read the same gains to the last printed digit, and the
+sweep's pin voltages agreed with the operating points to 2e-14 V (tt). The table gives the
+fitted parameters that move with the coarser grid, and the model figures, from
+model_twotone at tt and ff_hot_low (before and after, side by side) and at ss_cold (the
+locked run of 1c5f2ed against model and model_twotone after). Every other parameter prints
+the same.
+
+| Corner     | Fit          | v_sw (mV) | node_loss | fold_gain | i_shunt (uA) | round_knee (uA) | IIP3 (dBm) | Slopes (dB/dB) |
+|------------|--------------|-----------|-----------|-----------|--------------|-----------------|------------|----------------|
+| tt         | 73 states    | 138.163   | 0.949132  | 0.994622  | 40.5723      | 24.5311         | 4.5151     | 3.0544, 3.0351 |
+| tt         | 37 states    | 138.289   | 0.949356  | 0.994274  | 40.4834      | 24.4548         | 4.5398     | 3.0569, 3.0399 |
+| ss_cold    | 73 states    | 116.865   | 0.945463  | 0.994219  | 31.4156      | 21.2141         | 2.4141     | 3.0717, 3.0744 |
+| ss_cold    | 37 states    | 117.093   | 0.945807  | 0.994098  | 31.3889      | 21.1702         | 2.4294     | 3.0831, 3.0735 |
+| ff_hot_low | 73 states    | 156.259   | 0.943103  | 0.914113  | 33.9825      | 32.3625         | 6.5720     | 3.0882, 3.1045 |
+| ff_hot_low | 37 states    | 156.267   | 0.943119  | 0.913369  | 33.7855      | 32.2388         | 6.5845     | 3.0879, 3.1058 |
+
+v_sw moves by 0.2 % at most, the fold's shunt and knee rounding by 0.6 %, and the model IIP3
+by 0.025 dB. The model's conversion gain moves by 0.0001 dB at most (tt, ss_cold and
+ff_hot_low, read with the 2 MHz model deck). A grid of 30 mV moved v_sw by 0.5 % and one of
+40 mV by 1 % (ss_cold, fits repeated on the tables of the locked run), so 20 mV was kept.
+
+**Settling before the window.** The conversion and pair benches settled for 0.1 us before
+their half IF period. The IF common mode itself settles far more slowly than the
+differential output. Read from conv_tran.txt of the locked run of 1c5f2ed and of the conv run below at
+ff_hot_low (mean over each 2.5 ns), it stands below its final value by the amounts in the
+table.
+
+| Corner     | 20 ns (mV) | 50 ns (mV) | 100 ns (mV) | 140 ns (mV) |
+|------------|------------|------------|-------------|-------------|
+| tt         | 5.4        | 2.8        | 0.14        | 0.01        |
+| ss_cold    | 7.2        | 4.9        | 0.96        | 0.28        |
+| ff_hot     | 6.7        | 3.3        | 0.29        | 0.01        |
+| ff_hot_low | 8.7        | 5.0        | 0.95        | 0.22        |
+
+The figures do not follow it, because they are differential or means over the window. The
+0.35 us tables of each corner were read again over half an IF period starting from 10 to
+100 ns. From 10 ns on, the gain moved by 0.002 dB at most, the power by 0.05 % and the noise
+estimate by 0.002 nV/rtHz at all five corners (conv). The pair's path gains moved by
+0.004 dB at most from 20 ns on, but by 0.014 dB from 10 ns (ss_cold). The pair's image
+rejection, which at over 70 dB resolves a gain imbalance of a few thousandths of a dB,
+moves by a few dB with any start (66.1 dB from 10 ns, 75.0 from 20 ns, 77.5 from 30 ns and
+71.0 from 100 ns at tt), and it falls below 70 dB only from 10 ns. conv.sp, iq.sp and the
+model's 2 MHz decks now settle for 20 ns, as iq_short and the running-LO fits do, and
+iq_period follows iq. The table compares the runs of both settlings.
+
+| Run                                  | Settling | Gain (dB)          | Power (mW) | Noise (nV/rtHz) | Imbalance (dB) | Phase (deg) | IRR (dB) |
+|--------------------------------------|----------|--------------------|------------|-----------------|----------------|-------------|----------|
+| conv, ff_hot_low                     | 0.1 us   | 12.3037            | 3.1648     | 10.7340         |                |             |          |
+| conv, ff_hot_low                     | 20 ns    | 12.3029            | 3.1656     | 10.7349         |                |             |          |
+| conv, tt (tables read again)         | 0.1 us   | 15.3690            | 3.5316     | 8.6998          |                |             |          |
+| conv, tt (tables read again)         | 20 ns    | 15.3682            | 3.5321     | 8.7007          |                |             |          |
+| conv, ss_cold (tables read again)    | 0.1 us   | 17.6116            | 2.9068     | 7.0056          |                |             |          |
+| conv, ss_cold (tables read again)    | 20 ns    | 17.6100            | 2.9074     | 7.0069          |                |             |          |
+| iq, tt                               | 0.1 us   | 15.3562, 15.3602   | 7.0623     |                 | 0.0040         | 0.0188      | 71.01    |
+| iq, tt                               | 20 ns    | 15.3564, 15.3584   | 7.0621     |                 | 0.0021         | 0.0148      | 75.12    |
+| iq, ss_cold (tables read again)      | 0.1 us   | 17.5989, 17.6030   | 5.8121     |                 | 0.0041         | 0.0116      | 71.76    |
+| iq, ss_cold (tables read again)      | 20 ns    | 17.5990, 17.6015   | 5.8115     |                 | 0.0026         | 0.0141      | 74.35    |
+
+**Model gain row at a 10 MHz test IF.** The bench model ran the transistor conversion
+transient of the extracted core that the bench conv also runs, 0.35 us at a 10 ps cap,
+because benches share no results. The row now compares model and extracted core over a
+conversion at a 10 MHz test IF (RF at 2.410 GHz), half an IF period after 20 ns of settling
+as in conv.sp, which is a fifth of the transient. It is still a conversion transient of the
+extracted core at the row's corner, driven and read as conv.sp is, and the model is
+driven and read the same way. The running-LO fits use 20 MHz, so the row does not compare
+at the fits' own frequency. The table gives the gain error at 2 MHz before the change (tt
+and ss_cold from the locked run of 1c5f2ed, ff_hot_low from the conv and model_twotone runs
+above with the model's deck run by hand), at 2 MHz with the new settling and fits (the
+transistor tables read again, the model's deck run by hand) and at 10 MHz from the bench
+model after the change.
+
+| Corner     | 2 MHz, 0.1 us, 73 states (dB) | 2 MHz, 20 ns, 37 states (dB) | 10 MHz, 37 states (dB) | Transistors at 10 MHz (dB) |
+|------------|-------------------------------|------------------------------|------------------------|----------------------------|
+| tt         | 0.0601                        | 0.0638                       | 0.0712                 | 15.3038                    |
+| ss_cold    | 0.0652                        | 0.0660                       | 0.0779                 | 17.5339                    |
+| ff_hot_low | 0.0423                        | 0.0510                       | 0.0599                 | 12.2425                    |
+
+The 10 MHz comparison reads 0.011 to 0.017 dB more error than the 2 MHz one, so it is not
+the easier test, and the row's limit of 0.5 dB keeps a margin of more than 0.4 dB. The
+2 MHz comparison at other LO amplitudes stays in the review bench model_lo (`make
+twotone`). Within the 10 MHz window the transistor gain moved by 0.0007 dB and the model
+gain by 0.004 dB for settling from 10 to 20 ns (tt, decks run by hand). A whole period
+at a 20 MHz test IF costs the same and gave 0.0691 dB at tt, but 20 MHz is the fits' own
+test frequency, so 10 MHz was taken.
+
+**Tried and dropped.** Ten nanoseconds of settling in the running-LO block runs, read from
+the same 70 ns tables, moved the running core by -0.58 % (tt), and half a test-IF period as
+their window moved it by +0.93 %, so both runs keep 20 ns and a whole 50 ns period. The bias
+deck's two ac runs at 2 MHz and at the RF, merged into one two-point linear sweep, gave a
+single point, because ngspice steps a linear sweep of two points by zero, so they stay
+separate.
