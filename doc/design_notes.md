@@ -847,20 +847,23 @@ conversion at a 10 MHz test IF (RF at 2.410 GHz), half an IF period after 20 ns 
 as in conv.sp, which is a fifth of the transient. It is still a conversion transient of the
 extracted core at the row's corner, driven and read as conv.sp is, and the model is
 driven and read the same way. The running-LO fits use 20 MHz, so the row does not compare
-at the fits' own frequency. The table gives the gain error at 2 MHz before the change (tt
-and ss_cold from the locked run of 1c5f2ed, ff_hot_low from the conv and model_twotone runs
-above with the model's deck run by hand), at 2 MHz with the new settling and fits (the
-transistor tables read again, the model's deck run by hand) and at 10 MHz from the bench
-model after the change.
+at the fits' own frequency. The table gives the gain error at 2 MHz before the change (the
+first four corners from the locked run of 1c5f2ed, ff_hot_low from the conv and
+model_twotone runs above with the model's deck run by hand), at 2 MHz with the new
+settling and fits (the transistor tables read again, the model's deck run by hand) and at
+10 MHz from the bench model after the change, at every corner.
 
 | Corner     | 2 MHz, 0.1 us, 73 states (dB) | 2 MHz, 20 ns, 37 states (dB) | 10 MHz, 37 states (dB) | Transistors at 10 MHz (dB) |
 |------------|-------------------------------|------------------------------|------------------------|----------------------------|
 | tt         | 0.0601                        | 0.0638                       | 0.0712                 | 15.3038                    |
 | ss_cold    | 0.0652                        | 0.0660                       | 0.0779                 | 17.5339                    |
+| sf_cold    | 0.0706                        | 0.0709                       | 0.0773                 | 17.7627                    |
+| ff_hot     | 0.0468                        | 0.0541                       | 0.0609                 | 12.9725                    |
 | ff_hot_low | 0.0423                        | 0.0510                       | 0.0599                 | 12.2425                    |
 
-The 10 MHz comparison reads 0.011 to 0.017 dB more error than the 2 MHz one, so it is not
-the easier test, and the row's limit of 0.5 dB keeps a margin of more than 0.4 dB. The
+The 10 MHz comparison reads 0.007 to 0.018 dB more error than the 2 MHz one before the
+change, so it is not the easier test, and the row's limit of 0.5 dB keeps a margin of more
+than 0.42 dB. The
 2 MHz comparison at other LO amplitudes stays in the review bench model_lo (`make
 twotone`). Within the 10 MHz window the transistor gain moved by 0.0007 dB and the model
 gain by 0.004 dB for settling from 10 to 20 ns (tt, decks run by hand). A whole period
