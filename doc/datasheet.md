@@ -32,10 +32,10 @@ is 1.25 times the real transconductor current at every instant, at wake-up too.
 ```
 
 The cell is drawn in Magic and is DRC- and LVS-clean. Every transistor figure below comes
-from the extracted layout of mixer_core (Magic, capacitance only), in the runs of
-`make review` recorded in doc/review_runs.md, unless a table names the schematic. The
-transistor two-tone comes from `make twotone` on the extracted core, recorded in
-doc/twotone.md. The model figures come from the Verilog-A model in model/mixer.va, whose
+from the extracted layout of mixer_core (Magic, capacitance only), in the clean-clone run
+of `make test` (`signoff run`) for this revision, unless a table names another run or the
+schematic. The transistor two-tone comes from `make twotone` on the extracted core,
+recorded in doc/twotone.md. The model figures come from the Verilog-A model in model/mixer.va, whose
 parameters the benches model and model_twotone fit on the extracted core at each corner in
 `signoff run signoff/mixer.toml`.
 
@@ -57,8 +57,11 @@ The cell mixer has the pins below. RF and LO are DC-coupled and biased inside th
 ## 3. Operating Conditions
 
 The cell is specified over the conditions below. The sign-off corners are tt (1.20 V,
-27 C), ss_cold and sf_cold (1.08 V, -40 C, worst-case passives) and ff_hot (1.32 V, 85 C,
-best-case passives).
+27 C), ss_cold and sf_cold (1.08 V, -40 C, worst-case passives), ff_hot (1.32 V, 85 C,
+best-case passives) and ff_hot_low (ff, 1.08 V, 85 C, best-case passives), where the fast
+transistors lose transconductance hot and the fold loses headroom at the low supply, so the
+gain is lowest there. Five more corners that cross the extremes are run outside CI by
+`make crossed` (doc/crossed.md).
 
 | Parameter                         | Value                                        |
 |-----------------------------------|----------------------------------------------|
@@ -75,43 +78,60 @@ the differential peak voltage at the pins squared over 100 ohm, so -30 dBm is 10
 
 ## 4. Performance
 
-The table gives each row of the specification at tt and at its worst corner. The noise
-figure is an estimate: ngspice has no periodic noise analysis, so the output noise at 2 MHz
-is averaged over 32 static LO states spaced evenly over one period and divided by the
-transient conversion gain. The model rows come from `signoff run`, which fits the model
-on the extracted core at each corner before it runs.
+The table gives each row of the specification at tt and at its worst corner of the five.
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the output
+noise at 2 MHz is averaged over 32 static LO states spaced evenly over one period and
+divided by the transient conversion gain. Every figure except the transistor two-tone comes
+from the clean-clone run of `make test` (`signoff run`) for this revision, which fits the
+model on the extracted core at each corner before it runs.
 
 | Parameter                                  | tt    | Worst | Corner   | Limit        | Source, run |
 |--------------------------------------------|-------|-------|----------|--------------|-------------|
-| Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 13.03 | ff_hot   | at least 12  | extracted, make review |
-| Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.52 | ff_hot   | at most 12 (stretch 9) | extracted, make review |
-| IIP3, model (dBm)                          | 4.51  | 2.41  | ss_cold  | at least 0   | model, signoff run |
-| Model gain less transistor gain (dB)       | +0.060 | +0.071 | sf_cold | magnitude at most 0.5 | model and extracted, signoff run |
-| IM3 slope, model (dB/dB)                   | 3.05  | 3.09  | sf_cold  | 2.7 to 3.3   | model, signoff run |
+| Conversion gain, 2 MHz IF, -30 dBm (dB)     | 15.37 | 12.30 | ff_hot_low | at least 12 | extracted, signoff run |
+| Input-referred noise, 2 MHz (nV/rtHz)      | 8.70  | 10.73 | ff_hot_low | at most 12 (stretch 9) | extracted, signoff run |
+| IIP3, model (dBm)                          | 4.54  | 2.43  | ss_cold  | at least 0   | model, signoff run |
+| Model gain less transistor gain, 10 MHz test IF (dB) | +0.071 | +0.078 | ss_cold | magnitude at most 0.5 | model and extracted, signoff run |
+| IM3 slope, model (dB/dB)                   | 3.06  | 3.10  | ff_hot_low | 2.7 to 3.3 | model, signoff run |
 | IIP3, transistors (dBm)                    | 5.52  | 3.16  | sf_cold  | none, the row is the model's | extracted, make twotone |
-| Wake-up from EN (us)                       | 0.288 | 0.314 | ss_cold  | at most 0.5  | extracted, make review |
-| IF common-mode peak at wake-up (V)         | 0.428 | 0.458 | sf_cold  | at most 0.55 | extracted, make review |
-| IF common-mode dip at wake-up (V)          | 0.3025 | 0.3025 | tt     | at least 0.2 | extracted, make review |
-| CMFB phase margin (deg)                    | 80.2  | 72.9  | sf_cold  | at least 55  | extracted, make review |
-| CMFB unity-gain frequency (MHz)            | 9.0   | 12.8  | sf_cold  |              | extracted, make review |
-| Supply power (mW)                          | 3.53  | 4.13  | ff_hot   | at most 6, tt | extracted, make review |
-| Power-down supply current (uA)             |       | 0.55  | ff_hot only | at most 1 | extracted, make review |
-| Offset sigma, 30 samples (mV)              | 6.94  |       | tt only  | stretch, 10  | extracted, signoff run |
+| Wake-up from EN (us)                       | 0.288 | 0.314 | ss_cold  | at most 0.5  | extracted, signoff run |
+| IF common-mode peak at wake-up (V)         | 0.428 | 0.458 | sf_cold  | at most 0.55 | extracted, signoff run |
+| IF common-mode dip at wake-up (V)          | 0.302 | 0.301 | ff_hot, ff_hot_low | at least 0.2 | extracted, signoff run |
+| IF common-mode peak after EN falls (V)     | 0.395 | 0.417 | sf_cold  | at most 0.55 | extracted, signoff run |
+| CMFB phase margin (deg)                    | 80.2  | 72.9  | sf_cold  | at least 55  | extracted, signoff run |
+| Supply power (mW)                          | 3.53  |       | tt only  | at most 6    | extracted, signoff run |
+| Power-down supply current (uA)             |       | 0.55  | ff_hot only | at most 1 | extracted, signoff run |
+| Offset sigma, 30 samples (mV)              | 4.89  |       | tt only  | stretch, 10  | extracted, signoff run |
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
-The conversion gain of the extracted core lies 0.47 to 0.50 dB below that of the schematic
-at every corner, and wake-up and phase margin move by less than 2 ns and 1.2 degrees (the
-schematic figures from `signoff sim signoff/mixer.toml conv wake cmfb --schematic` at the
-four corners, against `make review`). The
-noise stretch row is missed at ff_hot, because the transconductor was narrowed to 64 um for
-IIP3 at the cold corners. The model's IIP3 lies 0.09 to 1.48 dB below the transistor
-two-tone (doc/twotone.md), within the 2 dB that it must follow, and the transistor IIP3
-meets 0 dBm at every corner on its own.
+The table gives the transistor rows at every corner from the same run.
+
+| Parameter                       | tt    | ss_cold | sf_cold | ff_hot | ff_hot_low |
+|---------------------------------|-------|---------|---------|--------|------------|
+| Conversion gain (dB)            | 15.37 | 17.61   | 17.83   | 13.03  | 12.30      |
+| Input-referred noise (nV/rtHz)  | 8.70  | 7.01    | 6.92    | 10.52  | 10.73      |
+| IIP3, model (dBm)               | 4.54  | 2.43    | 2.72    | 6.59   | 6.58       |
+| Model gain error, 10 MHz (dB)   | 0.071 | 0.078   | 0.077   | 0.061  | 0.060      |
+| Wake-up (us)                    | 0.288 | 0.314   | 0.277   | 0.280  | 0.298      |
+| CMFB phase margin (deg)         | 80.2  | 79.7    | 72.9    | 84.6   | 87.8       |
+
+The conversion gain is lowest at ff_hot_low, where the fast transistors lose
+transconductance at 85 C and the fold loses headroom at 1.08 V, with 0.30 dB to spare. The
+noise stretch row is missed at ff_hot and ff_hot_low, because the transconductor was
+narrowed to 64 um for IIP3 at the cold corners, and it is judged at the locked corners
+only (ss_hot_low, outside them, is given in doc/crossed.md). The model's IIP3 lies below
+the transistor two-tone at every corner (doc/twotone.md), within the 2 dB that it must
+follow, and the transistor IIP3 meets 0 dBm at every corner on its own. Before revision B
+the extracted core's gain lay 0.47 to 0.50 dB below that of the schematic at the four
+corners then locked (`signoff sim signoff/mixer.toml conv --schematic` against
+`make review`); that comparison was not run again.
 
 ## 5. Operating Point
 
 The operating point of one side with the LO at balance is given below, from the dcop
-bench of `make review`, which reads device currents and so runs on the schematic. The fold current covers the quad, the
+bench of `make review`, which reads device currents and so runs on the schematic. It was
+run before revision B, at the four corners then locked, and was not run again. Revision B
+changed only the power-down pull-up of vbf and added the en diode, neither of which
+conducts with EN high. The fold current covers the quad, the
 cascode and the trim sink. The trim current is smallest at ss_cold, where it leaves about
 24 uA of range below it.
 
@@ -153,7 +173,7 @@ LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.420 GHz
 | v_rf, v_lo    | operating point, LO steered                                                 |
 | r_rf, c_rf, r_lo, c_lo | pin admittance at 2 MHz and at 2.402 or 2.400 GHz                  |
 | gm1, gm2, gm3 | one-pin DC sweep of the transconductor current, quintic within 0.8 of the cascode current |
-| v_sw          | small-signal IF gain at 73 static LO states, fundamental over the LO swing  |
+| v_sw          | small-signal IF gain at 37 static LO states, 20 mV apart, fundamental over the LO swing |
 | node_loss     | running core: IF current between na and nb, held at their operating voltage, over the differential RF voltage at the pins, divided by gm1 and half the fundamental of tanh(v_lo / v_sw) |
 | i_cascode, fold_gain, i_knee, round_knee | two-pin DC sweep with the LO steered, and the steered small-signal gain |
 | i_shunt       | running fold: IF transimpedance for 20 uA per fold node, RF idle, with the output pole taken out, matched by the fold's small-signal share |
@@ -196,9 +216,14 @@ The table gives them for each corner.
 | node_loss read at sp and sn, steered    | 0.750  | 0.750   | 0.740   | 0.769  |
 | i_shunt from the steered fold sweep (uA) | 16.5  | 12.7    | 12.3    | 17.8   |
 
-The model's conversion gain is compared with a transient of the extracted core at every
-corner in the bench model, and its two-tone runs in the bench model_twotone with the tones
-of the transistor two-tone (-30 and -25 dBm per tone at the pins).
+The bench model compares the model's conversion gain with a conversion transient of the
+extracted core at every corner. Both run at a 10 MHz test IF (RF at 2.410 GHz), driven and
+read as the conv bench does, over half an IF period after 20 ns, so the transistor run is a
+fifth of the 2 MHz one. The 10 MHz comparison reads 0.006 to 0.012 dB more error than the
+2 MHz one with the same fits at the five corners (design notes, section 16), and the 2 MHz
+comparison at LO amplitudes of 240, 300 and 360 mV stays in `make twotone`. The two-tone runs in the bench
+model_twotone with the tones of the transistor two-tone (-30 and -25 dBm per tone at the
+pins).
 
 Note that the two running runs compose exactly into the small-signal conversion gain. The
 gain row therefore checks how the model composes and implements them, not how it splits
@@ -209,7 +234,8 @@ the core's transfer between node_loss and v_sw. That split is checked outside CI
 ## 7. Typical Curves
 
 The plots are drawn by scripts/plots.py (`make plots`) from the runs of `make review` and
-`make twotone`. Each names its source.
+`make twotone` made before revision B, at the four corners then locked. Each names its
+source.
 
 The gain rises with the LO amplitude until the quad switches fully, and at the specified
 300 mV it lies 0.6 dB below its value at 400 mV (`make review`, lo_sweep, schematic at tt).
@@ -271,6 +297,16 @@ carries the larger decoupling (xmcg 200 um2 against 60 um2 on vlo), so it does n
 ahead of vlo, on which its replica's switch finger sits, even where two mixers share the RF
 pins and each vgm line charges only half of them (design notes, section 15).
 
+When EN falls, the fold sources must stop no later than the transconductor, or their
+current runs on into the loads and lifts the IF common mode. enb pulls vgm and vlo down
+within a few nanoseconds, and in the pair the shared RF pins discharge through both
+mixers, so the transconductor current is nearly gone 5 ns after the fall. The pull-up of
+vbf (xmd2, 8 by 0.13 um on eni) lifts the fold gates and their decoupling, about 5 pF, in
+about 3 ns, so the IF common mode falls at once. The wake testbenches let EN fall again
+after their final window and hold the highest IF common mode after the fall to 0.55 V, the
+input range that the wake-up rows keep for the IF filter. Before the change the pair
+reached 0.69 V there for about 6 ns (design notes, section 16).
+
 ## 10. I/Q Pair
 
 Cell mixer_iq holds two mixer cells, xi and xq, on one pair of RF pins. The Q LO runs
@@ -297,7 +333,7 @@ Each RF pin carries two transconductor gates and two bias resistors, about 0.74 
 floating source with 50 ohm per side and load every IF pin with 1 pF. Both LO sources start
 45 degrees either side of zero, so both quads leave the operating point equally steered.
 The image rejection is the part of z at +2 MHz over the part at -2 MHz, fitted with a
-complex offset and a linear drift over half an IF period after 0.1 us, and it is negative
+complex offset and a linear drift over half an IF period after 20 ns, and it is negative
 where the image is the larger. The phase error is the Q path's lag behind the I path less
 90 degrees, and the gain imbalance is the Q path's gain less the I path's.
 
@@ -338,19 +374,25 @@ the axis on TopMetal2.
 
 ## 11. Verification Status
 
-`signoff run` judges every row at the four corners, on the extracted core for the
-transistor rows and on the model fitted at that corner for the model rows, and DRC and LVS
-pass on mixer_core, mixer and mixer_iq. Every transistor row and every model row of the
-single mixer is met, and signoff/mixer.toml ends in SIGNOFF PASS. Every row of the pair is
-met, its IF common-mode peak at wake-up at 0.476 V at sf_cold after the bias cell's
-decoupling change (it stood at 0.556 V before), and signoff/mixer_core.toml ends in SIGNOFF
-PASS.
-signoff/mixer_iq_mismatch.toml ends in SIGNOFF PASS. Five planted faults must be caught in
-every run. A CMFB compensation capacitor at a tenth turns
-the phase margin to 26 degrees at sf_cold. A vcmref mirror unit given to the master diode
-turns the model IIP3 to -4.86 dBm at ss_cold, with the model fitted on the faulty core. A
-strap of the layout on the wrong pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS,
-and the Q LO pins swapped in both the pair's netlist and its layout turn the signed image
-rejection of the short run to -69.16 dB.
-signoff runs no antenna rules, so `make test` runs the kit's antenna deck on the three cells,
-and a copy without the en diode must fail it on an Ant.b violation of en in each of them.
+`signoff run` judges every row at the five locked corners, on the extracted core for the
+transistor rows and on the model fitted at that corner for the model rows, and DRC, LVS and
+extraction pass on mixer_core, mixer and mixer_iq. In the clean-clone run of `make test`
+for this revision every configuration ends in SIGNOFF PASS: signoff/mixer.toml with 15 of
+15 rows and 2 of 2 faults, signoff/mixer_core.toml with 14 of 14 rows and 3 of 3 faults,
+and signoff/mixer_iq_mismatch.toml. The noise stretch row is missed at ff_hot and
+ff_hot_low and gates nothing.
+
+Six planted faults must be caught in every run. A CMFB compensation capacitor at a tenth
+turns the phase margin to 26.98 degrees at sf_cold. A vcmref mirror unit given to the master
+diode turns the model IIP3 to -4.85 dBm at ss_cold, with the model fitted on the faulty
+core, and fails the project's own row at that corner. A strap of the layout on the wrong
+pad fails LVS. Q LO lines of the pair drawn with the I sign fail LVS, and the Q LO pins
+swapped in both the pair's netlist and its layout turn the signed image rejection of the
+short run to -69.16 dB. signoff runs no antenna rules, so `make test` runs the kit's
+antenna deck on the three cells, and a copy without the en diode must fail it on an Ant.b
+violation of en in each of them.
+
+signoff/pending holds two rows of the project's own. The first says that signoff runs no
+antenna rules and which check stands in. The second says that CI took 165.5 CPU minutes,
+83.9 % of the 197.2 of the commit before the fifth corner on the same machine, against the
+80 % asked (design notes, section 16).

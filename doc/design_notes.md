@@ -851,7 +851,13 @@ against 1567 when the deck stopped at 1.5 us (11 % more).
 
 **CPU time.** A clean clone of 1c5f2ed, the commit before the fifth corner, took
 197.2 CPU minutes (195.5 user, 1.7 system) and 52.5 minutes under `time bash .ci/run` on this
-machine. With ff_hot_low in both configurations CI must take at most 80 % of that
+machine, with an empty HOME, CI=true and no standard input, and 204 passed and SIGNOFF PASS
+on all three configurations. The clone stood beside a copy of shared/ whose lock held that
+commit's own limits, since against the lock with ff_hot_low its first configuration fails
+the lock check and the others never run (a first attempt beside the new lock was stopped
+for that reason). The antenna work's runs, up to two simulator processes, shared the
+machine with that run for most of its length, so the figure may read a little high; the
+revision B review measured 211.6 CPU minutes for the same commit on its machine. With ff_hot_low in both configurations CI must take at most 80 % of that
 (157.8 CPU minutes), and 70 % (138.0) is the aim. At the cost per corner of the last CI
 (section 15) the fifth corner adds about 33 CPU minutes, so today's benches at five corners
 would take about 230. Four changes make room, each shown against today's figures below.
@@ -890,6 +896,61 @@ At 149.7 CPU minutes CI would take 76 % of 1c5f2ed's (75 % to 77 % with the fits
 sf_cold and ff_hot at 0.71 or 0.92). That meets the 80 % bar by about 8 CPU minutes, which
 is less than the 10 to 20 % spread between runs of one commit, and misses the 70 % aim by
 about 12. The offset and mismatch benches (32 CPU minutes) were not changed.
+
+**Measured CI.** The final commit of this revision was run the same way on a clean clone
+beside shared/, with nothing else running: 165.5 CPU minutes (164.0 user, 1.5 system) and
+42.9 minutes, 247 passed, and SIGNOFF PASS on signoff/mixer.toml (15 of 15 rows, faults
+2 of 2), signoff/mixer_core.toml (14 of 14 rows; DRC, LVS and extraction on three cells;
+faults 3 of 3) and signoff/mixer_iq_mismatch.toml. That is 83.9 % of 197.2, so the 80 %
+budget (157.8) is missed by 7.7 CPU minutes, and the prediction above was 16 CPU minutes
+low. The table gives each bench's CPU minutes in both runs, read from /proc for every
+simulator and script process every 2 s, so a process shorter than 2 s does not show. The
+reading of 1c5f2ed started 12 minutes into its run, so the fit decks that ended before then
+are missing from its model and model_twotone figures (marked partial), and its
+ff_hot_low column is empty because that commit did not run the corner.
+
+| Bench, CPU (min)                        | tt    | ss_cold | sf_cold | ff_hot | ff_hot_low | All corners | 1c5f2ed |
+|-----------------------------------------|-------|---------|---------|--------|------------|-------------|---------|
+| conv                                    | 6.39  | 6.55    | 6.64    | 6.01   | 6.13       | 31.7        | 30.2    |
+| model                                   | 6.30  | 6.41    | 6.14    | 5.74   | 5.59       | 30.2        | partial |
+| model_twotone                           | 4.36  | 4.48    | 4.46    | 4.24   | 3.91       | 21.5        | partial |
+| wake                                    | 0.36  | 0.39    | 0.37    | 0.35   | 0.33       | 1.8         | 1.1     |
+| pd                                      |       |         |         | 0.17   |            | 0.2         | 0.2     |
+| offset, 30 samples                      | 23.15 |         |         |        |            | 23.2        | 21.4    |
+| model_twotone, fault_circuit_model      |       | 3.52    |         |        |            | 3.5         | 21.5    |
+| iq, extracted pair                      | 13.74 |         |         |        |            | 13.7        | 18.6    |
+| iq_short, extracted pair                | 3.70  |         |         |        |            | 3.7         | 3.6     |
+| iq_short, fault_iq_swap                 | 3.62  |         |         |        |            | 3.6         | 3.4     |
+| wake_iq, extracted pair                 | 0.79  | 0.75    | 0.76    | 0.76   | 0.63       | 3.7         | 2.5     |
+| pd_iq, extracted pair                   |       |         |         | 0.36   |            | 0.4         | 0.4     |
+| iq_short, schematic pair, 30 samples    | 15.88 |         |         |        |            | 15.9        | 11.2    |
+| tests and scripts in the project's root |       |         |         |        |            | 4.3         | partial |
+
+The cmfb runs took under 0.05 minute each. The reading holds 157.7 of the 165.5 CPU
+minutes, and the rest went to processes shorter than 2 s and to signoff's own work. The
+changes saved what they were shown to save: the model bench fell from 13.1 to 14.7 CPU
+minutes a corner (section 15) to 5.6 to 6.4, the model fault's rerun from 21.5 to 3.5, conv from 7.6 to 6.3
+a corner with a fifth corner added, and iq from 18.6 to 13.7. Three benches that did not
+change took more than in the run of 1c5f2ed: the offset bench 8 % more, the schematic
+pair's thirty samples 42 % more (140 s against 105 s of wall time), and the wake runs, whose
+decks are 11 % longer, 15 to 40 % more. Two samples of the schematic pair with and without
+the en diode (`signoff sim signoff/mixer_iq_mismatch.toml iq_short --samples 2`, side by
+side) took 75.6 and 74.6 CPU seconds, so the diode is not the cause. The same decks take
+more CPU time when more processes share the cores, and the two runs differ in what ran
+beside those benches. The budget stays open in signoff/pending. The next room lies in the
+offset bench (23 CPU minutes, a DC mean over 20 ns of a 60 ns run at a 20 ps step cap) and
+in the fits, which still run twice at every corner (model and model_twotone, about
+3.5 CPU minutes each).
+
+**Fifth corner.** ff_hot_low joins signoff/mixer_core.toml as it joined the lock, and it
+left signoff/crossed/crossed.toml and the corner list of `make crossed` in the same change.
+Every row holds there in the run above: the extracted core converts at 12.30 dB (0.30 dB
+above the row), its noise estimate is 10.73 nV/rtHz, the model follows the transistors
+within 0.060 dB and gives +6.58 dBm of IIP3, the CMFB phase margin is 87.8 degrees, one
+mixer wakes in 0.298 us and the pair in 0.266 us. The offset sigma reads 4.89 mV over the
+same thirty seeds where it read 6.94 mV before. No bench of the offset changed, and the
+extraction now holds the en diode and the larger vbf pull-up, so the devices are numbered
+anew and each seed's draw most likely lands on other devices, as in section 15.
 
 **Model fault at ss_cold.** A fault reruns its row at every corner of the row, so
 fault_circuit_model reran the model two-tone and its fits at every corner (22.1 CPU minutes
