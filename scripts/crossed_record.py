@@ -35,6 +35,7 @@ COLUMNS = [
     ("conv",          "power_mw",      "Power (mW)",          "{:.2f}"),
     ("wake",          "t_wake_us",     "Wake-up (us)",        "{:.3f}"),
     ("wake",          "cm_peak_v",     "Wake peak (V)",       "{:.3f}"),
+    ("wake",          "cm_off_peak_v", "Peak after EN falls (V)", "{:.3f}"),
     ("cmfb",          "pm_deg",        "Phase margin (deg)",  "{:.1f}"),
     ("pd",            "i_pd_ua",       "Power-down (uA)",     "{:.3f}"),
     ("model_twotone", "iip3_dbm",      "IIP3, model (dBm)",   "{:.2f}"),

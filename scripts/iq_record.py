@@ -147,8 +147,11 @@ def lo_lines(root):
             sides.append(f"falls to {IRR_MIN_DB:.0f} dB at a ratio of {bound:.3f}, "
                          f"{abs(bound - 1) * 100:.1f} % {word} the I LO")
     text = (f"Interpolated on the image's linear amplitude between the runs, the IRR "
-            f"{sides[0]}, and {sides[1]}. The Q LO's amplitude must match the I LO's within "
-            f"the narrower of the two for {IRR_MIN_DB:.0f} dB, before any mismatch of the pair.")
+            f"{sides[0]}, and {sides[1]}.")
+    crossed = [abs(bound - 1) for bound in (low, high) if bound is not None]
+    if crossed:
+        text += (f" For {IRR_MIN_DB:.0f} dB the Q LO's amplitude must therefore match the "
+                 f"I LO's within {min(crossed) * 100:.1f} %, before any mismatch of the pair.")
     return lines + ["", textwrap.fill(text, 92)]
 
 

@@ -130,6 +130,7 @@ def test_lo_imbalance_rows_and_matching(tmp_path):
     assert f"at a ratio of {low:.3f}, {(1 - low) * 100:.1f} % below" in text
     assert f"at a ratio of {high:.3f}, {(high - 1) * 100:.1f} % above" in text
     assert 0.90 < low < 0.95 and 1.05 < high < 1.10
+    assert f"within {min(1 - low, high - 1) * 100:.1f} %, before any mismatch" in text
 
 
 @pytest.mark.parametrize("irr, words", [
@@ -143,6 +144,15 @@ def test_lo_imbalance_side_that_holds(tmp_path, irr, words):
     text = " ".join((tmp_path / "out.md").read_text().split())
     for word in words:
         assert word in text
+
+
+def test_lo_imbalance_without_a_crossing_gives_no_bound(tmp_path):
+    make_tree(tmp_path, {"tt": corner_text(15.0, 15.0, 70.0)},
+              lo={0.90: 38.0, 0.95: 45.0, 1.00: 70.0, 1.05: 45.0, 1.10: 38.0})
+    assert run(tmp_path).returncode == 0
+    text = " ".join((tmp_path / "out.md").read_text().split())
+    assert "must therefore match" not in text
+    assert "stays above 35 dB down to a ratio of 0.90" in text
 
 
 def test_lo_imbalance_keeps_a_failed_run(tmp_path):

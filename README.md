@@ -55,31 +55,33 @@ wanted channel at +2 MHz and reject its image at -2 MHz. It adds no device of it
 ## 1. Results
 
 The table gives each row of the specification at the typical corner and at its worst
-corner. The transistor figures come from the extracted layout of mixer_core (Magic, C only),
-in the runs of `make review`, which doc/review_runs.md records, and `make test` runs the same
-benches at the same corners and seeds through `signoff run`. The IIP3 and model-gain rows
-are judged on the Verilog-A model, which the benches model and model_twotone fit on the
-extracted core at each corner in `signoff run`. The transistor two-tone of `make twotone`
-(doc/twotone.md) is the comparison the model must follow within 2 dB. The noise figure is
-an estimate from .noise at 32 static LO states, since ngspice has no periodic noise
-analysis.
+corner of the five locked corners (tt, ss_cold, sf_cold, ff_hot and ff_hot_low). The
+transistor figures come from the extracted layout of mixer_core (Magic, C only), in the
+clean-clone run of `make test` (`signoff run signoff/mixer.toml`) for this revision. The
+IIP3 and model-gain rows are judged on the Verilog-A model, which the benches model and
+model_twotone fit on the extracted core at each corner in the same run. The model-gain row
+compares model and extracted core at a 10 MHz test IF. The transistor two-tone of
+`make twotone` (doc/twotone.md) is the comparison the model must follow within 2 dB. The
+noise figure is an estimate from .noise at 32 static LO states, since ngspice has no
+periodic noise analysis.
 
-| Row                             | Limit       | tt     | Worst  | Worst corner   | Source    | Run          |
-|---------------------------------|-------------|--------|--------|----------------|-----------|--------------|
-| Conversion gain at 2 MHz (dB)   | at least 12 | 15.37  | 13.03  | ff_hot         | extracted | make review  |
-| Input-referred noise (nV/rtHz)  | at most 12  | 8.70   | 10.52  | ff_hot         | extracted | make review  |
-| IIP3, model (dBm)               | at least 0  | 4.51   | 2.41   | ss_cold        | model     | signoff run  |
-| Model gain error (dB)           | at most 0.5 | 0.060  | 0.071  | sf_cold        | model and extracted | signoff run |
-| IM3 slope, model (dB/dB)        | 2.7 to 3.3  | 3.05, 3.04 | 3.09 | sf_cold      | model     | signoff run  |
-| IIP3, transistors (dBm)         | none, model row | 5.52   | 3.16   | sf_cold        | extracted | make twotone |
-| Wake-up (us)                    | at most 0.5 | 0.288  | 0.314  | ss_cold        | extracted | make review  |
-| IF common-mode peak at wake (V) | at most 0.55 | 0.428 | 0.458  | sf_cold        | extracted | make review  |
-| IF common-mode dip at wake (V)  | at least 0.2 | 0.3025 | 0.3025 | tt            | extracted | make review  |
-| CMFB phase margin (deg)         | at least 55 | 80.2   | 72.9   | sf_cold        | extracted | make review  |
-| Supply power (mW)               | at most 6   | 3.53   |        | tt only        | extracted | make review  |
-| Power-down current (uA)         | at most 1   |        | 0.55   | ff_hot only    | extracted | make review  |
-| Offset sigma, stretch (mV)      | at most 10  | 6.94   |        | tt, 30 samples | extracted | signoff run  |
-| Noise, stretch (nV/rtHz)        | at most 9   | 8.70   | 10.52  | ff_hot, missed | extracted | make review  |
+| Row                              | Limit        | tt         | Worst  | Worst corner   | Source    | Run          |
+|----------------------------------|--------------|------------|--------|----------------|-----------|--------------|
+| Conversion gain at 2 MHz (dB)    | at least 12  | 15.37      | 12.30  | ff_hot_low     | extracted | signoff run  |
+| Input-referred noise (nV/rtHz)   | at most 12   | 8.70       | 10.73  | ff_hot_low     | extracted | signoff run  |
+| IIP3, model (dBm)                | at least 0   | 4.54       | 2.43   | ss_cold        | model     | signoff run  |
+| Model gain error, 10 MHz (dB)    | at most 0.5  | 0.071      | 0.078  | ss_cold        | model and extracted | signoff run |
+| IM3 slope, model (dB/dB)         | 2.7 to 3.3   | 3.06, 3.04 | 3.10   | ff_hot_low     | model     | signoff run  |
+| IIP3, transistors (dBm)          | none, model row | 5.52    | 3.16   | sf_cold        | extracted | make twotone |
+| Wake-up (us)                     | at most 0.5  | 0.288      | 0.314  | ss_cold        | extracted | signoff run  |
+| IF common-mode peak at wake (V)  | at most 0.55 | 0.428      | 0.458  | sf_cold        | extracted | signoff run  |
+| IF common-mode dip at wake (V)   | at least 0.2 | 0.302      | 0.301  | ff_hot, ff_hot_low | extracted | signoff run |
+| IF common-mode peak after EN falls (V) | at most 0.55 | 0.395 | 0.417 | sf_cold      | extracted | signoff run  |
+| CMFB phase margin (deg)          | at least 55  | 80.2       | 72.9   | sf_cold        | extracted | signoff run  |
+| Supply power (mW)                | at most 6    | 3.53       |        | tt only        | extracted | signoff run  |
+| Power-down current (uA)          | at most 1    |            | 0.55   | ff_hot only    | extracted | signoff run  |
+| Offset sigma, stretch (mV)       | at most 10   | 4.89       |        | tt, 30 samples | extracted | signoff run  |
+| Noise, stretch (nV/rtHz)         | at most 9    | 8.70       | 10.73  | ff_hot_low, missed | extracted | signoff run |
 
 The I/Q pair has rows of the project's own, held in signoff/mixer_core.toml on the
 extracted mixer_iq and, for mismatch, in signoff/mixer_iq_mismatch.toml on the schematic
@@ -87,33 +89,39 @@ pair. The table gives them at tt and at their worst corner.
 
 | Row of the pair                      | Limit        | tt        | Worst | Worst corner    | Source    | Run                  |
 |--------------------------------------|--------------|-----------|-------|-----------------|-----------|----------------------|
-| Conversion gain of each path (dB)    | at least 12  | 15.36     | 13.01 | ff_hot          | extracted | signoff run, make iq |
-| Image rejection, no mismatch (dB)    | at least 35  | 71.01     | 68.83 | sf_cold         | extracted | signoff run, make iq |
-| Image rejection, 20 MHz test IF (dB) | at least 35  | 69.11     |       | tt only         | extracted | signoff run          |
+| Conversion gain of each path (dB)    | at least 12  | 15.36     | 12.29 | ff_hot_low          | extracted | signoff run, make iq |
+| Image rejection, no mismatch (dB)    | at least 35  | 75.02     | 72.41 | ff_hot_low          | extracted | signoff run, make iq |
+| Image rejection, 20 MHz test IF (dB) | at least 35  | 69.12     |       | tt only         | extracted | signoff run          |
 | Image rejection, 30 samples (dB)     | at least 30  |           | 43.97 | tt, sample 10   | schematic | signoff run          |
 | Supply power of the pair (mW)        | at most 12   | 7.06      |       | tt only         | extracted | signoff run          |
-| Wake-up of the pair (us)             | at most 0.5  | 0.249     | 0.254 | ss_cold         | extracted | signoff run          |
+| Wake-up of the pair (us)             | at most 0.5  | 0.250     | 0.266 | ff_hot_low      | extracted | signoff run          |
 | IF common-mode peak at wake (V)      | at most 0.55 | 0.434     | 0.476 | sf_cold         | extracted | signoff run          |
-| IF common-mode dip at wake (V)       | at least 0.2 | 0.313     | 0.300 | ff_hot          | extracted | signoff run          |
+| IF common-mode dip at wake (V)       | at least 0.2 | 0.305     | 0.303 | ff_hot_low      | extracted | signoff run          |
+| IF common-mode peak after EN falls (V) | at most 0.55 | 0.404   | 0.428 | sf_cold         | extracted | signoff run          |
 | Power-down current of the pair (uA)  | at most 2    |           | 1.10  | ff_hot only     | extracted | signoff run          |
 
-Every row of the pair is met. Its common-mode peak at wake-up stood at 0.556 V at sf_cold
-until the bias cell's vgm decoupling was raised against that of vlo (doc/design_notes.md,
-section 15). doc/iq.md records `make iq`, and doc/datasheet.md, section 10, describes the
-pair.
+Every row of the pair is met. When EN falls, the pair's IF common mode stood at 0.69 V for
+about 6 ns at ss_cold and sf_cold until the vbf pull-up of the bias cell was made to turn
+the fold sources off ahead of the transconductor (doc/design_notes.md, section 16).
+doc/iq.md records `make iq`, with the pair's image rejection against the Q LO's amplitude
+(35 dB asks the Q LO within 8.4 % of the I LO, extracted, tt), and doc/datasheet.md, section 10, describes the pair.
 
 The model's switching core and fold shunt are fitted from block runs of the extracted core
 with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors
-within 0.071 dB at every corner, and its IIP3 lies 0.09 to 1.48 dB below the transistor
-two-tone (doc/twotone.md). Because those runs compose into the small-signal gain, the gain
-row checks how the model composes them, while the gain at LO amplitudes of 240 and 360 mV
-and the two-tone, both in `make twotone`, check how it splits them. The two wake-up
-common-mode rows and the two IM3 slope rows are the project's own, held in
-signoff/mixer.toml. The noise stretch row is missed at ff_hot, because the transconductor
-was narrowed for IIP3 (doc/design_notes.md, section 9). signoff/pending lists every row,
-cell and planted fault that is not met or not built yet, and it is empty now.
-doc/datasheet.md gives the full characterisation, with the model's parameters at each
-corner.
+within 0.078 dB at every corner at the 10 MHz test IF of the row, and its IIP3 lies
+between 1.46 dB below and 1.05 dB above the transistor two-tone (doc/twotone.md). Because
+those runs compose into the small-signal gain, the gain row checks how the model composes
+them, while the gain at LO amplitudes of 240 and 360 mV and the two-tone, both in
+`make twotone`, check how it splits them. The wake-up and power-down common-mode rows, the
+model fault's IIP3 row at ss_cold and the two IM3 slope rows are the project's own, held in
+signoff/mixer.toml. The noise stretch row is missed at ff_hot_low and ff_hot, and it is
+judged at the locked corners only. At ss_hot_low, outside them, `make crossed` gives
+11.31 nV/rtHz on the extracted core (doc/crossed.md). signoff/pending
+lists every row, cell and planted fault that is not met or not built yet. It holds two
+rows: signoff runs no antenna rules, so the kit's antenna deck stands in for them in
+`make test`, and CI took 83.9 % of the CPU minutes of the commit before the fifth corner,
+against the 80 % asked (doc/design_notes.md, section 16). doc/datasheet.md gives the full
+characterisation, with the model's parameters at each corner.
 
 ## 2. Ports
 
@@ -206,9 +214,13 @@ its protection diode is taken out of a copy of the project.
 runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
 transistor and model two-tones at every corner and the model against the transistors at LO
 amplitudes of 240, 300 and 360 mV at tt and sf_cold, and writes doc/twotone.md, and
-`make iq` runs the iq testbench on the extracted pair at every corner and the image tone at
-tt, and writes doc/iq.md, and `make plots` draws the datasheet plots from those runs. The
-transistor two-tone and the pair's corners take too long for CI.
+`make iq` runs the iq testbench on the extracted pair at every corner, the image tone at tt
+and the short run at tt with the Q LO at 0.90 to 1.10 of the I LO's amplitude, and writes
+doc/iq.md. `make crossed` runs conv, wake, cmfb, pd and model_twotone on the extracted core
+at five corners that cross the extremes (ss_hot_low among them, where the noise is worst)
+and writes doc/crossed.md, and `make plots` draws the datasheet plots from those runs. The
+transistor two-tone, the pair's corners and the crossed corners take too long for CI, and
+each of these targets records a failed run too.
 
 ## 5. Contents
 

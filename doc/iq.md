@@ -5,7 +5,7 @@
 
 The wanted tone at 2.402 GHz and -30 dBm drives the shared RF pins of mixer_iq through 50
 ohm per side, and the Q LO runs 90 degrees ahead of the I LO, both at 300 mV. The bench iq
-fits z = I + jQ over half an IF period after 0.1 us with components at +2 and -2 MHz, a
+fits z = I + jQ over half an IF period after 20 ns with components at +2 and -2 MHz, a
 complex offset and a linear drift. The IRR is the +2 MHz part over the -2 MHz part, so it is
 negative where the image is the larger. The phase error is Q's lag behind I less 90 degrees.
 
@@ -15,12 +15,13 @@ failed is recorded with the last line of its log.
 
 | Corner | Netlist | RF at pins (mV) | Gain I (dB) | Gain Q (dB) | Q less I (dB) | Phase error (deg) | IRR (dB) | Power (mW) | Rows met |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | extracted | 9.26 | 15.36 | 15.36 | +0.004 | +0.019 | 71.01 | 7.06 | yes |
-| ss_cold | extracted | 9.29 | 17.60 | 17.60 | +0.004 | +0.012 | 71.76 | 5.81 | yes |
-| sf_cold | extracted | 9.27 | 17.82 | 17.82 | +0.006 | +0.006 | 68.83 | 6.08 | yes |
-| ff_hot | extracted | 9.18 | 13.01 | 13.02 | +0.004 | +0.020 | 71.49 | 8.26 | yes |
+| tt | extracted | 9.26 | 15.36 | 15.36 | +0.002 | +0.015 | 75.02 | 7.06 | yes |
+| ss_cold | extracted | 9.29 | 17.60 | 17.60 | +0.003 | +0.014 | 74.27 | 5.81 | yes |
+| sf_cold | extracted | 9.27 | 17.82 | 17.82 | -0.001 | +0.006 | 80.39 | 6.08 | yes |
+| ff_hot | extracted | 9.18 | 13.01 | 13.02 | +0.003 | +0.017 | 73.37 | 8.26 | yes |
+| ff_hot_low | extracted | 9.17 | 12.29 | 12.29 | +0.003 | +0.019 | 72.41 | 6.33 | yes |
 
-The lowest path gain is 13.01 dB at ff_hot and the lowest IRR 68.83 dB at sf_cold.
+The lowest path gain is 12.29 dB at ff_hot_low and the lowest IRR 72.41 dB at ff_hot_low.
 
 ## 2. Image Tone
 
@@ -29,6 +30,23 @@ convention holds reads about the same IRR negated, since the tone then lands at 
 
 | Corner | Netlist | RF at pins (mV) | Gain I (dB) | Gain Q (dB) | Q less I (dB) | Phase error (deg) | IRR (dB) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | extracted | 9.26 | 15.36 | 15.36 | +0.005 | +179.958 | -66.68 | 7.06 |
+| tt | failed: run.log: vdd#branch                         -0.00588419 | | | | | | | |
 
-With the image tone the IRR reads -66.68 dB, so the sign convention holds.
+## 3. LO Amplitude Imbalance
+
+The bench iq_short runs the extracted pair at tt with the Q LO's amplitude set against the I
+LO's 300 mV, at the 20 MHz test IF of the signed row. A lower Q LO lowers the Q path's gain
+and moves its phase, and so the image rejection.
+
+| Q LO ratio | Netlist | RF at pins (mV) | Gain I (dB) | Gain Q (dB) | Q less I (dB) | Phase error (deg) | IRR (dB) | Power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| 0.90 (270 mV) | extracted | 9.24 | 15.14 | 14.79 | -0.352 | +0.822 | 33.36 | 7.06 |
+| 0.95 (285 mV) | extracted | 9.24 | 15.14 | 14.98 | -0.158 | +0.434 | 40.12 | 7.06 |
+| 1.00 (300 mV) | extracted | 9.24 | 15.14 | 15.14 | +0.003 | +0.035 | 69.12 | 7.06 |
+| 1.05 (315 mV) | extracted | 9.24 | 15.13 | 15.27 | +0.138 | -0.376 | 41.31 | 7.06 |
+| 1.10 (330 mV) | extracted | 9.24 | 15.13 | 15.39 | +0.252 | -0.799 | 35.86 | 7.06 |
+
+Interpolated on the image's linear amplitude between the runs, the IRR falls to 35 dB at a
+ratio of 0.916, 8.4 % below the I LO, and stays above 35 dB up to a ratio of 1.10. The Q
+LO's amplitude must match the I LO's within the narrower of the two for 35 dB, before any
+mismatch of the pair.
