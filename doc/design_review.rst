@@ -480,3 +480,129 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        peak to 0.476 V at sf_cold (design notes, section 15).
      - wake_iq at every corner in ``signoff run`` (iq_wake_cm_peak, 0.476 V at sf_cold,
        extracted); wake of one mixer 0.314 us at most.
+
+7. Review of Revision B
+=======================
+
+The landed I/Q pair was run again as CI runs it, on 8 cores and held to two, with held-out
+cases beside it (the extracted pair with a quadrature error, with the Q LO 10 % low, with EN
+pulsed off and on, and at ff_hot_low; the extracted core at ff_hot_low and ss_hot_low), and
+the kit's antenna deck was run on the three drawn cells. That review gave K1, A1, E1, P1 and
+C2. A reading of the plan for revision B (architecture section 11) against the whole design
+then gave V1 to V5. K1, A1, E1, P1, C2 and V4 are fixed in this revision. V1, V2, V3 and V5
+bind the noise step that follows, and the table gives what this revision measured toward
+each. Figures named "extracted" come from the extracted mixer_core or mixer_iq in the run
+named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - K1
+     - The locked corners miss the range's worst case for gain and noise. ff at 1.08 V and
+       85 C with bcs passives gives 12.30 dB on the extracted core and 12.29 dB on the
+       pair, 0.3 dB above the row, and ss at 1.08 V and 85 C gives 11.31 nV/rtHz.
+     - major
+     - ff_hot_low is the fifth locked corner of both configurations, so the core's phase
+       margin and the pair's rows that run at every corner run there too. ss_hot_low and
+       four more crossed corners run conv on the extracted core in ``make crossed``.
+     - ``signoff run`` at ff_hot_low (clean clone, extracted): conv 12.30 dB and
+       10.73 nV/rtHz, model gain error 0.060 dB, phase margin 87.8 degrees, wake-up
+       0.298 us, the pair's wake-up 0.266 us; ``make iq``: the pair 12.29 dB there;
+       ``make crossed``: 13.32 dB and 11.31 nV/rtHz at ss_hot_low (doc/crossed.md).
+   * - A1
+     - en reaches only gates through Metal4 and Metal5. Its cumulative metal-to-gate ratio
+       is 228 in mixer_core and mixer and 238 in mixer_iq against 200 without a protection
+       diode (Ant.b), and signoff runs no antenna rules.
+     - major
+     - A dpantenna of 0.78 by 0.78 um from en to vdd beside the enable inverter of the
+       CMFB block, in circuits/mixer_cmfb.spice and layout/mixer_cmfb.tcl, so LVS sees it.
+       The plan named a dantenna to vss, but its model (0.7 us transit time) stalls the
+       wake transient at the en edge in ngspice (design notes, section 16). The kit's
+       antenna deck runs in ``make test`` (scripts/antenna_check.py), and signoff/pending
+       keeps the 'tool:' row for it.
+     - ``make antenna``: no violation in the three cells (en 228.4 and 238.2 against
+       20000 with the diode); ``make antenna-fault``: a copy without the diode fails on
+       Ant.b of en in all three cells; tests/test_antenna.py with hand-written reports.
+   * - E1
+     - When EN falls the transconductor current is gone within about 5 ns in the pair,
+       while vbf reached vdd 30 to 40 ns later, so the fold current ran on into the loads
+       and the pair's IF common mode rose to 0.688 V at ss_cold and sf_cold (extracted).
+     - minor
+     - The vbf pull-up xmd2 is 8 by 0.13 um instead of 2 by 0.5 um, so it lifts the fold
+       gates in about 3 ns. The wake testbenches let EN fall after their final window and
+       print the peak after the fall, held to 0.55 V by rows of the project's own.
+     - wake_off_cm_peak and iq_off_cm_peak at every corner in ``signoff run``: 0.417 V
+       for one mixer and 0.428 V for the pair at worst (sf_cold, extracted), against
+       0.447 and 0.688 V before the change (design notes, section 16);
+       tests/test_posts.py and tests/test_iq.py read known kicks and fail a run that ends
+       before the fall.
+   * - P1
+     - The datasheet gave no LO amplitude matching for the pair. With the Q LO 10 % low the
+       extracted pair reads 33.4 dB at a 20 MHz test IF.
+     - minor
+     - ``make iq`` runs the short signed run at tt with the Q LO at 0.90, 0.95, 1.00, 1.05
+       and 1.10 of 300 mV, and doc/iq.md states the matching that 35 dB asks.
+     - ``make iq`` (doc/iq.md, extracted, tt): 33.36, 40.12, 69.12, 41.31 and
+       35.86 dB with the Q LO at 0.90 to 1.10, so 35 dB asks a match within 8.4 %;
+       tests/test_iq_record.py interpolates known points on both sides.
+   * - C2
+     - CI took 211.6 CPU minutes, and 103 minutes held to two cores against 120, before the
+       fifth corner added about 34 CPU minutes.
+     - critical
+     - The model fault fails a row of the project's own at ss_cold only, the fits take the
+       steering gain at 37 states from one ac run each, conv and the pair's 2 MHz benches
+       settle for 20 ns, and the model row compares at a 10 MHz test IF. Each change is
+       shown against the figures before it in design notes, section 16.
+     - clean-clone .ci/run on one machine the same day: 197.2 CPU minutes for 1c5f2ed
+       and 165.5 with the fifth corner, 83.9 % against the 80 % asked. Missed, and kept in
+       signoff/pending with each bench's CPU minutes at each corner in design notes,
+       section 16.
+   * - V4
+     - With ff_hot_low in the lock, crossed.toml would define it a second time, and a
+       definition that differs is refused, while both signoff lines of ``make crossed``
+       ignored every error.
+     - minor
+     - crossed.toml and the target's corner list drop ff_hot_low. The target runs
+       ``signoff validate`` first and fails on signoff's configuration error (exit 2),
+       while a failed run is still recorded.
+     - ``signoff validate`` on a copy of crossed.toml whose ff_hot_low differs in vdd
+       exits 2 with SIGNOFF ERROR; ``make crossed`` (doc/crossed.md).
+   * - V1
+     - Scaled devices slow every extracted run, about 290 to 320 CPU minutes for CI at
+       k = 1.5 by the reviewer's estimate.
+     - critical
+     - For the noise step. Routes that add no fingers come first, and the redrawn core's
+       extracted conv is timed at tt before the scale is fixed.
+     - conv at tt took 6.39 CPU minutes on the extracted core in the clean-clone run,
+       whose netlist holds 299 MOS fingers: 1.28 CPU seconds a finger.
+   * - V2
+     - The noise stretch would be judged at ff_hot_low while ss_hot_low is worse.
+     - major
+     - For the noise step. ``make crossed`` prints the extracted noise at ss_hot_low
+       beside the stretch row, and the documents say the row is judged at the locked
+       corners only.
+     - ``make crossed``: 11.31 nV/rtHz at ss_hot_low against 10.73 at ff_hot_low, the
+       worst locked corner (extracted). README and datasheet say that the stretch row is
+       judged at the locked corners.
+   * - V3
+     - The pair has 3739 um2 below its area row, and a scaled fold would grow it past it.
+     - major
+     - For the noise step. Larger blocks are floorplanned into the cells' empty regions
+       first.
+     - Areas unchanged by this revision: 26036 and 56261 um2 (``signoff run
+       signoff/mixer_core.toml``), so 3964 and 3739 um2 remain.
+   * - V5
+     - A quad scaled with the current loads each LO pin with about 560 fF instead of 375,
+       about 12 mV less LO at the gates and -0.17 dB of gain.
+     - major
+     - For the noise step. Its plan states what becomes of the quad and budgets the
+       LO-pin loss at ff_hot_low.
+     - 12.30 dB at ff_hot_low, 0.30 dB above the row (``signoff run``, extracted). In
+       ``make iq`` the Q LO 5 % low costs the Q path 0.16 dB at tt, so the 4 % less LO at
+       the gates that V5 estimates would cost about 0.13 dB, near half of that margin.

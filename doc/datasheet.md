@@ -180,41 +180,41 @@ LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.420 GHz
 | f_fold        | v(na) over v(sp), 2 MHz to 5 GHz, LO steered                                |
 | r_load, r_sense, c_out | differential output impedance to 1 GHz and the common-mode resistance |
 
-The fitted values are given below for each corner, from the bench model_twotone (the
-`make twotone` runs, which print the same fits as `signoff run`).
+The fitted values are given below for each corner, from the bench model_twotone in the
+runs of `make twotone` for this revision, which print the same fits as `signoff run`.
 
-| Parameter          | tt     | ss_cold | sf_cold | ff_hot |
-|--------------------|--------|---------|---------|--------|
-| v_rf (V)           | 0.510  | 0.559   | 0.537   | 0.466  |
-| r_rf (kOhm)        | 4.71   | 5.13    | 5.13    | 4.29   |
-| c_rf (fF)          | 368    | 365     | 369     | 377    |
-| v_lo (V)           | 0.737  | 0.816   | 0.805   | 0.647  |
-| c_lo (fF)          | 375    | 372     | 376     | 379    |
-| gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   |
-| gm2 (mA/V2)        | 16.4   | 22.6    | 23.4    | 11.6   |
-| gm3 (mA/V3)        | -2.7   | -2.4    | 1.4     | -7.0   |
-| node_loss          | 0.949  | 0.945   | 0.950   | 0.941  |
-| v_sw (mV)          | 138    | 117     | 120     | 155    |
-| i_cascode (uA)     | 213    | 188     | 207     | 223    |
-| fold_gain          | 0.995  | 0.994   | 0.995   | 0.966  |
-| i_shunt (uA)       | 40.6   | 31.4    | 34.9    | 39.1   |
-| f_fold (MHz)       | 1010   | 1024    | 1057    | 973    |
-| i_knee (uA)        | 510    | 441     | 455     | 569    |
-| r_load (kOhm)      | 1.73   | 1.88    | 1.87    | 1.57   |
-| r_sense (kOhm)     | 33.0   | 34.8    | 35.7    | 30.0   |
-| c_out (fF)         | 110    | 114     | 116     | 105    |
+| Parameter          | tt     | ss_cold | sf_cold | ff_hot | ff_hot_low |
+|--------------------|--------|---------|---------|--------|------------|
+| v_rf (V)           | 0.510  | 0.559   | 0.537   | 0.466  | 0.459      |
+| r_rf (kOhm)        | 4.71   | 5.13    | 5.13    | 4.29   | 4.29       |
+| c_rf (fF)          | 368    | 365     | 369     | 377    | 376        |
+| v_lo (V)           | 0.737  | 0.816   | 0.805   | 0.647  | 0.625      |
+| c_lo (fF)          | 375    | 372     | 376     | 379    | 385        |
+| gm1 (mS)           | 8.05   | 9.10    | 9.36    | 7.15   | 6.91       |
+| gm2 (mA/V2)        | 16.3   | 22.6    | 23.4    | 11.6   | 11.2       |
+| gm3 (mA/V3)        | -2.7   | -2.4    | 1.4     | -7.0   | -11.6      |
+| node_loss          | 0.949  | 0.946   | 0.951   | 0.941  | 0.943      |
+| v_sw (mV)          | 138    | 117     | 120     | 155    | 156        |
+| i_cascode (uA)     | 213    | 188     | 207     | 223    | 208        |
+| fold_gain          | 0.994  | 0.994   | 0.994   | 0.965  | 0.913      |
+| i_shunt (uA)       | 40.5   | 31.4    | 34.8    | 38.9   | 33.8       |
+| f_fold (MHz)       | 1010   | 1024    | 1057    | 973    | 940        |
+| i_knee (uA)        | 510    | 441     | 455     | 569    | 485        |
+| r_load (kOhm)      | 1.73   | 1.88    | 1.87    | 1.57   | 1.57       |
+| r_sense (kOhm)     | 33.0   | 34.8    | 35.7    | 30.0   | 30.1       |
+| c_out (fF)         | 110    | 114     | 116     | 105    | 111        |
 
 The running runs and the steered readings are printed side by side in every model run.
 The table gives them for each corner.
 
-| Figure                                  | tt     | ss_cold | sf_cold | ff_hot |
-|-----------------------------------------|--------|---------|---------|--------|
-| Core transconductance, running (mS)     | 4.310  | 5.038   | 5.184   | 3.671  |
-| Same, steered node S and steering (mS)  | 3.407  | 3.997   | 4.035   | 3.001  |
-| Fold transimpedance, running (ohm)      | 1371.3 | 1518.7  | 1515.8  | 1228.9 |
-| Same, steered fold fit (ohm)            | 1514.6 | 1660.3  | 1671.6  | 1337.9 |
-| node_loss read at sp and sn, steered    | 0.750  | 0.750   | 0.740   | 0.769  |
-| i_shunt from the steered fold sweep (uA) | 16.5  | 12.7    | 12.3    | 17.8   |
+| Figure                                   | tt     | ss_cold | sf_cold | ff_hot | ff_hot_low |
+|------------------------------------------|--------|---------|---------|--------|------------|
+| Core transconductance, running (mS)      | 4.310  | 5.038   | 5.184   | 3.671  | 3.544      |
+| Same, steered node S and steering (mS)   | 3.406  | 3.996   | 4.033   | 3.001  | 2.737      |
+| Fold transimpedance, running (ohm)       | 1371.3 | 1518.7  | 1515.8  | 1229.0 | 1170.7     |
+| Same, steered fold fit (ohm)             | 1514.2 | 1660.2  | 1671.5  | 1337.2 | 1305.4     |
+| node_loss read at sp and sn, steered     | 0.750  | 0.750   | 0.740   | 0.769  | 0.728      |
+| i_shunt from the steered fold sweep (uA) | 16.5   | 12.7    | 12.3    | 17.8   | 8.8        |
 
 The bench model compares the model's conversion gain with a conversion transient of the
 extracted core at every corner. Both run at a 10 MHz test IF (RF at 2.410 GHz), driven and
@@ -338,29 +338,47 @@ where the image is the larger. The phase error is the Q path's lag behind the I 
 90 degrees, and the gain imbalance is the Q path's gain less the I path's.
 
 The table gives the pair's figures on the extracted mixer_iq. The gain, balance, image
-rejection and power at ss_cold, sf_cold and ff_hot come from `make iq` (doc/iq.md), and
-every other figure from `signoff run signoff/mixer_core.toml`. The mismatch column comes
-from `signoff run signoff/mixer_iq_mismatch.toml` on the schematic pair without wire loads,
-at a 20 MHz test IF, as the worst of 30 samples.
+rejection and power at every corner come from `make iq` (doc/iq.md), and every other figure
+from the clean-clone run of `signoff run signoff/mixer_core.toml`, whose iq bench at tt
+reads the same gains, balance, image rejection and power. The mismatch column comes from
+`signoff run signoff/mixer_iq_mismatch.toml` on the schematic pair without wire loads, at a
+20 MHz test IF, as the worst of 30 samples.
 
-| Figure                          | Limit                          | tt     | ss_cold | sf_cold       | ff_hot | 30 samples, tt       |
-|---------------------------------|--------------------------------|--------|---------|---------------|--------|----------------------|
-| Conversion gain, I path (dB)    | at least 12                    | 15.36  | 17.60   | 17.82         | 13.01  |                      |
-| Conversion gain, Q path (dB)    | at least 12                    | 15.36  | 17.60   | 17.82         | 13.02  |                      |
-| Gain imbalance, Q less I (dB)   |                                | +0.004 | +0.004  | +0.006        | +0.004 | +0.104 (sigma 0.045) |
-| Phase error (deg)               |                                | +0.019 | +0.012  | +0.006        | +0.020 | -0.378 (sigma 0.165) |
-| Image rejection (dB)            | at least 35, 30 under mismatch | 71.01  | 71.76   | 68.83         | 71.49  | 43.97                |
-| Supply power (mW)               | at most 12 at tt               | 7.06   | 5.81    | 6.08          | 8.26   |                      |
-| Wake-up (us)                    | at most 0.5                    | 0.249  | 0.254   | 0.228         | 0.248  |                      |
-| IF common-mode peak at wake (V) | at most 0.55                   | 0.434  | 0.444   | 0.476         | 0.406  |                      |
-| IF common-mode dip at wake (V)  | at least 0.2                   | 0.313  | 0.301   | 0.312         | 0.300  |                      |
-| Power-down current (uA)         | at most 2 at ff_hot            |        |         |               | 1.10   |                      |
+| Figure                            | Limit                          | tt     | ss_cold | sf_cold | ff_hot | ff_hot_low | 30 samples, tt       |
+|-----------------------------------|--------------------------------|--------|---------|---------|--------|------------|----------------------|
+| Conversion gain, I path (dB)      | at least 12                    | 15.36  | 17.60   | 17.82   | 13.01  | 12.29      |                      |
+| Conversion gain, Q path (dB)      | at least 12                    | 15.36  | 17.60   | 17.82   | 13.02  | 12.29      |                      |
+| Gain imbalance, Q less I (dB)     |                                | +0.002 | +0.003  | -0.001  | +0.003 | +0.003     | +0.104 (sigma 0.045) |
+| Phase error (deg)                 |                                | +0.015 | +0.014  | +0.006  | +0.017 | +0.019     | -0.378 (sigma 0.165) |
+| Image rejection (dB)              | at least 35, 30 under mismatch | 75.02  | 74.27   | 80.39   | 73.37  | 72.41      | 43.97                |
+| Supply power (mW)                 | at most 12 at tt               | 7.06   | 5.81    | 6.08    | 8.26   | 6.33       |                      |
+| Wake-up (us)                      | at most 0.5                    | 0.250  | 0.254   | 0.228   | 0.248  | 0.266      |                      |
+| IF common-mode peak at wake (V)   | at most 0.55                   | 0.434  | 0.444   | 0.476   | 0.406  | 0.371      |                      |
+| IF common-mode dip at wake (V)    | at least 0.2                   | 0.305  | 0.304   | 0.312   | 0.304  | 0.303      |                      |
+| IF common-mode peak after EN falls (V) | at most 0.55              | 0.404  | 0.420   | 0.428   | 0.378  | 0.359      |                      |
+| Power-down current (uA)           | at most 2 at ff_hot            |        |         |         | 1.10   |            |                      |
 
-Without mismatch the paths agree within 0.006 dB and 0.02 degree at every corner, which
-sets the image rejection at 69 to 72 dB, far above its 35 dB row.
-Under mismatch the gain sigma between the paths is 0.51 % and gain imbalance sets the worst
-samples. With the image tone at 2.398 GHz (bench iq_image, extracted, tt) the rejection
-reads -66.68 dB, which confirms the sign convention.
+Without mismatch the paths agree within 0.003 dB and 0.02 degree at every corner, which
+sets the image rejection at 72 to 80 dB, far above its 35 dB row. At that level the figure
+resolves imbalances of a few thousandths of a dB and moves by a few dB with the window
+(design notes, section 16). Under mismatch the gain sigma between the paths is 0.51 % and
+gain imbalance sets the worst samples. With the image tone at 2.398 GHz (bench iq_image,
+extracted, tt) the rejection reads {IMG} dB, which confirms the sign convention.
+
+The image rejection rests on the two LO amplitudes matching. The table gives the short
+signed run at tt on the extracted pair with the Q LO set against the I LO's 300 mV, from
+`make iq` (doc/iq.md).
+
+| Q LO (mV)                     | 270    | 285    | 300    | 315    | 330    |
+|-------------------------------|--------|--------|--------|--------|--------|
+| Gain imbalance, Q less I (dB) | -0.352 | -0.158 | +0.003 | +0.138 | +0.252 |
+| Phase error (deg)             | +0.822 | +0.434 | +0.035 | -0.376 | -0.799 |
+| Image rejection (dB)          | 33.36  | 40.12  | 69.12  | 41.31  | 35.86  |
+
+The gain rises more steeply with the LO below 300 mV than above it (section 7), so a low
+Q LO unbalances the paths more than a high one and the image grows faster on that side. Interpolated on the image's amplitude, the rejection falls to 35 dB
+with the Q LO 8.4 % below the I LO and stays above it with the Q LO 10 % above, so 35 dB
+asks the two LO amplitudes to match within 8 %, before any mismatch of the pair.
 
 Cell mixer_iq measures 204.2 by 275.5 um (56261 um2), with the two mixer cells mirrored
 about the horizontal axis, I above and Q below. The RF pair enters on the axis and splits

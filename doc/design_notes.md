@@ -880,7 +880,7 @@ today's 197.2, given a fifth corner at their mean cost per corner, and cut by th
 ratios above. The fits save most where the bias deck's operating points are slow (0.71 of
 today's CPU time at tt, 0.92 at ff_hot_low), so sf_cold and ff_hot were taken at 0.80, and
 ss_cold at the ratio of tt, whose bias deck took as long in the locked run. The table gives
-the result. A clean-clone run of the new files has not been made.
+the result, made before the clean-clone run below.
 
 | Bench, CPU (min)                     | Today, five corners | After |
 |--------------------------------------|---------------------|-------|
@@ -951,6 +951,20 @@ mixer wakes in 0.298 us and the pair in 0.266 us. The offset sigma reads 4.89 mV
 same thirty seeds where it read 6.94 mV before. No bench of the offset changed, and the
 extraction now holds the en diode and the larger vbf pull-up, so the devices are numbered
 anew and each seed's draw most likely lands on other devices, as in section 15.
+
+**Records at five corners.** doc/iq.md, doc/crossed.md and doc/twotone.md were written by
+their record scripts from the commands of `make iq`, `make crossed` and `make twotone`,
+started side by side by hand on the final circuit after the clean-clone run above, except
+the transistor two-tone. That run (`signoff sim signoff/mixer.toml twotone` at the five
+corners, extracted, 56 minutes on 5 cores) was made on the core before the en diode and the
+larger vbf pull-up, to save the hour it takes. Neither device conducts with EN high, and
+the extracted conv at tt reads 15.3682 dB over its 20 ns window both on the core of
+1c5f2ed (its tables read again, below) and on the final core (the clean-clone run). With 21 simulator
+processes sharing 8 cores the image-tone run iq_image passed signoff's default limit of
+30 minutes and was recorded as failed. It now has the 60 minutes of the iq bench, whose
+deck it shares but for the RF tone, and it was run again alone. The model follows the
+transistor IIP3 within 1.46 dB below (ss_cold) to 1.05 dB above (ff_hot_low), within the
+2 dB that it must, and ff_hot_low is the one corner where the model reads high.
 
 **Model fault at ss_cold.** A fault reruns its row at every corner of the row, so
 fault_circuit_model reran the model two-tone and its fits at every corner (22.1 CPU minutes
