@@ -380,7 +380,8 @@ covers it. Figures named "extracted" come from the extracted mixer_iq, those nam
        +2 MHz over the part at -2 MHz. fault_iq_swap swaps the Q LO pins in
        circuits/mixer_iq.spice and layout/mixer_iq.tcl alike, so LVS still passes.
      - tests/test_iq.py (sidebands in both orders, Q swapped, I and Q exchanged, the image
-       tone negative); iq_image at tt reads -66.68 dB (``make iq``, extracted);
+       tone negative); iq_image at tt reads -66.68 dB (``make iq``, extracted; -64.66 dB
+       with the 20 ns settling of revision B);
        fault_iq_swap turns iq_irr_short to -69.16 dB in ``signoff run``.
    * - Q2
      - The extraction holds capacitance only, so a resistance slip in one LO pair

@@ -89,8 +89,8 @@ pair. The table gives them at tt and at their worst corner.
 
 | Row of the pair                      | Limit        | tt        | Worst | Worst corner    | Source    | Run                  |
 |--------------------------------------|--------------|-----------|-------|-----------------|-----------|----------------------|
-| Conversion gain of each path (dB)    | at least 12  | 15.36     | 12.29 | ff_hot_low          | extracted | signoff run, make iq |
-| Image rejection, no mismatch (dB)    | at least 35  | 75.02     | 72.41 | ff_hot_low          | extracted | signoff run, make iq |
+| Conversion gain of each path (dB)    | at least 12  | 15.36     | 12.29 | ff_hot_low      | extracted | signoff run, make iq |
+| Image rejection, no mismatch (dB)    | at least 35  | 75.02     | 72.41 | ff_hot_low      | extracted | signoff run, make iq |
 | Image rejection, 20 MHz test IF (dB) | at least 35  | 69.12     |       | tt only         | extracted | signoff run          |
 | Image rejection, 30 samples (dB)     | at least 30  |           | 43.97 | tt, sample 10   | schematic | signoff run          |
 | Supply power of the pair (mW)        | at most 12   | 7.06      |       | tt only         | extracted | signoff run          |
@@ -103,8 +103,9 @@ pair. The table gives them at tt and at their worst corner.
 Every row of the pair is met. When EN falls, the pair's IF common mode stood at 0.69 V for
 about 6 ns at ss_cold and sf_cold until the vbf pull-up of the bias cell was made to turn
 the fold sources off ahead of the transconductor (doc/design_notes.md, section 16).
-doc/iq.md records `make iq`, with the pair's image rejection against the Q LO's amplitude
-(35 dB asks the Q LO within 8.4 % of the I LO, extracted, tt), and doc/datasheet.md, section 10, describes the pair.
+doc/iq.md records `make iq`, with the pair's image rejection against the Q LO's amplitude.
+35 dB asks the Q LO within 8.4 % of the I LO's amplitude (extracted, tt), and
+doc/datasheet.md, section 10, describes the pair.
 
 The model's switching core and fold shunt are fitted from block runs of the extracted core
 with the LO running (doc/datasheet.md, section 6), so its gain follows the transistors

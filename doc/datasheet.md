@@ -363,7 +363,7 @@ sets the image rejection at 72 to 80 dB, far above its 35 dB row. At that level 
 resolves imbalances of a few thousandths of a dB and moves by a few dB with the window
 (design notes, section 16). Under mismatch the gain sigma between the paths is 0.51 % and
 gain imbalance sets the worst samples. With the image tone at 2.398 GHz (bench iq_image,
-extracted, tt) the rejection reads {IMG} dB, which confirms the sign convention.
+extracted, tt) the rejection reads -64.66 dB, which confirms the sign convention.
 
 The image rejection rests on the two LO amplitudes matching. The table gives the short
 signed run at tt on the extracted pair with the Q LO set against the I LO's 300 mV, from

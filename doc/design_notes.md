@@ -962,7 +962,8 @@ the extracted conv at tt reads 15.3682 dB over its 20 ns window both on the core
 1c5f2ed (its tables read again, below) and on the final core (the clean-clone run). With 21 simulator
 processes sharing 8 cores the image-tone run iq_image passed signoff's default limit of
 30 minutes and was recorded as failed. It now has the 60 minutes of the iq bench, whose
-deck it shares but for the RF tone, and it was run again alone. The model follows the
+deck it shares but for the RF tone, and it was run again alone. It reads -64.66 dB with
+the 20 ns settling, against -66.68 dB before, so the sign convention holds. The model follows the
 transistor IIP3 within 1.46 dB below (ss_cold) to 1.05 dB above (ff_hot_low), within the
 2 dB that it must, and ff_hot_low is the one corner where the model reads high.
 

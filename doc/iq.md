@@ -30,7 +30,9 @@ convention holds reads about the same IRR negated, since the tone then lands at 
 
 | Corner | Netlist | RF at pins (mV) | Gain I (dB) | Gain Q (dB) | Q less I (dB) | Phase error (deg) | IRR (dB) | Power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | failed: run.log: vdd#branch                         -0.00588419 | | | | | | | |
+| tt | extracted | 9.26 | 15.36 | 15.36 | +0.002 | +179.934 | -64.66 | 7.06 |
+
+With the image tone the IRR reads -64.66 dB, so the sign convention holds.
 
 ## 3. LO Amplitude Imbalance
 
@@ -47,6 +49,6 @@ and moves its phase, and so the image rejection.
 | 1.10 (330 mV) | extracted | 9.24 | 15.13 | 15.39 | +0.252 | -0.799 | 35.86 | 7.06 |
 
 Interpolated on the image's linear amplitude between the runs, the IRR falls to 35 dB at a
-ratio of 0.916, 8.4 % below the I LO, and stays above 35 dB up to a ratio of 1.10. The Q
-LO's amplitude must match the I LO's within the narrower of the two for 35 dB, before any
-mismatch of the pair.
+ratio of 0.916, 8.4 % below the I LO, and stays above 35 dB up to a ratio of 1.10. For 35 dB
+the Q LO's amplitude must therefore match the I LO's within 8.4 %, before any mismatch of
+the pair.
