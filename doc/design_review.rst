@@ -560,10 +560,10 @@ named.
        steering gain at 37 states from one ac run each, conv and the pair's 2 MHz benches
        settle for 20 ns, and the model row compares at a 10 MHz test IF. Each change is
        shown against the figures before it in design notes, section 16.
-     - clean-clone .ci/run on one machine the same day: 197.2 CPU minutes for 1c5f2ed
-       and 165.5 with the fifth corner, 83.9 % against the 80 % asked. Missed, and kept in
-       signoff/pending with each bench's CPU minutes at each corner in design notes,
-       section 16.
+     - clean-clone .ci/run on one machine the same day: 197.2 CPU minutes for 1c5f2ed,
+       and 165.5 and 152.0 in two runs with the fifth corner (83.9 % and 77.1 %) against
+       the 80 % asked. Not met with margin, and kept in signoff/pending, with each bench's
+       CPU minutes at each corner in design notes, section 16.
    * - V4
      - With ff_hot_low in the lock, crossed.toml would define it a second time, and a
        definition that differs is refused, while both signoff lines of ``make crossed``

@@ -937,7 +937,12 @@ decks are 11 % longer, 15 to 40 % more. Two samples of the schematic pair with a
 the en diode (`signoff sim signoff/mixer_iq_mismatch.toml iq_short --samples 2`, side by
 side) took 75.6 and 74.6 CPU seconds, so the diode is not the cause. The same decks take
 more CPU time when more processes share the cores, and the two runs differ in what ran
-beside those benches. The budget stays open in signoff/pending. The next room lies in the
+beside those benches. A second clean clone of the same code (the commits after it change
+documents only) took 152.0 CPU minutes (150.6 user, 1.4 system) and 41.7 minutes, 248
+passed and SIGNOFF PASS on all three configurations, with the image-tone run of `make iq`
+beside it for its first 15 minutes. That is 77.1 % of 197.2. The budget is met in one run
+and missed in the other, so it is not met with margin, and it stays open in
+signoff/pending. The next room lies in the
 offset bench (23 CPU minutes, a DC mean over 20 ns of a 60 ns run at a 20 ps step cap) and
 in the fits, which still run twice at every corner (model and model_twotone, about
 3.5 CPU minutes each).
