@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest antenna antenna-fault signoff layout model review twotone iq crossed plots clean
+.PHONY: setup sim test pytest antenna antenna-fault signoff layout model review twotone twotone-transistor twotone-model iq crossed plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -96,14 +96,17 @@ review: setup layout model
 	$(PYTHON) scripts/review_record.py doc/review_runs.md $(REVIEW)/parts $(REVIEW)/lo $(REVIEW)/probes $(REVIEW)/corners $(REVIEW)/rows
 
 # transistor and model two-tone at every corner, the former too long for CI,
-# and model against transistors at LO amplitudes away from the fits;
-# failures are recorded too
+# and model against transistors at LO amplitudes away from the fits; the two
+# halves may run side by side (make -j2 twotone); failures are recorded too
 TWOTONE := build/twotone
-twotone: setup layout model
+twotone: twotone-transistor twotone-model
+	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/model
+
+twotone-transistor: setup layout model
 	-signoff sim signoff/mixer.toml twotone --corner $(CORNERS) -j 5 --out $(TWOTONE)/transistor
-	-signoff sim signoff/mixer.toml model_twotone --corner $(CORNERS) -j 5 --out $(TWOTONE)/model
-	-signoff sim signoff/mixer.toml model_lo --corner tt,sf_cold -j 2 --out $(TWOTONE)/lo
-	$(PYTHON) scripts/twotone_record.py doc/twotone.md $(TWOTONE)/transistor $(TWOTONE)/model $(TWOTONE)/lo
+
+twotone-model: setup layout model
+	-signoff sim signoff/mixer.toml model model_lo --corner $(CORNERS) -j 3 --out $(TWOTONE)/model
 
 # the extracted I/Q pair at every corner, the image tone and the Q LO's
 # amplitude imbalance at tt, too long for CI; failures are recorded too
@@ -114,15 +117,19 @@ iq: setup layout
 	-signoff sim signoff/mixer_core.toml iq_short --corner tt --at lo_q_ratio=0.90,0.95,1.00,1.05,1.10 -j 5 --out $(IQ)/lo
 	$(PYTHON) scripts/iq_record.py doc/iq.md $(IQ)/corners $(IQ)/image $(IQ)/lo
 
-# crossed corners on the extracted core, run once outside CI; a failed run is
-# recorded, a configuration that signoff refuses fails the target
+# crossed corners on the extracted core and pair, run once outside CI; a
+# failed run is recorded, a configuration that signoff refuses fails the target
 CROSSED := build/crossed
 CROSSED_CORNERS := ss_hot_low,ff_cold_high,fs_cold,ss_cold_bcs,ff_hot_wcs
+CROSSED_CONFIGS := signoff/crossed/crossed.toml signoff/crossed/crossed_iq.toml
 crossed: setup layout model
-	signoff validate signoff/crossed/crossed.toml
-	signoff sim signoff/crossed/crossed.toml conv wake cmfb pd model_twotone --corner $(CROSSED_CORNERS) -j 5 \
+	for config in $(CROSSED_CONFIGS); do signoff validate $$config || exit 1; done
+	signoff sim signoff/crossed/crossed.toml conv wake cmfb pd model --corner $(CROSSED_CORNERS) -j 5 \
 		--out $(CROSSED)/extracted; test $$? -ne 2
-	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted $(CROSSED_CORNERS)
+	signoff sim signoff/crossed/crossed_iq.toml wake_iq --corner $(CROSSED_CORNERS) -j 5 \
+		--out $(CROSSED)/pair; test $$? -ne 2
+	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted $(CROSSED)/pair \
+		$(CROSSED_CORNERS)
 
 plots: setup
 	$(PYTHON) scripts/plots.py

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# crossed_record.py    Crossed-corner runs table from a signoff sim folder
+# crossed_record.py    Crossed-corner runs table from signoff sim folders
 # ----------------------------------------------------------------------------
 import os
 import sys
@@ -16,40 +16,60 @@ HEADER = """\
 DESIGN = ("These runs put the short benches through corners that the specification's ranges "
           "allow but the locked corners do not cross: slow transistors hot at low supply, fast "
           "transistors cold at high supply, the fs skew, and passives at the opposite extreme "
-          "to the transistors. signoff/crossed/crossed.toml defines them, and `make crossed` "
-          "runs conv, wake, cmfb, pd and model_twotone once on the extracted core, outside CI, "
-          "the last with the model fitted at each crossed corner.")
+          "to the transistors. signoff/crossed/crossed.toml defines them for the mixer, and "
+          "`make crossed` runs conv, wake, cmfb, pd and model once on the extracted core, "
+          "outside CI, the last with the model fitted at each crossed corner. "
+          "signoff/crossed/crossed_iq.toml gives the same corners to the I/Q pair, and the "
+          "same target runs wake_iq on the extracted pair.")
 
-PER_CORNER = ("The table gives the figures of each crossed corner, on the netlist that each "
-              "row names. A corner that failed is recorded with the last line of its log. The "
-              "noise stretch row (9 nV/rtHz) is judged at the locked corners only, so the noise "
-              "of the crossed corners is given here beside it and gates nothing.")
+PER_CORNER = ("The table gives the figures of the mixer at each crossed corner, on the netlist "
+              "that each row names. A corner that failed is recorded with the last line of its "
+              "log. The noise stretch row (9 nV/rtHz) is judged at the locked corners only, so "
+              "the noise of the crossed corners is given here beside it and gates nothing. The "
+              "settled IF common mode is the mean over the last 0.2 us before EN falls.")
 
-ROWS = ("The last table is the one that `signoff sim` leaves beside the runs, with every row "
-        "judged at the crossed corners.")
+PAIR = ("The table gives the wake-up of the I/Q pair at each crossed corner. The peak and dip "
+        "are those of the worse path, and the settled IF common mode of each path is the mean "
+        "over the last 0.2 us before EN falls.")
+
+ROWS = ("The table below is the one that `signoff sim` leaves beside the mixer's runs, with "
+        "every row judged at the crossed corners.")
+
+PAIR_ROWS = "The pair's rows are judged in the same way on its own run."
 
 # bench, figure, column heading, format
 COLUMNS = [
-    ("conv",          "cg_db",         "Gain (dB)",           "{:.2f}"),
-    ("conv",          "vn_nv",         "Noise (nV/rtHz)",     "{:.2f}"),
-    ("conv",          "power_mw",      "Power (mW)",          "{:.2f}"),
-    ("wake",          "t_wake_us",     "Wake-up (us)",        "{:.3f}"),
-    ("wake",          "cm_peak_v",     "Wake peak (V)",       "{:.3f}"),
-    ("wake",          "cm_off_peak_v", "Peak after EN falls (V)", "{:.3f}"),
-    ("cmfb",          "pm_deg",        "Phase margin (deg)",  "{:.1f}"),
-    ("pd",            "i_pd_ua",       "Power-down (uA)",     "{:.3f}"),
-    ("model_twotone", "iip3_dbm",      "IIP3, model (dBm)",   "{:.2f}"),
+    ("conv",  "cg_db",         "Gain (dB)",                "{:.2f}"),
+    ("conv",  "vn_nv",         "Noise (nV/rtHz)",          "{:.2f}"),
+    ("conv",  "power_mw",      "Power (mW)",               "{:.2f}"),
+    ("wake",  "t_wake_us",     "Wake-up (us)",             "{:.3f}"),
+    ("wake",  "cm_peak_v",     "Wake peak (V)",            "{:.3f}"),
+    ("wake",  "cm_off_peak_v", "Peak after EN falls (V)",  "{:.3f}"),
+    ("wake",  "cm_final_v",    "Settled common mode (V)",  "{:.3f}"),
+    ("cmfb",  "pm_deg",        "Phase margin (deg)",       "{:.1f}"),
+    ("pd",    "i_pd_ua",       "Power-down (uA)",          "{:.3f}"),
+    ("model", "iip3_dbm",      "IIP3, model (dBm)",        "{:.2f}"),
+]
+
+PAIR_COLUMNS = [
+    ("wake_iq", "t_wake_us",     "Wake-up (us)",             "{:.3f}"),
+    ("wake_iq", "cm_peak_v",     "Wake peak (V)",            "{:.3f}"),
+    ("wake_iq", "cm_dip_v",      "Wake dip (V)",             "{:.3f}"),
+    ("wake_iq", "cm_off_peak_v", "Peak after EN falls (V)",  "{:.3f}"),
+    ("wake_iq", "cm_final_i_v",  "Settled, I path (V)",      "{:.3f}"),
+    ("wake_iq", "cm_final_q_v",  "Settled, Q path (V)",      "{:.3f}"),
 ]
 
 
-def corner_row(spec, corner):
+def corner_row(spec, corner, columns):
+    """Figures of one corner, with the netlist of the first run that printed one."""
     cells, source = [], None
-    for bench, name, _, form in COLUMNS:
+    for bench, name, _, form in columns:
         folder = os.path.join(spec, bench, corner)
         found = figures(folder) if os.path.isdir(folder) else {}
         if name in found:
             cells.append(form.format(found[name]))
-            if bench == "conv":
+            if source is None:
                 source = netlist(folder)
         else:
             reason = failure(folder) if not found else f"printed no {name}"
@@ -57,8 +77,14 @@ def corner_row(spec, corner):
     return f"| {corner} | {source or 'not recorded'} | " + " | ".join(cells) + " |"
 
 
-def main(output, root, corners):
-    spec = os.path.join(root, "spec")
+def corner_table(spec, corners, columns):
+    heading = "| Corner | Netlist | " + " | ".join(column[2] for column in columns) + " |"
+    rule = "|---" * (len(columns) + 2) + "|"
+    rows = [corner_row(spec, corner, columns) for corner in corners]
+    return "\n".join([heading, rule] + rows) + "\n"
+
+
+def spec_table(spec):
     path = os.path.join(spec, "table.md")
     if not os.path.isfile(path):
         sys.exit(f"crossed_record: {path} does not exist")
@@ -66,20 +92,27 @@ def main(output, root, corners):
         table = handle.read().strip()
     if table.count("\n") < 2:
         sys.exit(f"crossed_record: {path} holds no row")
+    return table
 
-    heading = "| Corner | Netlist | " + " | ".join(column[2] for column in COLUMNS) + " |"
-    rule = "|---" * (len(COLUMNS) + 2) + "|"
-    rows = [corner_row(spec, corner) for corner in corners]
+
+def main(output, root, pair_root, corners):
+    spec = os.path.join(root, "spec")
+    pair_spec = os.path.join(pair_root, "spec")
+    table = spec_table(spec)
+    pair_table = spec_table(pair_spec)
+
     with open(output, "w") as handle:
         handle.write(HEADER)
         handle.write("\n" + textwrap.fill(DESIGN, 92) + "\n")
-        handle.write("\n## 1. Figures at Each Corner\n\n" + textwrap.fill(PER_CORNER, 92) + "\n\n")
-        handle.write("\n".join([heading, rule] + rows) + "\n")
-        handle.write("\n## 2. Specification Rows\n\n" + textwrap.fill(ROWS, 92) + "\n\n")
-        handle.write(table + "\n")
+        handle.write("\n## 1. Mixer at Each Corner\n\n" + textwrap.fill(PER_CORNER, 92) + "\n\n")
+        handle.write(corner_table(spec, corners, COLUMNS))
+        handle.write("\n## 2. I/Q Pair at Each Corner\n\n" + textwrap.fill(PAIR, 92) + "\n\n")
+        handle.write(corner_table(pair_spec, corners, PAIR_COLUMNS))
+        handle.write("\n## 3. Specification Rows\n\n" + textwrap.fill(ROWS, 92) + "\n\n")
+        handle.write(table + "\n\n" + PAIR_ROWS + "\n\n" + pair_table + "\n")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        sys.exit("usage: crossed_record.py OUTPUT SIM_FOLDER CORNER,CORNER...")
-    main(sys.argv[1], sys.argv[2], [name for name in sys.argv[3].split(",") if name])
+    if len(sys.argv) != 5:
+        sys.exit("usage: crossed_record.py OUTPUT MIXER_FOLDER PAIR_FOLDER CORNER,CORNER...")
+    main(sys.argv[1], sys.argv[2], sys.argv[3], [name for name in sys.argv[4].split(",") if name])

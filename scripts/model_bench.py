@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# model_bench.py    Model against the transistors, and the model's two-tone
+# model_bench.py    Model fits, gain against transistors, two-tone
 # ----------------------------------------------------------------------------
 import collections
 import os
@@ -19,7 +19,7 @@ LOADS = "cifp ifp 0 1p\ncifn ifn 0 1p\n"
 MODEL = "nmix rfp rfn lop lon ifp ifn 0 mixer_fit\n"
 CORE = "xdut rfp rfn lop lon ifp ifn en ibias cm cm vdd 0 vss_rf mixer_core\n"
 CONV_SAVE = "v(ifp) v(ifn) v(rfp) v(rfn)"
-MODES = ("model", "model_twotone", "model_running", "model_lo")
+MODES = ("model", "model_running", "model_lo")
 
 # conversion runs: RF frequency and the window, half an IF period after 20 ns
 Conversion = collections.namedtuple("Conversion", "rf_hz start stop")
@@ -99,11 +99,19 @@ def fit_beside(folder, header, netlist, *runs):
     return model_fit.model_card(parameters)
 
 
-def gain_match(folder, header, netlist):
+def model_figures(folder, header, netlist):
+    """One fit at the corner: the gain against the extracted core, then the
+    model's two-tone."""
     card = fit_beside(folder, header, netlist, lambda: model_fit.simulate(
         folder, "conv_transistor", transistor_conv_deck(header, netlist, TEST_IF)))
-    model_fit.simulate(folder, "conv_model", model_conv_deck(card, TEST_IF))
-    return gain_figures(folder)
+    print("note: output levels are dBV of the differential peak amplitude")
+    model_fit.together(
+        lambda: model_fit.simulate(folder, "conv_model", model_conv_deck(card, TEST_IF)),
+        lambda: model_fit.simulate(folder, "model_twotone", model_twotone_deck(card)))
+    figures = gain_figures(folder)
+    low, high = (twotone.read_level(folder, "model_twotone", name) for name in twotone.LEVELS)
+    figures.update(twotone.twotone_figures(low, high))
+    return figures
 
 
 def lo_amplitudes(folder, header, netlist):
@@ -145,20 +153,12 @@ def running_lengths(folder, header, netlist):
     return figures
 
 
-def model_twotone(folder, header, netlist):
-    card = fit_beside(folder, header, netlist)
-    print("note: output levels are dBV of the differential peak amplitude")
-    model_fit.simulate(folder, "model_twotone", model_twotone_deck(card))
-    low, high = (twotone.read_level(folder, "model_twotone", name) for name in twotone.LEVELS)
-    return twotone.twotone_figures(low, high)
-
-
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:
         raise mixmeas.MeasurementError(f"usage: model_bench.py {'|'.join(MODES)}")
     folder, header, netlist = model_fit.environment()
-    bench = {"model": gain_match, "model_twotone": model_twotone,
-             "model_running": running_lengths, "model_lo": lo_amplitudes}[sys.argv[1]]
+    bench = {"model": model_figures, "model_running": running_lengths,
+             "model_lo": lo_amplitudes}[sys.argv[1]]
     for name, value in bench(folder, header, netlist).items():
         print(f"{name} = {value:.4f}")
 

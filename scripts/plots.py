@@ -17,9 +17,10 @@ from review_record import figures
 
 RUNS = "build/review/corners/spec"
 LO_RUNS = "build/review/lo/spec"
-# label: run folder, bench (also the prefix of its tables) and the log it prints to
-TWOTONE_RUNS = {"transistors, extracted": ("build/twotone/transistor/spec", "twotone", "post.log"),
-                "model": ("build/twotone/model/spec", "model_twotone", "command.log")}
+# label: run folder, bench, prefix of its two-tone tables and the log it prints to
+TWOTONE_RUNS = {"transistors, extracted": ("build/twotone/transistor/spec", "twotone", "twotone",
+                                           "post.log"),
+                "model": ("build/twotone/model/spec", "model", "model_twotone", "command.log")}
 OUT = "doc/plots"
 CORNERS = ["tt", "ss_cold", "sf_cold", "ff_hot", "ff_hot_low"]
 
@@ -122,8 +123,8 @@ def lo_plot():
 
 def twotone_plot():
     figure, (spectrum_axis, intercept_axis) = plt.subplots(2, 1, figsize=(6, 6))
-    for label, (runs, bench, log) in TWOTONE_RUNS.items():
-        path = run_file(bench, "tt", f"{bench}_low.txt", runs, "make twotone")
+    for label, (runs, bench, prefix, log) in TWOTONE_RUNS.items():
+        path = run_file(bench, "tt", f"{prefix}_low.txt", runs, "make twotone")
         time, (rfp, rfn, ifp, ifn) = mixmeas.read_wrdata(path, 4)
         frequency, amplitude = twotone.spectrum(time, ifp - ifn, *twotone.WINDOW)
         keep = frequency <= 10e6

@@ -8,7 +8,7 @@ import textwrap
 
 from review_record import CORNER_ORDER, figures
 
-BENCHES = {"extracted": "twotone", "model": "model_twotone"}
+BENCHES = {"extracted": "twotone", "model": "model"}
 LO_BENCH = "model_lo"
 LO_AMPLITUDES_MV = (240, 300, 360)
 
@@ -87,7 +87,8 @@ COMPARE = ("The model must follow the transistors within 2 dB in IIP3. The last 
            "the two IIP3 figures side by side at each corner that both ran.")
 
 MODEL = ("The model rows run the Verilog-A model with the parameters that its fits took from "
-         "the extracted core at the same corner, in the bench model_twotone.")
+         "the extracted core at the same corner, in the bench model, which fits the model once "
+         "and runs both the gain comparison and the two-tone on it.")
 
 
 def source_sentence(kinds):
@@ -113,20 +114,25 @@ def corners_of(bench_dir):
 LO_TEXT = ("The model's fits are taken with the LO at its specified 300 mV, where the running "
            "runs fix the product of the core's share past node S and the steering. How the "
            "model splits that product shows only away from 300 mV, so the bench model_lo runs "
-           "the conversion transient of the extracted core and of the model at LO amplitudes "
-           "of 240, 300 and 360 mV with the fits of 300 mV, at the corners below. A corner "
-           "that failed is recorded with the last line of its log.")
+           "the 2 MHz conversion transient of the extracted core and of the model at LO "
+           "amplitudes of 240, 300 and 360 mV with the fits of 300 mV, at every locked corner. "
+           "A corner that failed is recorded with the last line of its log.")
+
+GAIN_TEXT = ("The model gain row compares model and extracted core at a 10 MHz test IF in the "
+             "bench model. The table sets that difference beside the one at the 2 MHz IF and "
+             "300 mV of the bench model_lo, at each corner where both ran.")
 
 
 def lo_rows(root):
-    """Gain of transistors and model at each LO amplitude, a row each."""
+    """Gain of transistors and model at each LO amplitude, a row each, and
+    the 300 mV difference of each corner that printed it."""
     bench_dir = os.path.join(root, "spec", LO_BENCH)
     rows = ["| Corner | LO (mV) | Transistors (dB) | Model (dB) | Model less transistors (dB) |",
             "|---|---|---|---|---|"]
-    measured = 0
+    at_2mhz = {}
     for corner in corners_of(bench_dir):
         folder = os.path.join(bench_dir, corner)
-        if corner not in ("tt", "sf_cold") and not os.path.isdir(folder):
+        if corner not in CORNER_ORDER and not os.path.isdir(folder):
             continue
         found = figures(folder) if os.path.isdir(folder) else {}
         for amplitude in LO_AMPLITUDES_MV:
@@ -136,11 +142,27 @@ def lo_rows(root):
                 reason = failure(folder) if not found else f"printed no gain at {amplitude} mV"
                 rows.append(f"| {corner} | {amplitude} | failed: {reason.replace('|', '/')} | | |")
                 continue
-            measured += 1
+            if amplitude == 300:
+                at_2mhz[corner] = model - transistor
             rows.append(f"| {corner} | {amplitude} | {transistor:.2f} | {model:.2f} | "
                         f"{model - transistor:+.2f} |")
-    if not measured:
-        sys.exit(f"twotone_record: no corner in {bench_dir} printed its gains")
+    if not at_2mhz:
+        sys.exit(f"twotone_record: no corner in {bench_dir} printed its gains at 300 mV")
+    return rows, at_2mhz
+
+
+def gain_rows(model_root, at_2mhz):
+    """Model less transistors at 2 MHz (model_lo) and 10 MHz (model)."""
+    rows = ["| Corner | 2 MHz, model_lo (dB) | 10 MHz, model (dB) |", "|---|---|---|"]
+    for corner in at_2mhz:
+        folder = os.path.join(model_root, "spec", BENCHES["model"], corner)
+        found = figures(folder)
+        if "cg_model_db" in found and "cg_transistor_db" in found:
+            at_10mhz = f"{found['cg_model_db'] - found['cg_transistor_db']:+.3f}"
+        else:
+            reason = failure(folder) if not found else "printed no gain"
+            at_10mhz = "failed: " + reason.replace("|", "/")
+        rows.append(f"| {corner} | {at_2mhz[corner]:+.3f} | {at_10mhz} |")
     return rows
 
 
@@ -172,7 +194,8 @@ def main(output, transistor_root, model_root, lo_root):
             comparison.append(f"| {corner} | {transistor:.2f} | {model:.2f} | "
                               f"{model - transistor:+.2f} | "
                               f"{'yes' if abs(model - transistor) <= 2 else 'no'} |")
-    lo = lo_rows(lo_root)
+    lo, at_2mhz = lo_rows(lo_root)
+    gains = gain_rows(model_root, at_2mhz)
     with open(output, "w") as handle:
         handle.write(TITLE)
         for paragraph in (source_sentence(kinds) + " " + MODEL + " " + DESIGN, TABLE):
@@ -184,6 +207,8 @@ def main(output, transistor_root, model_root, lo_root):
         handle.write("\n## 2. Gain Away from the Fitted LO Amplitude\n\n")
         handle.write(textwrap.fill(LO_TEXT, 92) + "\n\n")
         handle.write("\n".join(lo) + "\n")
+        handle.write("\n" + textwrap.fill(GAIN_TEXT, 92) + "\n\n")
+        handle.write("\n".join(gains) + "\n")
 
 
 if __name__ == "__main__":

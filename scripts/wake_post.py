@@ -39,9 +39,14 @@ def off_peak(time, cm):
     return float(np.max(cm[time >= EN_FALL]))
 
 
+def final_level(time, signal):
+    """Mean over the final window, which ends as EN falls."""
+    return mixmeas.time_mean(*mixmeas.select(time, *FINAL, signal))
+
+
 def settle_time(time, signal, band):
     """Time from EN to the last exit from the band around the final mean."""
-    final = mixmeas.time_mean(*mixmeas.select(time, *FINAL, signal))
+    final = final_level(time, signal)
     after = time >= EN_RISE
     return mixmeas.last_exit(time[after], signal[after], final, band(final)) - EN_RISE
 
@@ -72,6 +77,7 @@ def wake_figures(time, ifp, ifn, i_gm, cm_out):
         "cm_peak_v": peak,
         "cm_dip_v": dip,
         "cm_off_peak_v": off,
+        "cm_final_v": final_level(time, cm),
     }
 
 
@@ -86,13 +92,16 @@ def pair_figures(time, ifip, ifin, ifqp, ifqn, i_gm):
         cm = (positive + negative) / 2
         peak, dip = excursion(time, cm)
         figures.update({f"t_cm_{path}_us": settle_time(time, cm, lambda final: CM_BAND) * 1e6,
-                        f"cm_peak_{path}_v": peak, f"cm_dip_{path}_v": dip})
+                        f"cm_peak_{path}_v": peak, f"cm_dip_{path}_v": dip,
+                        f"cm_final_{path}_v": final_level(time, cm)})
     figures["t_gm_us"] = settle_time(time, i_gm, lambda final: GM_BAND * abs(final)) * 1e6
     figures["t_wake_us"] = max(figures["t_cm_i_us"], figures["t_cm_q_us"], figures["t_gm_us"])
     figures["cm_peak_v"] = max(figures["cm_peak_i_v"], figures["cm_peak_q_v"])
     figures["cm_dip_v"] = min(figures["cm_dip_i_v"], figures["cm_dip_q_v"])
     figures.update({"cm_off_peak_i_v": off["i"], "cm_off_peak_q_v": off["q"],
                     "cm_off_peak_v": max(off.values())})
+    figures["cm_final_low_v"] = min(figures["cm_final_i_v"], figures["cm_final_q_v"])
+    figures["cm_final_high_v"] = max(figures["cm_final_i_v"], figures["cm_final_q_v"])
     return figures
 
 

@@ -264,6 +264,7 @@ def test_pair_wake_script_fails_on_missing_file(tmp_path):
     result = run_script(tmp_path, "pair", script="wake_post.py")
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
+    assert "cm_final" not in result.stdout
 
 
 @pytest.mark.parametrize("i_kick, q_kick", [(0.69, 0.60), (0.60, 0.69)])
@@ -287,6 +288,40 @@ def test_pair_off_peak_fails_when_one_path_stays_up():
         wake_post.pair_figures(time, cm_i, cm_i, held, held, i_gm)
 
 
+def window_drift(time, cm):
+    """A ramp of 20 mV across the final window, centred on the level there."""
+    drift = np.interp(time, [1.3e-6, 1.5e-6], [-0.01, 0.01])
+    return np.where(time <= 1.5e-6, cm + drift, cm)
+
+
+def test_pair_final_common_mode_of_each_path():
+    time, cm_i, _, cm_q, _, i_gm = pair_wake(20e-9, 20e-9)
+    cm_i, cm_q = window_drift(time, cm_i), window_drift(time, cm_q)
+    result = wake_post.pair_figures(time, cm_i + 0.05, cm_i - 0.05, cm_q, cm_q, i_gm)
+    assert result["cm_final_i_v"] == pytest.approx(0.37, abs=2e-4)
+    assert result["cm_final_q_v"] == pytest.approx(0.36, abs=2e-4)
+
+
+@pytest.mark.parametrize("i_level, q_level", [(0.44, 0.31), (0.31, 0.44)])
+def test_pair_final_common_mode_keeps_the_paths_apart(i_level, q_level):
+    time, cm_i, _, cm_q, _, i_gm = pair_wake(20e-9, 20e-9)
+    cm_i = cm_i * i_level / 0.37
+    cm_q = cm_q * q_level / 0.36
+    result = wake_post.pair_figures(time, cm_i, cm_i, cm_q, cm_q, i_gm)
+    assert result["cm_final_i_v"] == pytest.approx(i_level, abs=2e-4)
+    assert result["cm_final_q_v"] == pytest.approx(q_level, abs=2e-4)
+    assert result["cm_final_low_v"] == pytest.approx(0.31, abs=2e-4)
+    assert result["cm_final_high_v"] == pytest.approx(0.44, abs=2e-4)
+
+
+def test_pair_final_common_mode_fails_without_the_window():
+    time, cm_i, _, cm_q, _, i_gm = pair_wake(20e-9, 20e-9)
+    keep = (time < 1.3e-6) | (time > 1.5e-6)
+    with pytest.raises(mixmeas.MeasurementError, match="fewer than 3 samples"):
+        wake_post.pair_figures(time[keep], cm_i[keep], cm_i[keep], cm_q[keep], cm_q[keep],
+                               i_gm[keep])
+
+
 def test_pair_wake_script_prints_each_path(tmp_path):
     time, *signals = pair_wake(20e-9, 20e-9, i_kick=0.48, q_kick=0.52)
     columns = []
@@ -295,8 +330,21 @@ def test_pair_wake_script_prints_each_path(tmp_path):
     np.savetxt(tmp_path / "wake_iq_tran.txt", np.column_stack(columns))
     result = run_script(tmp_path, "pair", script="wake_post.py")
     assert result.returncode == 0, result.stderr
-    for line in ("cm_off_peak_i_v = 0.4800", "cm_off_peak_q_v = 0.5200", "cm_off_peak_v = 0.5200"):
+    for line in ("cm_off_peak_i_v = 0.4800", "cm_off_peak_q_v = 0.5200", "cm_off_peak_v = 0.5200",
+                 "cm_final_i_v = 0.3700", "cm_final_q_v = 0.3600",
+                 "cm_final_low_v = 0.3600", "cm_final_high_v = 0.3700"):
         assert line in result.stdout
+
+
+def test_pair_wake_script_fails_on_missing_columns(tmp_path):
+    time, *signals = pair_wake(20e-9, 20e-9)
+    columns = []
+    for signal in signals[:4]:
+        columns += [time, signal]
+    np.savetxt(tmp_path / "wake_iq_tran.txt", np.column_stack(columns))
+    result = run_script(tmp_path, "pair", script="wake_post.py")
+    assert result.returncode == 1
+    assert "cm_final" not in result.stdout
 
 
 def test_pair_wake_script_fails_on_garbled_file(tmp_path):
@@ -305,3 +353,4 @@ def test_pair_wake_script_fails_on_garbled_file(tmp_path):
     result = run_script(tmp_path, "pair", script="wake_post.py")
     assert result.returncode == 1
     assert "cm_off_peak_v" not in result.stdout
+    assert "cm_final" not in result.stdout

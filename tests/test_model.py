@@ -314,7 +314,7 @@ def test_bench_with_a_schematic_netlist_fails(tmp_path):
     header.write_text("* header\n")
     environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(header),
                        SIGNOFF_NETLIST=os.path.join(CASES, "core_schematic.spice"))
-    result = subprocess.run([sys.executable, SCRIPT, "model_twotone"], env=environment,
+    result = subprocess.run([sys.executable, SCRIPT, "model"], env=environment,
                             capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode == 1
     assert "schematic instance xgm" in result.stderr

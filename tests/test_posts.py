@@ -220,6 +220,7 @@ def test_wake_script_fails_on_missing_file(tmp_path):
     result = run_script("wake_post.py", tmp_path)
     assert result.returncode != 0
     assert "t_wake_us" not in result.stdout
+    assert "cm_final_v" not in result.stdout
 
 
 def test_wake_off_peak_reads_the_kick():
@@ -255,6 +256,39 @@ def test_wake_fails_when_en_never_falls():
         wake_post.wake_figures(time, held, held, i_gm, cm_out)
 
 
+def drifting_wake(positive_offset=0.0):
+    """Common mode that ramps from 0.36 to 0.38 V over the final window, so
+    its mean there is 0.37 V and its level as EN falls is 0.38 V."""
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    drift = np.interp(time, [1.3e-6, 1.5e-6], [-0.01, 0.01])
+    cm = np.where(time <= 1.5e-6, cm + drift, cm)
+    return time, cm + positive_offset, cm - positive_offset, i_gm, cm_out
+
+
+def test_wake_final_common_mode_is_the_window_mean():
+    figures = wake_post.wake_figures(*drifting_wake())
+    assert figures["cm_final_v"] == pytest.approx(0.37, abs=2e-4)
+
+
+def test_wake_final_common_mode_is_the_mean_of_both_pins():
+    # 0.1 V of differential offset must leave the common mode at 0.37 V
+    figures = wake_post.wake_figures(*drifting_wake(positive_offset=0.05))
+    assert figures["cm_final_v"] == pytest.approx(0.37, abs=2e-4)
+
+
+def test_wake_final_common_mode_follows_the_level():
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    high = wake_post.wake_figures(time, cm * 1.2, cm * 1.2, i_gm, cm_out)
+    assert high["cm_final_v"] == pytest.approx(0.444, abs=2e-4)
+
+
+def test_wake_final_common_mode_fails_without_the_window():
+    time, cm, _, i_gm, cm_out = wake_signals(20e-9, 10e-9)
+    keep = (time < 1.3e-6) | (time > 1.5e-6)
+    with pytest.raises(wake_post.mixmeas.MeasurementError, match="fewer than 3 samples"):
+        wake_post.wake_figures(time[keep], cm[keep], cm[keep], i_gm[keep], cm_out[keep])
+
+
 def write_wrdata(path, time, *signals):
     columns = []
     for signal in signals:
@@ -269,6 +303,21 @@ def test_wake_script_prints_the_off_peak(tmp_path):
     assert "cm_off_peak_v = 0.6900" in result.stdout
 
 
+def test_wake_script_prints_the_final_common_mode(tmp_path):
+    write_wrdata(tmp_path / "wake_tran.txt", *drifting_wake())
+    result = run_script("wake_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "cm_final_v = 0.3700" in result.stdout
+
+
+def test_wake_script_fails_on_missing_columns(tmp_path):
+    time, ifp, ifn, i_gm, _ = drifting_wake()
+    write_wrdata(tmp_path / "wake_tran.txt", time, ifp, ifn, i_gm)
+    result = run_script("wake_post.py", tmp_path)
+    assert result.returncode == 1
+    assert "cm_final_v" not in result.stdout
+
+
 @pytest.mark.parametrize("end", [1.45e-6, None])
 def test_wake_script_fails_on_a_short_or_garbled_file(tmp_path, end):
     if end is None:
@@ -279,6 +328,7 @@ def test_wake_script_fails_on_a_short_or_garbled_file(tmp_path, end):
     result = run_script("wake_post.py", tmp_path)
     assert result.returncode == 1
     assert "cm_off_peak_v" not in result.stdout
+    assert "cm_final_v" not in result.stdout
 
 
 # ============================================================================

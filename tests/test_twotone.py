@@ -387,7 +387,7 @@ def make_corners(root, corners, bench="twotone", log="post.log"):
 
 
 def make_model(root, corners):
-    make_corners(root, corners, "model_twotone", "command.log")
+    make_corners(root, corners, "model", "command.log")
 
 
 LO_FIGURES = """\
@@ -462,7 +462,7 @@ def test_record_fails_when_no_corner_has_figures(tmp_path, broken):
     make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
     make_model(tmp_path / "model", {"tt": CORNER_FIGURES})
     log = "post.log" if broken == "runs" else "command.log"
-    bench = "twotone" if broken == "runs" else "model_twotone"
+    bench = "twotone" if broken == "runs" else "model"
     (tmp_path / broken / "spec" / bench / "tt" / log).write_text("product in the floor\n")
     result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model")
     assert result.returncode != 0
@@ -494,3 +494,34 @@ def test_record_fails_when_no_lo_corner_has_gains(tmp_path):
     result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model", tmp_path / "lo")
     assert result.returncode != 0
     assert not (tmp_path / "out.md").exists()
+
+
+GAIN_FIGURES = """\
+cg_transistor_db = 15.3000
+cg_model_db = 15.3700
+cg_error_db = 0.0700
+"""
+
+
+@pytest.mark.parametrize("model, difference", [("15.3700", "+0.070"), ("15.2500", "-0.050")])
+def test_record_sets_the_2mhz_and_10mhz_gain_errors_side_by_side(tmp_path, model, difference):
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
+    gains = GAIN_FIGURES.replace("cg_model_db = 15.3700", f"cg_model_db = {model}")
+    make_model(tmp_path / "model", {"tt": CORNER_FIGURES + gains,
+                                    "ss_cold": "model_bench: fit failed\n"})
+    lo = LO_FIGURES.replace("cg_model_300mv_db = 15.4000", "cg_model_300mv_db = 15.4500")
+    make_lo(tmp_path / "lo", {"tt": lo, "ss_cold": lo})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model", tmp_path / "lo")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out.md").read_text()
+    assert f"| tt | +0.050 | {difference} |" in text
+    assert "| ss_cold | +0.050 | failed: command.log: model_bench: fit failed |" in text
+
+
+def test_record_lists_a_locked_corner_without_lo_runs_as_failed(tmp_path):
+    make_corners(tmp_path / "runs", {"tt": CORNER_FIGURES})
+    make_model(tmp_path / "model", {"tt": CORNER_FIGURES})
+    make_lo(tmp_path / "lo", {"tt": LO_FIGURES})
+    result = run_record(tmp_path / "out.md", tmp_path / "runs", tmp_path / "model", tmp_path / "lo")
+    assert result.returncode == 0, result.stderr
+    assert "| ff_hot_low | 300 | failed: not run | | |" in (tmp_path / "out.md").read_text()

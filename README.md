@@ -58,8 +58,9 @@ The table gives each row of the specification at the typical corner and at its w
 corner of the five locked corners (tt, ss_cold, sf_cold, ff_hot and ff_hot_low). The
 transistor figures come from the extracted layout of mixer_core (Magic, C only), in the
 clean-clone run of `make test` (`signoff run signoff/mixer.toml`) for this revision. The
-IIP3 and model-gain rows are judged on the Verilog-A model, which the benches model and
-model_twotone fit on the extracted core at each corner in the same run. The model-gain row
+IIP3 and model-gain rows are judged on the Verilog-A model, which the bench model fits once
+on the extracted core at each corner in the same run, before it runs the gain comparison and
+the two-tone on those fits. The model-gain row
 compares model and extracted core at a 10 MHz test IF. The transistor two-tone of
 `make twotone` (doc/twotone.md) is the comparison the model must follow within 2 dB. The
 noise figure is an estimate from .noise at 32 static LO states, since ngspice has no
@@ -132,12 +133,24 @@ The mixer cell has the ports below. RF and LO are DC-coupled and biased inside t
 |--------|-----------|------------------------------------------------------------------|
 | rfp, rfn | input   | RF at 2.402 GHz, differential, biased from vgm through 5 kOhm each |
 | lop, lon | input   | LO at 2.400 GHz, 300 mV differential amplitude, biased from vlo through 5 kOhm each |
-| ifp, ifn | output  | IF at 2 MHz, common mode 0.35 V, 1 pF load per pin               |
+| ifp, ifn | output  | IF at 2 MHz, common mode 0.310 to 0.435 V, 1 pF load per pin     |
 | en     | input     | CMOS level, high enables the cell                                |
 | ibias  | input     | 20 uA into a diode to vss, kept flowing while disabled           |
 | vdd    | supply    | 1.08 to 1.32 V                                                   |
 | vss    | supply    | ground and bulk of every NMOS                                    |
 | vss_rf | supply    | sources of the transconductor only, bonded apart                 |
+
+The IF common mode is set inside the cell. vcmref is the drop of a 20 uA bias current in
+ten rppd units of the load's own size (RL), and the CMFB holds the IF pins at vcmref. The
+load current that the fold must supply is therefore ten times the bias current whatever the
+sheet resistance, and only the level moves with the sheet resistance. On the extracted
+cells it settles at 0.372 V at tt, 0.336 to 0.391 V over the locked corners and 0.310 to
+0.435 V with the crossed corners, lowest at ss_cold_bcs and highest at ff_hot_wcs. These
+are means over the last 0.2 us before EN falls, from `signoff sim signoff/mixer.toml wake`
+and `signoff sim signoff/mixer_core.toml wake_iq` at the five locked corners and the same
+benches in signoff/crossed/crossed.toml and signoff/crossed/crossed_iq.toml at the five
+crossed corners. The mixer and both paths of the pair agree within 0.01 mV at every corner
+(doc/datasheet.md, section 3).
 
 RF and LO may come from a floating source, such as a transformer secondary, or from an
 AC-coupled driver. A coupling capacitor of at most 2 pF is allowed on each RF and LO pin,
@@ -166,8 +179,8 @@ both mixers, and each path keeps its own LO pair, IF pair and bench current.
 | rfp, rfn         | input     | RF at 2.402 GHz, shared, about 2.5 kOhm and 0.74 pF per pin to the bias |
 | loip, loin       | input     | I LO at 2.400 GHz, 300 mV differential amplitude            |
 | loqp, loqn       | input     | Q LO, 90 degrees ahead of the I LO                          |
-| ifip, ifin       | output    | I path IF, 1 pF load per pin                                |
-| ifqp, ifqn       | output    | Q path IF, 1 pF load per pin                                |
+| ifip, ifin       | output    | I path IF, common mode 0.310 to 0.435 V, 1 pF load per pin  |
+| ifqp, ifqn       | output    | Q path IF, common mode 0.310 to 0.435 V, 1 pF load per pin  |
 | en               | input     | CMOS level, high enables both mixers                        |
 | ibias_i, ibias_q | input     | 20 uA each, one per mixer                                   |
 | vdd, vss, vss_rf | supply    | shared by both mixers                                       |
@@ -217,11 +230,11 @@ transistor and model two-tones at every corner and the model against the transis
 amplitudes of 240, 300 and 360 mV at tt and sf_cold, and writes doc/twotone.md, and
 `make iq` runs the iq testbench on the extracted pair at every corner, the image tone at tt
 and the short run at tt with the Q LO at 0.90 to 1.10 of the I LO's amplitude, and writes
-doc/iq.md. `make crossed` runs conv, wake, cmfb, pd and model_twotone on the extracted core
-at five corners that cross the extremes (ss_hot_low among them, where the noise is worst)
-and writes doc/crossed.md, and `make plots` draws the datasheet plots from those runs. The
-transistor two-tone, the pair's corners and the crossed corners take too long for CI, and
-each of these targets records a failed run too.
+doc/iq.md. `make crossed` runs conv, wake, cmfb, pd and model on the extracted core and
+wake_iq on the extracted pair at five corners that cross the extremes (ss_hot_low among
+them, where the noise is worst) and writes doc/crossed.md, and `make plots` draws the
+datasheet plots from those runs. The transistor two-tone, the pair's corners and the
+crossed corners take too long for CI, and each of these targets records a failed run too.
 
 ## 5. Contents
 

@@ -9,11 +9,12 @@ latitude-mix is a double-balanced active down-conversion mixer for a Bluetooth l
 receiver in IHP SG13G2 (sg13_lv devices, rppd resistors). The RF at 2.402 GHz drives a
 pseudo-differential NMOS transconductor, an NMOS quad commutates its currents with the
 2.400 GHz LO, and the currents fold through common-gate PMOS cascodes into 1.75 kOhm rppd
-loads returned to ground. The IF leaves at 2 MHz with a common mode of 0.35 V. A
-five-transistor OTA with a PMOS input pair holds that common mode through NMOS trim sinks at
-the fold nodes, and one bench current of 20 uA sets every bias, gated by EN. The fold
-sources copy a replica of the transconductor that sits on the RF pins, so the fold current
-is 1.25 times the real transconductor current at every instant, at wake-up too.
+loads returned to ground. The IF leaves at 2 MHz with a common mode of 0.31 to 0.44 V,
+which follows the sheet resistance of the loads (section 3). A five-transistor OTA with a
+PMOS input pair holds that common mode through NMOS trim sinks at the fold nodes, and one
+bench current of 20 uA sets every bias, gated by EN. The fold sources copy a replica of the
+transconductor that sits on the RF pins, so the fold current is 1.25 times the real
+transconductor current at every instant, at wake-up too.
 
 ```
             VDD                                      VDD
@@ -36,8 +37,8 @@ from the extracted layout of mixer_core (Magic, capacitance only), in the clean-
 of `make test` (`signoff run`) for this revision, unless a table names another run or the
 schematic. The transistor two-tone comes from `make twotone` on the extracted core,
 recorded in doc/twotone.md. The model figures come from the Verilog-A model in model/mixer.va, whose
-parameters the benches model and model_twotone fit on the extracted core at each corner in
-`signoff run signoff/mixer.toml`.
+parameters the bench model fits once on the extracted core at each corner in
+`signoff run signoff/mixer.toml`, before it runs the gain comparison and the two-tone.
 
 ## 2. Pins
 
@@ -47,7 +48,7 @@ The cell mixer has the pins below. RF and LO are DC-coupled and biased inside th
 |----------|-----------|------------------------------------------------------------------|
 | rfp, rfn | input     | RF at 2.402 GHz, differential, biased from vgm through 5 kOhm each |
 | lop, lon | input     | LO at 2.400 GHz, differential, biased from vlo through 5 kOhm each |
-| ifp, ifn | output    | IF at 2 MHz, common mode 0.35 V                                  |
+| ifp, ifn | output    | IF at 2 MHz, common mode 0.310 to 0.435 V (section 3)            |
 | en       | input     | CMOS level, high enables the cell, antenna diode to vdd inside   |
 | ibias    | input     | 20 uA into a diode to vss, kept flowing while disabled           |
 | vdd      | supply    | 1.08 to 1.32 V                                                   |
@@ -72,9 +73,44 @@ gain is lowest there. Five more corners that cross the extremes are run outside 
 | RF                                | 2.402 GHz, from 50 ohm per side              |
 | IF load                           | 1 pF on each pin                             |
 | Coupling capacitor on a pin       | at most 2 pF, or none                        |
+| IF common mode, set by the cell   | 0.310 to 0.435 V, settled, extracted (below) |
 
 The LO amplitude is that of the source before its 50 ohm resistors. The RF input power is
 the differential peak voltage at the pins squared over 100 ohm, so -30 dBm is 10 mV.
+
+The IF common mode is set inside the cell, and a following IF filter must accept its whole
+range. vcmref is the drop of a 20 uA bias current in ten rppd units of the load's own size
+(RL), and the CMFB holds the IF pins at vcmref. The load current that the fold must supply
+is therefore ten times the bias current whatever the sheet resistance, so the fold current
+holds, while the level itself moves with the sheet resistance.
+
+The table gives the settled IF common mode at each corner on the extracted cells, as the
+mean over the last 0.2 us before EN falls in the wake testbenches. The mixer comes from
+`signoff sim signoff/mixer.toml wake` at the locked corners and
+`signoff sim signoff/crossed/crossed.toml wake` at the crossed ones, and the pair from
+`signoff sim signoff/mixer_core.toml wake_iq` and
+`signoff sim signoff/crossed/crossed_iq.toml wake_iq` at the same corners. The mixer and
+both paths of the pair agree within 0.01 mV at every corner.
+
+| Corner       | Process | VDD (V) | Temperature (C) | Passives | IF common mode (V) |
+|--------------|---------|---------|-----------------|----------|--------------------|
+| tt           | tt      | 1.20    | 27              | typical  | 0.372              |
+| ss_cold      | ss      | 1.08    | -40             | wcs      | 0.379              |
+| sf_cold      | sf      | 1.08    | -40             | wcs      | 0.391              |
+| ff_hot       | ff      | 1.32    | 85              | bcs      | 0.355              |
+| ff_hot_low   | ff      | 1.08    | 85              | bcs      | 0.336              |
+| ss_hot_low   | ss      | 1.08    | 85              | wcs      | 0.386              |
+| ff_cold_high | ff      | 1.32    | -40             | bcs      | 0.358              |
+| fs_cold      | fs      | 1.08    | -40             | wcs      | 0.393              |
+| ss_cold_bcs  | ss      | 1.08    | -40             | bcs      | 0.310              |
+| ff_hot_wcs   | ff      | 1.32    | 85              | wcs      | 0.435              |
+
+The passives set most of the spread. Corners that differ in the passives only lie 69 mV
+apart at ss, -40 C and 1.08 V (ss_cold against ss_cold_bcs) and 80 mV apart at ff, 85 C and
+1.32 V (ff_hot_wcs against ff_hot), while the supply moves the level by 19 mV (ff_hot
+against ff_hot_low). The level is highest at ff_hot_wcs, where the pair's wake-up peak
+reaches 0.520 V, 30 mV inside the 0.55 V that the wake-up rows keep for the IF filter
+(`signoff sim signoff/crossed/crossed_iq.toml wake_iq`, extracted).
 
 ## 4. Performance
 
@@ -117,12 +153,14 @@ The table gives the transistor rows at every corner from the same run.
 The conversion gain is lowest at ff_hot_low, where the fast transistors lose
 transconductance at 85 C and the fold loses headroom at 1.08 V, with 0.30 dB to spare. The
 noise stretch row is missed at ff_hot and ff_hot_low, because the transconductor was
-narrowed to 64 um for IIP3 at the cold corners, and it is judged at the locked corners
-only (ss_hot_low, outside them, is given in doc/crossed.md). The model's IIP3 lies below
-the transistor two-tone at every corner (doc/twotone.md), within the 2 dB that it must
-follow, and the transistor IIP3 meets 0 dBm at every corner on its own. Before revision B
-the extracted core's gain lay 0.47 to 0.50 dB below that of the schematic at the four
-corners then locked (`signoff sim signoff/mixer.toml conv --schematic` against
+narrowed to 64 um for IIP3 at the cold corners, and it is judged at the locked corners only
+(ss_hot_low, outside them, is given in doc/crossed.md). The model's IIP3 lies 0.08 to 1.46
+dB below the transistor two-tone at tt, ss_cold, sf_cold and ff_hot, and 1.05 dB above it
+at ff_hot_low (6.58 against 5.53 dBm), within the 2 dB that it must follow at every corner
+(`make twotone`, model against extracted core, doc/twotone.md). The model row thus reads
+high at ff_hot_low, and the transistor IIP3 meets 0 dBm at every corner on its own. Before
+revision B the extracted core's gain lay 0.47 to 0.50 dB below that of the schematic at the
+four corners then locked (`signoff sim signoff/mixer.toml conv --schematic` against
 `make review`); that comparison was not run again.
 
 ## 5. Operating Point
@@ -180,8 +218,8 @@ LO running at 300 mV through 50 ohm per side. Those runs use the RF at 2.420 GHz
 | f_fold        | v(na) over v(sp), 2 MHz to 5 GHz, LO steered                                |
 | r_load, r_sense, c_out | differential output impedance to 1 GHz and the common-mode resistance |
 
-The fitted values are given below for each corner, from the bench model_twotone in the
-runs of `make twotone` for this revision, which print the same fits as `signoff run`.
+The fitted values are given below for each corner, from the bench model in the runs of
+`make twotone` for this revision, which print the same fits as `signoff run`.
 
 | Parameter          | tt     | ss_cold | sf_cold | ff_hot | ff_hot_low |
 |--------------------|--------|---------|---------|--------|------------|
@@ -221,9 +259,9 @@ extracted core at every corner. Both run at a 10 MHz test IF (RF at 2.410 GHz), 
 read as the conv bench does, over half an IF period after 20 ns, so the transistor run is a
 fifth of the 2 MHz one. The 10 MHz comparison reads 0.006 to 0.012 dB more error than the
 2 MHz one with the same fits at the five corners (design notes, section 16), and the 2 MHz
-comparison at LO amplitudes of 240, 300 and 360 mV stays in `make twotone`. The two-tone runs in the bench
-model_twotone with the tones of the transistor two-tone (-30 and -25 dBm per tone at the
-pins).
+comparison at LO amplitudes of 240, 300 and 360 mV is recorded at every locked corner by
+`make twotone`. The same bench then runs the two-tone on the same fits, with the tones of
+the transistor two-tone (-30 and -25 dBm per tone at the pins).
 
 Note that the two running runs compose exactly into the small-signal conversion gain. The
 gain row therefore checks how the model composes and implements them, not how it splits
@@ -322,8 +360,8 @@ The pair has the pins below.
 | rfp, rfn         | input     | RF at 2.402 GHz, shared, biased from both vgm lines through 5 kOhm each |
 | loip, loin       | input     | I LO at 2.400 GHz, 300 mV differential amplitude                     |
 | loqp, loqn       | input     | Q LO, 90 degrees ahead of the I LO, 300 mV                           |
-| ifip, ifin       | output    | I path IF at 2 MHz, common mode 0.35 V                               |
-| ifqp, ifqn       | output    | Q path IF at 2 MHz, common mode 0.35 V                               |
+| ifip, ifin       | output    | I path IF at 2 MHz, common mode 0.310 to 0.435 V (section 3)         |
+| ifqp, ifqn       | output    | Q path IF at 2 MHz, common mode 0.310 to 0.435 V (section 3)         |
 | en               | input     | CMOS level, high enables both mixers                                 |
 | ibias_i, ibias_q | input     | 20 uA each into its mixer's reference diode                          |
 | vdd, vss, vss_rf | supply    | shared, as for one mixer                                             |
