@@ -6,7 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: setup sim test pytest antenna antenna-fault signoff layout model review twotone twotone-transistor twotone-model iq crossed plots clean
+.PHONY: setup sim test pytest antenna antenna-fault signoff layout model review twotone twotone-transistor twotone-model iq crossed noise-budget plots clean
 
 # Python packages in a local environment, so HOME is never needed
 setup: $(VENV)/.done
@@ -130,6 +130,18 @@ crossed: setup layout model
 		--out $(CROSSED)/pair; test $$? -ne 2
 	$(PYTHON) scripts/crossed_record.py doc/crossed.md $(CROSSED)/extracted $(CROSSED)/pair \
 		$(CROSSED_CORNERS)
+
+# figures the noise step is budgeted from, on the schematic: fold headroom,
+# output noise by block over the LO period beside conv's own mean, and the
+# power-down current by device; the crossed file holds ss_hot_low and
+# includes the locked corners
+BUDGET := build/budget
+noise-budget: setup model
+	signoff sim signoff/crossed/crossed.toml dcop --corner tt,ss_cold,ss_hot_low,ff_hot_low \
+		--schematic -j 3 --out $(BUDGET)/dcop
+	signoff sim signoff/crossed/crossed.toml noise_period conv --corner ff_hot_low,ss_hot_low \
+		--schematic -j 3 --out $(BUDGET)/noise
+	signoff sim signoff/mixer.toml pd pd_parts --corner ff_hot --schematic -j 2 --out $(BUDGET)/pd
 
 plots: setup
 	$(PYTHON) scripts/plots.py

@@ -34,5 +34,17 @@ let v_cm_ctl = v(xdut.cm)
 let i_vdd_ma = -1e3 * i(vdd)
 print i_gm_ua i_fold_ua i_cascode_ua i_trim_ua ota_tail_ua gm_ms
 print v_sp v_na v_if_cm v_vgm v_vlo v_vbc v_vcmref v_cm_ctl i_vdd_ma
+
+* fold headroom
+* PSP gives a PMOS its Vsd, Vsg and |Vth| as positive vds, vgs and vth; vth
+* holds the body and drain bias of the operating point
+let vsd_mf = @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[vds]
+let vsg_mf = @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[vgs]
+let vth_mf = @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[vth]
+let veff_mf = vsg_mf - vth_mf
+let vdss_mf = @n.xdut.xcore.xfold.xmf1.nsg13_lv_pmos[vdss]
+let fold_margin = vsd_mf - veff_mf - 0.1
+let vds_m1 = @n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[vds]
+print vsd_mf vsg_mf vth_mf veff_mf vdss_mf fold_margin vds_m1
 .endc
 .end

@@ -25,6 +25,7 @@ GROUPS = [
 DEVICE = re.compile(r"^onoise_(\S+?)\s*=\s*(\S+)$")
 SUFFIX = re.compile(r"_(flicker|ibd|ibs|idid|ididedge|igd|igig|igs|rbulk|rdrain|rgate|"
                     r"rjund|rjuns|rsource|rwell|thermal|1overf)$")
+FLICKER = re.compile(r"^onoise_(\S+?)_(?:flicker|1overf)\s*=\s*(\S+)$")
 
 
 def device_totals(path):
@@ -37,15 +38,42 @@ def device_totals(path):
         for line in handle:
             line = line.strip()
             if line.startswith("onoise_spectrum"):
-                total = float(line.split("=")[1])
+                total = number(path, line.split("=")[-1])
                 continue
             match = DEVICE.match(line)
             if not match or SUFFIX.search(match.group(1)):
                 continue
-            totals[match.group(1)] = float(match.group(2))
+            totals[match.group(1)] = number(path, match.group(2))
     if total is None or not totals:
         raise mixmeas.MeasurementError(f"{path}: no noise figures")
+    if not total > 0:
+        raise mixmeas.MeasurementError(f"{path}: total noise {total} is not positive")
     return total, totals
+
+
+def device_flicker(path):
+    """Flicker part of each device's output noise density. PSP lists its
+    flicker generator twice, so the lines of one device add in power."""
+    if not os.path.isfile(path):
+        raise mixmeas.MeasurementError(f"{path}: no such file")
+    powers = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FLICKER.match(line.strip())
+            if match:
+                value = number(path, match.group(2))
+                powers[match.group(1)] = powers.get(match.group(1), 0.0) + value ** 2
+    return {device: math.sqrt(power) for device, power in powers.items()}
+
+
+def number(path, text):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise mixmeas.MeasurementError(f"{path}: {error}") from error
+    if not math.isfinite(value):
+        raise mixmeas.MeasurementError(f"{path}: {text.strip()} is not a number")
+    return value
 
 
 def group_totals(totals):
@@ -55,6 +83,18 @@ def group_totals(totals):
         name = next((name for name, pattern in GROUPS if re.search(pattern, device)), "other")
         powers[name] += density ** 2
     return {name: math.sqrt(power) for name, power in powers.items()}
+
+
+def checked_groups(path):
+    """Total, device and block densities of one noise run, refused where
+    the blocks do not add up to the total within 5 %."""
+    total, totals = device_totals(path)
+    grouped = group_totals(totals)
+    summed = math.sqrt(sum(value ** 2 for value in grouped.values()))
+    if abs(summed - total) > 0.05 * total:
+        raise mixmeas.MeasurementError(
+            f"{path}: device noise sums to {summed:.3e}, total is {total:.3e}")
+    return total, totals, grouped
 
 
 def short_name(device):
@@ -68,12 +108,7 @@ def short_name(device):
 def main():
     folder = mixmeas.run_dir()
     for state in ("steered", "balanced"):
-        total, totals = device_totals(os.path.join(folder, f"noise_{state}.txt"))
-        grouped = group_totals(totals)
-        summed = math.sqrt(sum(value ** 2 for value in grouped.values()))
-        if abs(summed - total) > 0.05 * total:
-            raise mixmeas.MeasurementError(
-                f"{state}: device noise sums to {summed:.3e}, total is {total:.3e}")
+        total, totals, grouped = checked_groups(os.path.join(folder, f"noise_{state}.txt"))
         print(f"out_{state}_nv = {total * 1e9:.4g}")
         for name, value in grouped.items():
             print(f"out_{state}_{name}_nv = {value * 1e9:.4g}")
