@@ -607,3 +607,107 @@ named.
      - 12.30 dB at ff_hot_low, 0.30 dB above the row (``signoff run``, extracted). In
        ``make iq`` the Q LO 5 % low costs the Q path 0.16 dB at tt, so the 4 % less LO at
        the gates that V5 estimates would cost about 0.13 dB, near half of that margin.
+
+8. Review of Revision B and the Revision C Plan
+===============================================
+
+Revision B was run again as CI runs it, from clean clones held to two cores beside the
+commit before it, with held-out cases on the extracted cells, and its records were read
+against the datasheet (S1 to S3, U1). A reading of the revision C plan (architecture section
+12) against the whole design gave N1 to N5. S1 to S3, U1 and N5 are fixed in this revision.
+N1 to N4 bind the noise step that follows, and the table gives what this revision measured
+toward each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The datasheet said that the model's IIP3 lies below the transistor two-tone at
+       every corner. At ff_hot_low the model reads 6.58 dBm and the transistors 5.53 dBm.
+     - minor
+     - The datasheet's sentence follows doc/twotone.md, and says that the model reads
+       high at ff_hot_low.
+     - ``make twotone`` (doc/twotone.md): the model less the transistor IIP3 is -0.98,
+       -1.46, -0.44, -0.08 and +1.05 dB at tt, ss_cold, sf_cold, ff_hot and ff_hot_low
+       (extracted core and model).
+   * - S2
+     - The IF common mode was given as 0.35 V only, while the extracted pair settles at
+       0.310 V at ss_cold_bcs and 0.435 V at ff_hot_wcs, because vcmref follows the rppd
+       spread to hold the load current.
+     - minor
+     - The wake testbenches print the settled IF common mode (cm_final_v, and per path for
+       the pair). README and datasheet give its range over the locked and crossed corners
+       and why it follows the sheet resistance. ``make crossed`` also runs wake_iq on the
+       extracted pair at the crossed corners (signoff/crossed/crossed_iq.toml).
+     - ``signoff sim`` of wake and wake_iq at the locked corners and ``make crossed``
+       (doc/crossed.md): 0.336 to 0.391 V at the locked corners, 0.310 to 0.435 V with the
+       crossed ones, extracted; tests/test_posts.py and tests/test_iq.py read known levels
+       and pick the path in both orders.
+   * - S3
+     - The model gain row compares at 10 MHz, and the 2 MHz comparison at 300 mV was
+       recorded at tt and sf_cold only.
+     - minor
+     - ``make twotone`` runs model_lo at the five locked corners, and doc/twotone.md sets
+       the 2 MHz difference at 300 mV beside the 10 MHz one of the bench model.
+     - ``make twotone``: model less transistors +0.051 to +0.071 dB at 2 MHz and +0.060
+       to +0.078 dB at 10 MHz over the five corners (extracted core, model);
+       tests/test_twotone.py.
+   * - U1
+     - Revision B's CI took 81.3 % of the CPU minutes of the commit before it, run side by
+       side held to two cores, where 80 % was asked.
+     - minor
+     - The model as one bench (N5). The budget of this revision is 90 % of 02da96b, run
+       side by side in the same way.
+     - @U1@
+   * - N5
+     - Merging the model benches breaks the locked iip3 row, which read
+       model_twotone.iip3_dbm.
+     - major
+     - The lock's iip3 row reads model.iip3_dbm, limit unchanged, and the project's copy
+       follows it. The bench model fits once, then runs the gain comparison and the
+       two-tone. iip3_ss_cold, both slope rows, fault_circuit_model, ``make twotone`` and
+       ``make crossed`` read the one bench.
+     - ``signoff run`` (lock check and every model row); the new bench against model and
+       model_twotone of 02da96b side by side at tt and ss_cold: all 56 figures equal,
+       272.5 and 275.4 CPU seconds against 459.8 and 469.1 (design notes, section 17);
+       fault_circuit_model still reads -4.85 dBm at ss_cold.
+   * - N1
+     - The fold sources may have no headroom for a higher overdrive at 1.08 V.
+     - critical
+     - For the noise step. The overdrive term counts only where the dcop bench of the
+       resized fold meets Vsd(MF) at least Veff(MF) + 0.1 V at ss_cold, ss_hot_low and
+       ff_hot_low.
+     - ``make noise-budget`` (dcop, schematic): the rule is missed already on today's
+       fold, by 29 mV at ss_cold, 82 mV at ss_hot_low and 86 mV at ff_hot_low (Veff(MF)
+       0.276, 0.342 and 0.344 V), so the overdrive term counts nothing.
+   * - N2
+     - The noise budget used the steered split, while conv averages 32 static LO states.
+     - major
+     - For the noise step. The budget is stated from the period-averaged split at
+       ff_hot_low and ss_hot_low with the LO-pin loss counted and 0.3 nV/rtHz of margin.
+     - ``make noise-budget`` (noise_period, schematic): fold sources 46.0 and 44.9 %,
+       transconductor 32.0 and 34.0 %, quad 16.6 and 16.5 % of the output noise power at
+       ff_hot_low and ss_hot_low; flicker 29 % of the fold's share; totals equal conv's
+       mean to one part in a million; tests/test_noise_period.py.
+   * - N3
+     - The gain at ff_hot_low has no source beyond today's, and a scaled quad loses about
+       0.21 dB to its LO pins.
+     - major
+     - For the noise step. The gain at ff_hot_low is held no lower than 12.30 dB, and the
+       power-down current is budgeted by device.
+     - ``make noise-budget`` (pd_parts, schematic, ff_hot): 0.555 uA, of which the bias
+       block draws 59 %, the CMFB 25 % and the fold 16 %; the devices that scale with the
+       signal path draw 90.7 nA; tests/test_pd_parts.py.
+   * - N4
+     - Every extracted bench slows with the finger count, so the step's CPU ledger does not
+       close without room made elsewhere.
+     - major
+     - For the noise step. The model merge and wider DC fingers make room, and the step's
+       budget is a ratio to 02da96b run side by side.
+     - @N4@

@@ -225,9 +225,11 @@ and mixer_iq after the layout is built (`make antenna`, scripts/antenna_check.py
 kit's Python in `$PYTHON_EXE`), and `make antenna-fault` checks that the deck reports en once
 its protection diode is taken out of a copy of the project.
 `.ci/run` installs the system packages and then calls `make test`. `make review` repeats the
-runs behind the design review and writes doc/review_runs.md, `make twotone` runs the
-transistor and model two-tones at every corner and the model against the transistors at LO
-amplitudes of 240, 300 and 360 mV at tt and sf_cold, and writes doc/twotone.md, and
+runs behind the design review and writes doc/review_runs.md, `make -j2 twotone` runs the
+transistor two-tone and the bench model at every corner and the model against the
+transistors at LO amplitudes of 240, 300 and 360 mV at every corner, and writes
+doc/twotone.md, `make noise-budget` runs the schematic figures that the noise step is
+budgeted from (doc/design_notes.md, section 17), and
 `make iq` runs the iq testbench on the extracted pair at every corner, the image tone at tt
 and the short run at tt with the Q LO at 0.90 to 1.10 of the I LO's amplitude, and writes
 doc/iq.md. `make crossed` runs conv, wake, cmfb, pd and model on the extracted core and
@@ -241,7 +243,7 @@ crossed corners take too long for CI, and each of these targets records a failed
 | Folder    | Contents                                                          |
 |-----------|-------------------------------------------------------------------|
 | circuits/ | hand-written SPICE, one block a file                              |
-| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, dcop, lo_sweep, node_probe, offset_windows, and the pair's iq, iq_short, iq_image, iq_period, wake_iq, pd_iq |
+| benches/  | ngspice testbenches: conv, wake, cmfb, pd, offset, twotone, steer, noise_parts, noise_period, pd_parts, dcop, lo_sweep, node_probe, offset_windows, and the pair's iq, iq_short, iq_image, iq_period, wake_iq, pd_iq |
 | model/    | Verilog-A model of the mixer                                      |
 | scripts/  | measurement code in Python (sine fit, noise average, settling time, two-tone intercept, the pair's signed image rejection), the model fits and the model benches |
 | layout/   | Magic Tcl, one script a cell, and the shared drawing steps         |

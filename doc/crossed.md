@@ -4,29 +4,45 @@
 These runs put the short benches through corners that the specification's ranges allow but
 the locked corners do not cross: slow transistors hot at low supply, fast transistors cold
 at high supply, the fs skew, and passives at the opposite extreme to the transistors.
-signoff/crossed/crossed.toml defines them, and `make crossed` runs conv, wake, cmfb, pd and
-model_twotone once on the extracted core, outside CI, the last with the model fitted at each
-crossed corner.
+signoff/crossed/crossed.toml defines them for the mixer, and `make crossed` runs conv, wake,
+cmfb, pd and model once on the extracted core, outside CI, the last with the model fitted at
+each crossed corner. signoff/crossed/crossed_iq.toml gives the same corners to the I/Q pair,
+and the same target runs wake_iq on the extracted pair.
 
-## 1. Figures at Each Corner
+## 1. Mixer at Each Corner
 
-The table gives the figures of each crossed corner, on the netlist that each row names. A
-corner that failed is recorded with the last line of its log. The noise stretch row (9
-nV/rtHz) is judged at the locked corners only, so the noise of the crossed corners is given
-here beside it and gates nothing.
+The table gives the figures of the mixer at each crossed corner, on the netlist that each
+row names. A corner that failed is recorded with the last line of its log. The noise stretch
+row (9 nV/rtHz) is judged at the locked corners only, so the noise of the crossed corners is
+given here beside it and gates nothing. The settled IF common mode is the mean over the last
+0.2 us before EN falls.
 
-| Corner | Netlist | Gain (dB) | Noise (nV/rtHz) | Power (mW) | Wake-up (us) | Wake peak (V) | Peak after EN falls (V) | Phase margin (deg) | Power-down (uA) | IIP3, model (dBm) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low | extracted | 13.32 | 11.31 | 2.93 | 0.348 | 0.415 | 0.407 | 89.1 | 0.041 | 6.70 |
-| ff_cold_high | extracted | 17.32 | 6.41 | 4.19 | 0.243 | 0.419 | 0.382 | 75.9 | 0.071 | 1.89 |
-| fs_cold | extracted | 18.04 | 6.69 | 3.04 | 0.274 | 0.444 | 0.420 | 76.4 | 0.008 | 2.53 |
-| ss_cold_bcs | extracted | 15.91 | 6.97 | 2.90 | 0.352 | 0.334 | 0.336 | 86.5 | 0.004 | 1.57 |
-| ff_hot_wcs | extracted | 14.77 | 10.60 | 4.17 | 0.262 | 0.509 | 0.453 | 76.5 | 0.551 | 6.63 |
+| Corner | Netlist | Gain (dB) | Noise (nV/rtHz) | Power (mW) | Wake-up (us) | Wake peak (V) | Peak after EN falls (V) | Settled common mode (V) | Phase margin (deg) | Power-down (uA) | IIP3, model (dBm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low | extracted | 13.32 | 11.31 | 2.93 | 0.348 | 0.415 | 0.407 | 0.386 | 89.1 | 0.041 | 6.70 |
+| ff_cold_high | extracted | 17.32 | 6.41 | 4.19 | 0.243 | 0.419 | 0.382 | 0.358 | 75.9 | 0.071 | 1.89 |
+| fs_cold | extracted | 18.04 | 6.69 | 3.04 | 0.274 | 0.444 | 0.420 | 0.393 | 76.4 | 0.008 | 2.53 |
+| ss_cold_bcs | extracted | 15.91 | 6.97 | 2.90 | 0.352 | 0.334 | 0.336 | 0.310 | 86.5 | 0.004 | 1.57 |
+| ff_hot_wcs | extracted | 14.77 | 10.60 | 4.17 | 0.262 | 0.509 | 0.453 | 0.435 | 76.5 | 0.551 | 6.63 |
 
-## 2. Specification Rows
+## 2. I/Q Pair at Each Corner
 
-The last table is the one that `signoff sim` leaves beside the runs, with every row judged
-at the crossed corners.
+The table gives the wake-up of the I/Q pair at each crossed corner. The peak and dip are
+those of the worse path, and the settled IF common mode of each path is the mean over the
+last 0.2 us before EN falls.
+
+| Corner | Netlist | Wake-up (us) | Wake peak (V) | Wake dip (V) | Peak after EN falls (V) | Settled, I path (V) | Settled, Q path (V) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | extracted | 0.295 | 0.426 | 0.309 | 0.418 | 0.386 | 0.386 |
+| ff_cold_high | extracted | 0.211 | 0.423 | 0.311 | 0.389 | 0.358 | 0.358 |
+| fs_cold | extracted | 0.230 | 0.456 | 0.318 | 0.431 | 0.393 | 0.393 |
+| ss_cold_bcs | extracted | 0.296 | 0.345 | 0.302 | 0.350 | 0.310 | 0.310 |
+| ff_hot_wcs | extracted | 0.229 | 0.520 | 0.301 | 0.458 | 0.435 | 0.435 |
+
+## 3. Specification Rows
+
+The table below is the one that `signoff sim` leaves beside the mixer's runs, with every row
+judged at the crossed corners.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -34,6 +50,7 @@ at the crossed corners.
 | Main function: the whole mixer converts 2.402 GHz to 2 MHz, transistors, typical corner | at least 12 | 13.316 | dB | ss_hot_low | 13.316 | 18.037 | met |
 | Input-referred noise at 2 MHz, transistors, estimate from .noise at static LO states, worst corner | at most 12 | 11.31 | nV/rtHz | ss_hot_low | 6.4132 | 11.31 | met |
 | IIP3, model, two tones at 2.402 and 2.405 GHz, input power referred to 50 ohm, worst corner | at least 0 | 1.5741 | dBm | ss_cold_bcs | 1.5741 | 6.695 | met |
+| Model conversion gain against the extracted transistors, magnitude of the difference, every corner | at most 0.5 | 0.0762 | dB | fs_cold | 0.0645 | 0.0762 | met |
 | Wake-up from enable until output common mode within 10 mV and transconductor bias within 2% of final, extracted transistors, every corner | at most 0.5 | 0.3525 | us | ss_cold_bcs | 0.2435 | 0.3525 | met |
 | CMFB loop phase margin, extracted transistors, every corner | at least 55 | 75.95 | deg | ff_cold_high | 75.95 | 89.089 | met |
 | Supply power, transistors, typical corner | at most 6 | 4.1947 | mW | ff_cold_high | 2.8977 | 4.1947 | met |
@@ -45,3 +62,12 @@ at the crossed corners.
 | IIP3, model, at ss_cold, where the planted mirror slip of fault_circuit_model bites | at least 0 | 1.5741 | dBm | ss_cold_bcs | 1.5741 | 6.695 | met |
 | Rise of the 1 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.1421 | dB/dB | ss_hot_low | 3.0417 | 3.1421 | met |
 | Rise of the 8 MHz third-order product against the tones, model, every corner | at least 2.7, at most 3.3 | 3.1308 | dB/dB | ss_hot_low | 3.0475 | 3.1308 | met |
+
+The pair's rows are judged in the same way on its own run.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wake-up of the pair from EN, both IF common modes within 10 mV and the transconductor current within 2%, extracted pair, every corner | at most 0.5 | 0.2965 | us | ss_cold_bcs | 0.2111 | 0.2965 | met |
+| Highest IF common mode of either path after EN rises, extracted pair, every corner | at most 0.55 | 0.5204 | V | ff_hot_wcs | 0.3451 | 0.5204 | met |
+| Lowest IF common mode of either path after it first reaches 0.3 V, extracted pair, every corner | at least 0.2 | 0.3009 | V | ff_hot_wcs | 0.3009 | 0.3175 | met |
+| Highest IF common mode of either path after EN falls, extracted pair, every corner | at most 0.55 | 0.4583 | V | ff_hot_wcs | 0.3504 | 0.4583 | met |

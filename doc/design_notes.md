@@ -1081,3 +1081,155 @@ their window moved it by +0.93 %, so both runs keep 20 ns and a whole 50 ns peri
 deck's two ac runs at 2 MHz and at the RF, merged into one two-point linear sweep, gave a
 single point, because ngspice steps a linear sweep of two points by zero, so they stay
 separate.
+
+## 17. Revision C: One Model Bench and the Figures for the Noise Step
+
+CPU times in this section are user and system seconds under `/usr/bin/time` of the whole
+`signoff sim` command, which counts the simulators that it waits for. Figures are from the
+extracted core unless a paragraph names the schematic.
+
+**Model as one bench.** The fits ran twice at every corner, once in the bench model for the
+gain row and once in model_twotone for the IIP3 and slope rows, because signoff gives a
+bench no way to use another bench's results. The bench model now fits once, with the
+10 MHz transistor conversion beside the fits, and then runs the model's conversion and its
+two-tone side by side on the same card. It prints the fitted parameters, cg_error_db,
+iip3_dbm and both slopes. The lock's iip3 row reads model.iip3_dbm from this revision on
+with its limit unchanged, and iip3_ss_cold, model_im3_slope_1mhz and model_im3_slope_8mhz
+follow it. The old pair of benches (02da96b, in a worktree of its own) and the new bench ran
+side by side on the shared machine, each command alone at one corner. Every one of the 56
+figures that the new bench prints, the fitted parameters included, equals the figure of
+the same name printed by model or model_twotone to the last digit, at both corners. The
+table gives the CPU time.
+
+| Corner  | model, 02da96b (s) | model_twotone, 02da96b (s) | Both (s) | model, one bench (s) | Saved |
+|---------|--------------------|----------------------------|----------|----------------------|-------|
+| tt      | 266.3              | 193.5                      | 459.8    | 272.5                | 41 %  |
+| ss_cold | 267.6              | 201.4                      | 469.1    | 275.4                | 41 %  |
+
+The planted fault fault_circuit_model now reruns the whole bench at ss_cold instead of the
+two-tone bench alone. In a copy with its patch applied (`make layout model`, then
+`signoff sim signoff/mixer.toml model --corner ss_cold`) the model IIP3 reads -4.85 dBm, as
+before the merge, and the run took 217.9 CPU seconds on a lightly loaded machine.
+
+**IF common mode.** The wake testbenches now print the settled IF common mode (cm_final_v,
+and cm_final_i_v and cm_final_q_v for the pair), the mean over 1.3 to 1.5 us, the window
+that the settling times take their final value from, ending as EN falls. The table gives it
+on the extracted cells from `signoff sim signoff/mixer.toml wake` and `signoff sim
+signoff/mixer_core.toml wake_iq` at the locked corners, and from the same benches in
+signoff/crossed/crossed.toml and crossed_iq.toml at the crossed ones. The mixer and both
+paths of the pair agree to 0.01 mV at every corner, because each mixer closes its own loop
+on its own vcmref.
+
+| Corner       | Process | VDD (V) | Temperature (C) | Passives | IF common mode (V) |
+|--------------|---------|---------|-----------------|----------|--------------------|
+| tt           | tt      | 1.20    | 27              | typical  | 0.3723             |
+| ss_cold      | ss      | 1.08    | -40             | wcs      | 0.3785             |
+| sf_cold      | sf      | 1.08    | -40             | wcs      | 0.3910             |
+| ff_hot       | ff      | 1.32    | 85              | bcs      | 0.3554             |
+| ff_hot_low   | ff      | 1.08    | 85              | bcs      | 0.3360             |
+| ss_hot_low   | ss      | 1.08    | 85              | wcs      | 0.3862             |
+| ff_cold_high | ff      | 1.32    | -40             | bcs      | 0.3580             |
+| fs_cold      | fs      | 1.08    | -40             | wcs      | 0.3928             |
+| ss_cold_bcs  | ss      | 1.08    | -40             | bcs      | 0.3101             |
+| ff_hot_wcs   | ff      | 1.32    | 85              | wcs      | 0.4348             |
+
+vcmref is the 20 uA copy of the bench current in ten rppd units of the RL geometry, and the
+OTA holds the IF pins at vcmref. Each load then carries ten times 20 uA whatever the sheet
+resistance, so the current that the fold must deliver does not move with the rppd spread,
+and the level itself does. Corners that differ in their passives alone lie 69 mV apart at
+ss, -40 C and 1.08 V and 80 mV apart at ff, 85 C and 1.32 V, while the supply alone moves
+the level by 19 mV (ff_hot against ff_hot_low). About 48 mV between ff_cold_high and
+ss_cold_bcs, at equal passives and temperature, was not split further. At ff_hot_wcs the
+pair's wake-up peak reaches 0.520 V, 30 mV inside the 0.55 V kept for the IF filter.
+
+**Fold headroom.** The dcop bench (LO at balance, RF idle, schematic, `make noise-budget`)
+now prints the operating point of the fold source MF1 from its own PSP vectors. vds, vgs
+and vth are Vsd, Vsg and |Vth| of the PMOS, with the body and drain bias of the operating
+point in vth, and Veff(MF) is vgs - vth. PSP's saturation voltage vdss is printed beside it.
+
+| Corner     | na (V) | Vsd(MF) (V) | Veff(MF) (V) | Vdss(MF) (V) | Vsd - Veff - 0.1 (V) | sp = Vds(M1) (V) |
+|------------|--------|-------------|--------------|--------------|----------------------|------------------|
+| tt         | 0.8155 | 0.3845      | 0.3219       | 0.2804       | -0.037               | 0.3217           |
+| ss_cold    | 0.7333 | 0.3467      | 0.2756       | 0.2350       | -0.029               | 0.3132           |
+| ss_hot_low | 0.7196 | 0.3604      | 0.3423       | 0.3054       | -0.082               | 0.3272           |
+| ff_hot_low | 0.7223 | 0.3577      | 0.3438       | 0.3067       | -0.086               | 0.2956           |
+
+The rule Vsd(MF) at least Veff(MF) + 0.1 V is missed at every corner of today's design, by
+29 mV at ss_cold and by 82 and 86 mV at the hot, low-supply corners. Against PSP's own
+saturation voltage the fold sources keep 104 and 112 mV at tt and ss_cold but only 55 and
+51 mV at ss_hot_low and ff_hot_low. At the same current the overdrive rises from 0.276 V at
+ss_cold to 0.342 V at ss_hot_low while na stays near 0.72 V, so a higher fold overdrive has
+no room at 1.08 V and the overdrive term of the noise budget counts nothing. M1's source
+is on vss_rf at 0 V, so Vds(M1) equals sp.
+
+**Output noise over the LO period.** The review bench noise_period uses the drive of
+conv.sp and solves its 17 distinct static LO states (state k holds 0.3 V cos(2 pi k / 32))
+with each device's output noise at 2 MHz. States 17 to 31 repeat states 15 to 1, so the post
+weights states 1 to 15 twice and forms the 32-state mean of the noise power of every block.
+The flicker part of a block is the share of its averaged power that comes from its devices'
+flicker generators. The table gives the output density at the IF pins (schematic,
+`make noise-budget`).
+
+| Block                      | ff_hot_low (nV/rtHz) | Share (%) | Flicker (%) | ss_hot_low (nV/rtHz) | Share (%) | Flicker (%) |
+|----------------------------|----------------------|-----------|-------------|----------------------|-----------|-------------|
+| Fold sources (MF1, MF2)    | 29.78                | 46.0      | 28.9        | 35.01                | 44.9      | 29.4        |
+| Transconductor (M1, M2)    | 24.83                | 32.0      | 63.0        | 30.47                | 34.0      | 65.2        |
+| Quad (MS1 to MS4)          | 17.88                | 16.6      | 47.6        | 21.22                | 16.5      | 50.3        |
+| Loads (RL1, RL2)           | 7.37                 | 2.8       | 0           | 8.08                 | 2.4       | 0           |
+| Cascodes (MC1, MC2)        | 5.67                 | 1.7       | 66.9        | 6.86                 | 1.7       | 68.7        |
+| Trim sinks (MT1, MT2)      | 3.53                 | 0.6       |             | 2.61                 | 0.3       |             |
+| Sense resistors (RS1, RS2) | 1.77                 | 0.2       |             | 1.94                 | 0.1       |             |
+| Total                      | 43.885               | 100       | 42.6        | 52.232               | 100       | 44.9        |
+
+The totals equal the rms over the 32 rows of conv_noise.txt from conv runs of the same
+command to one part in a million. Referred to the input, conv reads 10.01 and
+10.45 nV/rtHz on the schematic at gains of 12.84 and 13.98 dB, against 10.73 and
+11.31 nV/rtHz on the extracted core. At ff_hot_low the extracted gain of 12.30 dB accounts
+for 0.54 dB of that 0.60 dB, so the split carries over to the extracted core. The fold
+sources carry 45 to 46 % of the averaged noise power, more than the 41 % estimated in the
+plan, the transconductor 32 to 34 % and the quad 17 %. Flicker is 29 % of the fold's noise,
+so more fold area at today's overdrive can remove at most about 13 % of the total power
+(0.6 dB).
+
+**Power-down current by device.** The review bench pd_parts repeats the transient of pd.sp
+with EN low and takes the current that each of the 22 devices with a terminal on vdd draws,
+from its own terminal currents, as the mean over 1 to 2 us (schematic, ff_hot). The devices
+add up to 0.55487 uA, equal to pd's i_pd_ua of the same run to one part in ten million. The
+table gives the devices above 1 % of the total.
+
+| Device     | Role                                     | Current (nA) | Share (%) |
+|------------|------------------------------------------|--------------|-----------|
+| xbias.xra  | 21 kOhm from vdd to the vbc replica      | 167.8        | 30.2      |
+| xcmfb.xmcc | compensation MOS capacitor, gate leakage | 122.7        | 22.1      |
+| xbias.xmd1 | vbp pull-up, on                          | 68.4         | 12.3      |
+| xbias.xmd2 | vbf pull-up, on                          | 52.2         | 9.4       |
+| xfold.xmf1 | fold source, off                         | 44.0         | 7.9       |
+| xfold.xmf2 | fold source, off                         | 44.0         | 7.9       |
+| xbias.xmi1 | enable buffer, on                        | 18.6         | 3.4       |
+| xcmfb.xmi1 | enable buffer, on                        | 10.1         | 1.8       |
+| xbias.xmp1 | vgm stack source, off                    | 8.1          | 1.5       |
+| xbias.xmp2 | vlo stack source, off                    | 8.1          | 1.5       |
+| xcmfb.xm5  | OTA tail, off                            | 5.3          | 1.0       |
+
+Half of the current passes through the three NMOS switches that gate the bias lines while
+they are off, each from a line that its pull-up holds near vdd. In a copy of the pd_parts
+deck run by hand with their drain currents saved, xms3 (vbc) carried 166.4 nA of xra's
+167.8 nA, xms1 (vbp) 66.2 nA of xmd1's 68.4 nA and xmrq (the replica's switch finger on
+vbf) 47.8 nA of xmd2's 52.2 nA. The fold sources and the cascode wells, the only devices
+here that scale with the signal current, draw 90.7 nA, so a scale of 1.5 on the signal path
+alone adds about 45 nA. The 0.83 uA of the plan holds only where the bias and CMFB devices
+scale too, and longer or stacked switches on vbc and vbp would remove most of the largest
+items.
+
+**Records with the one bench.** `make twotone` and `make crossed` were run as one command,
+`make -j3 twotone crossed`, on the code of this revision, so both halves of `make twotone`
+and `make crossed` ran side by side (48 minutes on 8 cores, 318 CPU minutes). doc/twotone.md
+and doc/crossed.md were written by their record scripts from those runs, and no corner
+failed. The transistor two-tone now runs on the final core, with the en diode and the
+larger vbf pull-up, and every figure of its table reads as in revision B to the second
+decimal. model_lo ran at every locked corner, and the model less the transistors at 2 MHz
+and 300 mV is +0.051 to +0.071 dB, against +0.060 to +0.078 dB at the 10 MHz of the gain
+row. At 240 mV the model reads 0.45 and 0.46 dB high at ff_hot_low and ff_hot, against
+0.16 to 0.31 dB at the other corners, so the model's split between node loss and steering
+is least accurate at the hot corners, where v_sw is largest. The crossed corners keep every
+row, the lowest model IIP3 being +1.57 dBm at ss_cold_bcs.

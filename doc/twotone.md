@@ -5,9 +5,10 @@
 
 The transistor rows are runs of mixer_core in `signoff sim`, on the extracted netlist as
 each row names. The model rows run the Verilog-A model with the parameters that its fits
-took from the extracted core at the same corner, in the bench model_twotone. Two tones at
-2.402 and 2.405 GHz meet the 2.400 GHz LO, so the fundamentals leave at 2 and 5 MHz and the
-third-order products at 1 and 8 MHz. The tones are run at two levels 5 dB apart.
+took from the extracted core at the same corner, in the bench model, which fits the model
+once and runs both the gain comparison and the two-tone on it. Two tones at 2.402 and 2.405
+GHz meet the 2.400 GHz LO, so the fundamentals leave at 2 and 5 MHz and the third-order
+products at 1 and 8 MHz. The tones are run at two levels 5 dB apart.
 
 The table gives each corner, with pairs of figures at the low and the high level. A tone's
 level is its differential peak voltage at the RF pins squared over 100 ohm, and the figure
@@ -43,16 +44,37 @@ figures side by side at each corner that both ran.
 
 The model's fits are taken with the LO at its specified 300 mV, where the running runs fix
 the product of the core's share past node S and the steering. How the model splits that
-product shows only away from 300 mV, so the bench model_lo runs the conversion transient of
-the extracted core and of the model at LO amplitudes of 240, 300 and 360 mV with the fits of
-300 mV, at the corners below. A corner that failed is recorded with the last line of its
-log.
+product shows only away from 300 mV, so the bench model_lo runs the 2 MHz conversion
+transient of the extracted core and of the model at LO amplitudes of 240, 300 and 360 mV
+with the fits of 300 mV, at every locked corner. A corner that failed is recorded with the
+last line of its log.
 
 | Corner | LO (mV) | Transistors (dB) | Model (dB) | Model less transistors (dB) |
 |---|---|---|---|---|
 | tt | 240 | 14.51 | 14.81 | +0.31 |
 | tt | 300 | 15.37 | 15.43 | +0.06 |
 | tt | 360 | 15.79 | 15.78 | -0.01 |
+| ss_cold | 240 | 17.06 | 17.22 | +0.16 |
+| ss_cold | 300 | 17.61 | 17.68 | +0.07 |
+| ss_cold | 360 | 17.88 | 17.92 | +0.05 |
 | sf_cold | 240 | 17.24 | 17.43 | +0.19 |
 | sf_cold | 300 | 17.83 | 17.90 | +0.07 |
 | sf_cold | 360 | 18.12 | 18.16 | +0.04 |
+| ff_hot | 240 | 11.88 | 12.34 | +0.46 |
+| ff_hot | 300 | 13.03 | 13.08 | +0.05 |
+| ff_hot | 360 | 13.62 | 13.52 | -0.10 |
+| ff_hot_low | 240 | 11.15 | 11.60 | +0.45 |
+| ff_hot_low | 300 | 12.30 | 12.35 | +0.05 |
+| ff_hot_low | 360 | 12.90 | 12.80 | -0.10 |
+
+The model gain row compares model and extracted core at a 10 MHz test IF in the bench model.
+The table sets that difference beside the one at the 2 MHz IF and 300 mV of the bench
+model_lo, at each corner where both ran.
+
+| Corner | 2 MHz, model_lo (dB) | 10 MHz, model (dB) |
+|---|---|---|
+| tt | +0.064 | +0.071 |
+| ss_cold | +0.066 | +0.078 |
+| sf_cold | +0.071 | +0.077 |
+| ff_hot | +0.054 | +0.061 |
+| ff_hot_low | +0.051 | +0.060 |
