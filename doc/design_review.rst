@@ -664,7 +664,9 @@ toward each.
      - minor
      - The model as one bench (N5). The budget of this revision is 90 % of 02da96b, run
        side by side in the same way.
-     - @U1@
+     - Clean clones of 02da96b and this revision run at once, each held to two cores:
+       105.0 and 94.2 CPU minutes (58.2 and 52.5 minutes), 89.7 %, within 90 % by
+       0.3 CPU minutes, with each bench's share in design notes, section 17.
    * - N5
      - Merging the model benches breaks the locked iip3 row, which read
        model_twotone.iip3_dbm.
@@ -710,4 +712,7 @@ toward each.
      - major
      - For the noise step. The model merge and wider DC fingers make room, and the step's
        budget is a ratio to 02da96b run side by side.
-     - @N4@
+     - The extracted conv at tt took 4.17 CPU minutes for 299 MOS fingers, 0.84 CPU
+       seconds a finger, in the clean-clone run of this revision held to two cores
+       (design notes, section 17), where N4 assumed about 0.44 CPU minutes of CI a finger
+       over every extracted bench.

@@ -449,6 +449,7 @@ antenna deck on the three cells, and a copy without the en diode must fail it on
 violation of en in each of them.
 
 signoff/pending holds two rows of the project's own. The first says that signoff runs no
-antenna rules and which check stands in. The second says that two runs of CI took 165.5
-and 152.0 CPU minutes, 83.9 % and 77.1 % of the 197.2 of the commit before the fifth corner
-on the same machine, against the 80 % asked (design notes, section 16).
+antenna rules and which check stands in. The second says that the noise stretch row is
+missed at ff_hot and ff_hot_low. CI took 94.2 CPU minutes held to two cores, 89.7 % of the
+105.0 of the revision B commit run beside it on the same machine, within the 90 % asked
+(design notes, section 17).

@@ -1233,3 +1233,95 @@ row. At 240 mV the model reads 0.45 and 0.46 dB high at ff_hot_low and ff_hot, a
 0.16 to 0.31 dB at the other corners, so the model's split between node loss and steering
 is least accurate at the hot corners, where v_sw is largest. The crossed corners keep every
 row, the lowest model IIP3 being +1.57 dBm at ss_cold_bcs.
+
+**CPU time of CI.** Clean clones of 02da96b (revision B) and of 2c10617 ran `.ci/run` at
+once on this machine, each held to two cores (`taskset -c 0,1` and `taskset -c 2,3`), with
+an empty HOME, CI=true and no standard input, and nothing else running. 02da96b stood
+beside a copy of shared/ whose lock held its own limits. Both exited 0 with 248 and 282
+tests passed and SIGNOFF PASS on all three configurations.
+
+| Clone   | User (s) | System (s) | CPU (min) | Wall (min) |
+|---------|----------|------------|-----------|------------|
+| 02da96b | 6257.6   | 43.4       | 105.0     | 58.2       |
+| 2c10617 | 5614.3   | 37.4       | 94.2      | 52.5       |
+
+This revision takes 89.7 % of the CPU minutes of revision B, within the 90 % asked, but by
+0.3 CPU minutes only. The table gives each bench's CPU minutes, read from /proc every 2 s
+for every process under each run, so a process shorter than 2 s does not show. The
+reading holds 90.9 of the 94.2 CPU minutes and 101.5 of the 105.0.
+
+| Bench, CPU (min)                          | tt    | ss_cold | sf_cold | ff_hot | ff_hot_low | All   | 02da96b |
+|-------------------------------------------|-------|---------|---------|--------|------------|-------|---------|
+| conv                                      | 4.17  | 4.23    | 4.19    | 4.20   | 3.83       | 20.62 | 20.38   |
+| model                                     | 3.66  | 4.13    | 4.00    | 4.27   | 3.35       | 19.40 | 19.90   |
+| model_twotone                             |       |         |         |        |            |       | 13.41   |
+| model, fault_circuit_model                |       | 4.00    |         |        |            | 4.00  | 2.37    |
+| wake                                      | 0.19  | 0.20    | 0.23    | 0.22   | 0.21       | 1.05  | 1.04    |
+| offset, 30 samples                        | 16.12 |         |         |        |            | 16.12 | 14.60   |
+| iq, extracted pair                        | 9.02  |         |         |        |            | 9.02  | 8.97    |
+| iq_short, extracted pair                  | 2.48  |         |         |        |            | 2.48  | 2.45    |
+| iq_short, fault_iq_swap                   | 2.30  |         |         |        |            | 2.30  | 2.32    |
+| wake_iq, extracted pair                   | 0.40  | 0.43    | 0.43    | 0.42   | 0.44       | 2.13  | 2.20    |
+| iq_short, schematic pair, 30 samples      | 8.50  |         |         |        |            | 8.50  | 8.74    |
+| pd, pd_iq and cmfb with its fault         |       |         |         |        |            | 0.64  | 0.56    |
+| tests, layout, antenna check, DRC and LVS |       |         |         |        |            | 4.68  | 4.60    |
+
+The merge removed 13.41 CPU minutes of model_twotone and added 1.63 to the model fault's
+rerun, a net 11.8 against the 10.8 measured in all. The offset bench took 1.5 CPU minutes
+more than in the run of 02da96b with the same deck and the same samples, which is the
+spread between the two held pairs of cores. The budget is therefore met in this run, and
+a run of the same commits could read above 90 %. The extracted conv at tt took 4.17 CPU
+minutes for the 299 MOS fingers of the extracted core, 0.84 CPU seconds a finger held to
+two cores (1.28 on 8 busy cores in revision B, and 0.75 in a run beside other work on this
+machine, `signoff sim signoff/mixer.toml conv --corner tt`), so a figure per finger
+compares only between runs made the same way.
+
+## 18. Noise Budget of the Scaled Signal Path
+
+The budget below is worked from the figures of section 17 before any size of the noise
+step is fixed. It starts from the extracted noise of revision B (10.73 nV/rtHz at
+ff_hot_low and 11.31 at ss_hot_low, `signoff run` and `make crossed`) and the
+period-averaged split of the output noise power on the schematic, which section 17 shows to
+carry over to the extracted core.
+
+**Current scale.** The transconductor, quad, fold sources, cascodes and trim sinks carry k
+times their current at the same overdrive and length, so W and gm scale by k, and RL is
+scaled by 1/k to hold the IF common mode and the gain. A device's channel noise current
+then grows by k in power, thermal and flicker alike (flicker goes as gm^2 / (W L)), while
+RL^2 falls by k^2, so every such term of the input-referred noise power falls by k. The
+loads' own noise (4kT RL) falls by k too. The sense resistors stay at 30 kOhm, so their
+small term falls by k^2. A scaled quad loads each LO pin with about 580 fF instead of 385,
+which costs about 0.21 dB of gain at ff_hot_low, and RS held while RL falls gives back about
+0.16 dB (architecture, section 12.2). The budget counts the whole 0.21 dB as lost and takes
+the 0.16 dB as margin.
+
+**Fold area.** The fold sources' flicker is 28.9 % of their noise at ff_hot_low and 29.4 % at
+ss_hot_low, 13.3 % and 13.2 % of the total power. Doubling their area at the same W/L and
+current (W and L each by 1.41) halves that part. The overdrive of the fold is not raised,
+because its headroom rule is missed already (section 17), so no overdrive term is counted.
+
+The table gives the input-referred noise that follows, in nV/rtHz on the extracted basis.
+
+| Step                                     | ff_hot_low | ss_hot_low |
+|------------------------------------------|------------|------------|
+| Revision B                               | 10.73      | 11.31      |
+| k = 1.5                                  | 8.76       | 9.23       |
+| k = 1.5 with the LO-pin loss of 0.21 dB  | 8.97       | 9.46       |
+| and the fold area doubled                | 8.67       | 9.14       |
+| Target                                   | 8.7        | 9.5 aimed  |
+
+k = 1.5 with the fold area doubled meets 8.7 at ff_hot_low by 0.03 nV/rtHz, plus the
+0.16 dB that the held sense resistors return (about 0.16 nV/rtHz), so the margin of
+0.3 nV/rtHz below the stretch of 9 holds. ff_hot and the cold corners, whose noise was 10.52
+and below, stay under that. The transconductor's flicker (63 % of its noise, 20 % of the
+total) is the next route if the extracted core reads high, by a longer transconductor at
+the same W/L, which costs RF pin capacitance.
+
+**What the scale costs.** At tt the fold carries 2.578 mA of the 2.937 mA drawn from vdd
+(dcop, schematic). With the fold scaled by 1.5 and the rest held, the supply current is
+4.23 mA, 5.07 mW at 1.2 V, and 5.14 mW if the replica stacks scale too, against 5.5 mW
+(pair 11). At ff_hot the devices that scale with the signal path (fold sources and cascode
+wells) draw 90.7 nA of the 0.555 uA of power-down current, so k = 1.5 gives about
+0.60 uA, against 0.9 uA. Doubling the fold's area at the same W/L leaves its subthreshold
+leakage as it is and grows its junction leakage with the width (1.41 times), so it adds at
+most 55 nA more, about 0.66 uA at most.
