@@ -664,9 +664,9 @@ toward each.
      - minor
      - The model as one bench (N5). The budget of this revision is 90 % of 02da96b, run
        side by side in the same way.
-     - Clean clones of 02da96b and this revision run at once, each held to two cores:
-       105.0 and 94.2 CPU minutes (58.2 and 52.5 minutes), 89.7 %, within 90 % by
-       0.3 CPU minutes, with each bench's share in design notes, section 17.
+     - Clean clones of 02da96b and this revision run at once, each held to two cores,
+       twice with the cores swapped: 105.0 against 94.2 and 94.7 against 84.6 CPU
+       minutes (89.7 % and 89.3 %), with each bench's share in design notes, section 17.
    * - N5
      - Merging the model benches breaks the locked iip3 row, which read
        model_twotone.iip3_dbm.

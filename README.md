@@ -121,8 +121,8 @@ judged at the locked corners only. At ss_hot_low, outside them, `make crossed` g
 11.31 nV/rtHz on the extracted core (doc/crossed.md). signoff/pending
 lists every row, cell and planted fault that is not met or not built yet. It holds two
 rows: signoff runs no antenna rules, so the kit's antenna deck stands in for them in
-`make test`, and the noise stretch is missed. CI took 94.2 CPU minutes held to two cores,
-89.7 % of the revision B commit run beside it, within the 90 % asked
+`make test`, and the noise stretch is missed. Held to two cores beside the revision B commit,
+CI took 89.7 % and 89.3 % of its CPU minutes in two pairs of runs, within the 90 % asked
 (doc/design_notes.md, section 17). doc/datasheet.md gives the full
 characterisation, with the model's parameters at each corner.
 

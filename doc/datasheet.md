@@ -450,6 +450,7 @@ violation of en in each of them.
 
 signoff/pending holds two rows of the project's own. The first says that signoff runs no
 antenna rules and which check stands in. The second says that the noise stretch row is
-missed at ff_hot and ff_hot_low. CI took 94.2 CPU minutes held to two cores, 89.7 % of the
-105.0 of the revision B commit run beside it on the same machine, within the 90 % asked
+missed at ff_hot and ff_hot_low. Held to two cores beside the revision B commit on the same
+machine, CI took 94.2 and 84.6 CPU minutes in two pairs of runs, 89.7 % and 89.3 % of that
+commit's, within the 90 % asked
 (design notes, section 17).

@@ -1234,21 +1234,27 @@ row. At 240 mV the model reads 0.45 and 0.46 dB high at ff_hot_low and ff_hot, a
 is least accurate at the hot corners, where v_sw is largest. The crossed corners keep every
 row, the lowest model IIP3 being +1.57 dBm at ss_cold_bcs.
 
-**CPU time of CI.** Clean clones of 02da96b (revision B) and of 2c10617 ran `.ci/run` at
-once on this machine, each held to two cores (`taskset -c 0,1` and `taskset -c 2,3`), with
-an empty HOME, CI=true and no standard input, and nothing else running. 02da96b stood
+**CPU time of CI.** Clean clones of 02da96b (revision B) and of this revision ran `.ci/run`
+at once on this machine, each held to two cores (`taskset -c 0,1` and `taskset -c 2,3`),
+with an empty HOME, CI=true and no standard input, and nothing else running. The pair was
+run twice, first with 2c10617, then with eb5da4f (the same code, with documents and the
+pending list changed) and the cores of the two clones swapped. 02da96b stood
 beside a copy of shared/ whose lock held its own limits. Both exited 0 with 248 and 282
 tests passed and SIGNOFF PASS on all three configurations.
 
-| Clone   | User (s) | System (s) | CPU (min) | Wall (min) |
-|---------|----------|------------|-----------|------------|
-| 02da96b | 6257.6   | 43.4       | 105.0     | 58.2       |
-| 2c10617 | 5614.3   | 37.4       | 94.2      | 52.5       |
+| Pair | Clone, cores         | User (s) | System (s) | CPU (min) | Wall (min) | Share of 02da96b |
+|------|----------------------|----------|------------|-----------|------------|------------------|
+| 1    | 02da96b, cores 0 1   | 6257.6   | 43.4       | 105.0     | 58.2       |                  |
+| 1    | 2c10617, cores 2 3   | 5614.3   | 37.4       | 94.2      | 52.5       | 89.7 %           |
+| 2    | 02da96b, cores 2 3   | 5644.7   | 37.3       | 94.7      | 52.8       |                  |
+| 2    | eb5da4f, cores 0 1   | 5040.0   | 34.4       | 84.6      | 47.3       | 89.3 %           |
 
-This revision takes 89.7 % of the CPU minutes of revision B, within the 90 % asked, but by
-0.3 CPU minutes only. The table gives each bench's CPU minutes, read from /proc every 2 s
-for every process under each run, so a process shorter than 2 s does not show. The
-reading holds 90.9 of the 94.2 CPU minutes and 101.5 of the 105.0.
+This revision takes 89.7 % and 89.3 % of the CPU minutes of revision B, within the 90 %
+asked in both pairs, by 0.3 and 0.6 CPU minutes. The same commit ran 10 % faster in the
+second pair, so only runs made side by side compare. The table gives each bench's CPU
+minutes in the first pair, read from /proc every 2 s for every process under each run, so a
+process shorter than 2 s does not show. The reading holds 90.9 of the 94.2 CPU minutes and
+101.5 of the 105.0.
 
 | Bench, CPU (min)                          | tt    | ss_cold | sf_cold | ff_hot | ff_hot_low | All   | 02da96b |
 |-------------------------------------------|-------|---------|---------|--------|------------|-------|---------|
@@ -1268,9 +1274,10 @@ reading holds 90.9 of the 94.2 CPU minutes and 101.5 of the 105.0.
 
 The merge removed 13.41 CPU minutes of model_twotone and added 1.63 to the model fault's
 rerun, a net 11.8 against the 10.8 measured in all. The offset bench took 1.5 CPU minutes
-more than in the run of 02da96b with the same deck and the same samples, which is the
-spread between the two held pairs of cores. The budget is therefore met in this run, and
-a run of the same commits could read above 90 %. The extracted conv at tt took 4.17 CPU
+more than in the run of 02da96b with the same deck and the same samples. In the second
+pair the same reading gave 12.98 against 12.91 CPU minutes for the offset bench, and
+11.80 for model_twotone and 2.55 for its fault against 3.60 for the one bench's fault, a
+net saving of 10.8 against the 10.1 measured in all. The extracted conv at tt took 4.17 CPU
 minutes for the 299 MOS fingers of the extracted core, 0.84 CPU seconds a finger held to
 two cores (1.28 on 8 busy cores in revision B, and 0.75 in a run beside other work on this
 machine, `signoff sim signoff/mixer.toml conv --corner tt`), so a figure per finger
