@@ -1332,3 +1332,32 @@ wells) draw 90.7 nA of the 0.555 uA of power-down current, so k = 1.5 gives abou
 0.60 uA, against 0.9 uA. Doubling the fold's area at the same W/L leaves its subthreshold
 leakage as it is and grows its junction leakage with the width (1.41 times), so it adds at
 most 55 nA more, about 0.66 uA at most.
+
+**Schematic trial.** The budget was tried on the schematic in a scratch copy, not in the
+project's circuit files, which stay as in revision B. The transconductor (96u, 24
+fingers), quad (192u, 24 fingers), cascodes (120u) and trim sinks (15u) were scaled by 1.5,
+the loads to l = 8.87u, the fold sources to 658u at l = 1.414u with their replica xmrf at
+the same length, and vcmref to 15 units of the new load. The table compares `signoff sim
+--schematic` runs of the unchanged and the scaled circuit (conv, cmfb, wake and pd in
+signoff/mixer.toml, ss_hot_low in signoff/crossed/crossed.toml).
+
+| Figure, schematic                      | Corner     | Unchanged | Scaled | Change   |
+|----------------------------------------|------------|-----------|--------|----------|
+| Noise (nV/rtHz)                        | ff_hot_low | 10.014    | 8.068  | -1.88 dB |
+| Noise (nV/rtHz)                        | ss_hot_low | 10.450    | 8.409  | -1.89 dB |
+| Conversion gain (dB)                   | ff_hot_low | 12.835    | 12.987 | +0.15    |
+| Supply power (mW)                      | tt         | 3.527     | 5.082  | +1.56    |
+| CMFB phase margin (deg)                | sf_cold    | 74.06     | 76.06  | +2.0     |
+| Wake-up (us)                           | ss_cold    | 0.3121    | 0.3783 | +0.066   |
+| IF common-mode peak after EN falls (V) | sf_cold    | 0.4113    | 0.4443 | +0.033   |
+| Power-down current (uA)                | ff_hot     | 0.5549    | 0.6110 | +0.056   |
+
+The noise falls by 1.88 to 1.92 dB against the 1.85 dB of the budget, which, applied to the
+extracted figures, gives about 8.65 nV/rtHz at ff_hot_low and 9.10 at ss_hot_low. The gain
+rises where the budget expected it to fall slightly, partly because 15 short rppd units come
+to 1.010 times 10 long ones (their end resistance does not scale), so the loads and vcmref
+read about 1 % high. The larger transconductor lowers the RF at the pins by 0.29 to
+0.33 dB, which gain and noise do not show, since both are referred to the pins. Wake-up at
+ss_cold, 0.378 us, misses the 0.35 us target, because the replica currents and the
+decoupling were not scaled. The fold headroom moves by less than 1.1 mV. The scaled
+schematic has 357 fingers by its ng against 271 (the extracted core adds 28 to today's).
