@@ -32,24 +32,29 @@ def run_dir():
     return folder
 
 
-def read_wrdata(path, count):
-    """Columns of an ngspice wrdata file holding count vectors on one scale."""
+def load_table(path, columns, skip=0):
+    """Numeric table of a simulator's text output, time in its first column."""
     if not os.path.isfile(path):
         raise MeasurementError(f"{path}: no such file")
     try:
-        table = np.loadtxt(path, ndmin=2)
+        table = np.loadtxt(path, skiprows=skip, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path}: unreadable ({error})") from error
-    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+    if table.shape[0] < 2 or table.shape[1] != columns:
         raise MeasurementError(
-            f"{path}: expected {2 * count} columns and two rows or more, "
+            f"{path}: expected {columns} columns and two rows or more, "
             f"found {table.shape[1]} by {table.shape[0]}")
     if not np.all(np.isfinite(table)):
         raise MeasurementError(f"{path}: holds a value that is not finite")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
+    if np.any(np.diff(table[:, 0]) < 0):
         raise MeasurementError(f"{path}: time runs backwards")
-    return time, [table[:, 2 * index + 1] for index in range(count)]
+    return table
+
+
+def read_wrdata(path, count):
+    """Columns of an ngspice wrdata file holding count vectors on one scale."""
+    table = load_table(path, 2 * count)
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
 
 
 def read_noise_states(path, states):

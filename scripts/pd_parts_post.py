@@ -3,8 +3,6 @@
 # ----------------------------------------------------------------------------
 import os
 
-import numpy as np
-
 import mixmeas
 
 # the window of pd.sp's own measure
@@ -24,18 +22,7 @@ def read_named_table(path):
         names = handle.readline().split()
     if len(names) < 3 or len(set(names)) != len(names):
         raise mixmeas.MeasurementError(f"{path}: expected a header of distinct names")
-    try:
-        table = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise mixmeas.MeasurementError(f"{path}: unreadable ({error})") from error
-    if table.shape[0] < 2 or table.shape[1] != len(names):
-        raise mixmeas.MeasurementError(
-            f"{path}: expected {len(names)} columns and two rows or more, "
-            f"found {table.shape[1]} by {table.shape[0]}")
-    if not np.all(np.isfinite(table)):
-        raise mixmeas.MeasurementError(f"{path}: holds a value that is not finite")
-    if np.any(np.diff(table[:, 0]) < 0):
-        raise mixmeas.MeasurementError(f"{path}: time runs backwards")
+    table = mixmeas.load_table(path, len(names), skip=1)
     return {name: table[:, index] for index, name in enumerate(names)}
 
 
