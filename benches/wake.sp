@@ -12,8 +12,11 @@
 ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.5u {vdd} 1.501u 0)
 ren enx en 1k
 
-* RF and LO from AC-coupled buffers at ground, each pin through the
-* largest coupling capacitor allowed, because the pins must charge it
+* RF and LO from buffers at ground through 2 pF a pin, the largest RF coupling
+* capacitor, because the pins must charge it. An LO pin allows none, so there
+* the 2 pF is only a heavier load on vlo. The capacitors hold the RF pins when
+* EN falls, so the IF common-mode peak after the fall reads lower than with the
+* pins DC-coupled.
 vrfp rfa 0 0
 vrfn rfb 0 0
 rrfp rfa rfc 50

@@ -12,7 +12,7 @@
 ven enx 0 pwl(0 0 0.1u 0 0.101u {vdd} 1.5u {vdd} 1.501u 0)
 ren enx en 1k
 
-* every RF and LO pin through the largest coupling capacitor allowed
+* every RF and LO pin through 2 pF, the largest RF coupling capacitor
 vrfp rfa 0 0
 vrfn rfb 0 0
 rrfp rfa rfc 50

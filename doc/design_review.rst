@@ -613,8 +613,8 @@ named.
 
 Revision B was run again as CI runs it, from clean clones held to two cores beside the
 commit before it, with held-out cases on the extracted cells, and its records were read
-against the datasheet (S1 to S3, U1). A reading of the revision C plan (architecture section
-12) against the whole design gave N1 to N5. S1 to S3, U1 and N5 are fixed in this revision.
+against the datasheet (S1 to S4, U1). A reading of the revision C plan (architecture section
+12) against the whole design gave N1 to N5. S1 to S4, U1 and N5 are fixed in this revision.
 N1 to N4 bind the noise step that follows, and the table gives what this revision measured
 toward each.
 
@@ -658,6 +658,12 @@ toward each.
      - ``make twotone``: model less transistors +0.051 to +0.071 dB at 2 MHz and +0.060
        to +0.078 dB at 10 MHz over the five corners (extracted core, model);
        tests/test_twotone.py.
+   * - S4
+     - The documents allowed 2 pF on LO pins, gave wake-bench common-mode figures and one
+       offset draw without conditions, and called ff_hot_low lowest beyond the locked corners.
+     - minor
+     - README and datasheet state each condition.
+     - None, documents only.
    * - U1
      - Revision B's CI took 81.3 % of the CPU minutes of the commit before it, run side by
        side held to two cores, where 80 % was asked.

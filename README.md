@@ -81,8 +81,15 @@ periodic noise analysis.
 | CMFB phase margin (deg)          | at least 55  | 80.2       | 72.9   | sf_cold        | extracted | signoff run  |
 | Supply power (mW)                | at most 6    | 3.53       |        | tt only        | extracted | signoff run  |
 | Power-down current (uA)          | at most 1    |            | 0.55   | ff_hot only    | extracted | signoff run  |
-| Offset sigma, stretch (mV)       | at most 10   | 4.89       |        | tt, 30 samples | extracted | signoff run  |
+| Offset sigma, stretch (mV)       | at most 10   | 4.89       |        | tt, one draw of 30 samples | extracted | signoff run  |
 | Noise, stretch (nV/rtHz)         | at most 9    | 8.70       | 10.73  | ff_hot_low, missed | extracted | signoff run |
+
+The offset sigma is one draw of 30 samples. The sigma moves by about a third between draws
+of seeds, and other draws read higher, within the stretch row (6.94 mV with the same seeds
+on the extracted core before revision B, doc/design_notes.md, section 16). The IF
+common-mode figures at wake-up and after EN falls hold for the connection of the wake
+testbenches, 2 pF on every RF and LO pin and EN edges of 1 ns (doc/datasheet.md,
+section 4).
 
 The I/Q pair has rows of the project's own, held in signoff/mixer_core.toml on the
 extracted mixer_iq and, for mismatch, in signoff/mixer_iq_mismatch.toml on the schematic
@@ -153,9 +160,11 @@ benches in signoff/crossed/crossed.toml and signoff/crossed/crossed_iq.toml at t
 crossed corners. The mixer and both paths of the pair agree within 0.01 mV at every corner
 (doc/datasheet.md, section 3).
 
-RF and LO may come from a floating source, such as a transformer secondary, or from an
-AC-coupled driver. A coupling capacitor of at most 2 pF is allowed on each RF and LO pin,
-since the pin resistors must charge it at wake-up, and the wake testbench includes it.
+RF may come from a floating source, such as a transformer secondary, or from an
+AC-coupled driver through at most 2 pF on each RF pin, since the pin resistors must charge
+it at wake-up. The LO must be DC-coupled from a floating source. A coupling capacitor on an
+LO pin divides the LO against the quad's gate capacitance, and with 2 pF or less the
+conversion gain falls below 12 dB at ff_hot_low.
 
 The blocks are one subcircuit each in circuits/. mixer_fold carries cm_sense as a port
 beyond its first-cut port list, because its sense resistors feed the OTA in mixer_cmfb, and

@@ -61,8 +61,10 @@ The cell is specified over the conditions below. The sign-off corners are tt (1.
 27 C), ss_cold and sf_cold (1.08 V, -40 C, worst-case passives), ff_hot (1.32 V, 85 C,
 best-case passives) and ff_hot_low (ff, 1.08 V, 85 C, best-case passives), where the fast
 transistors lose transconductance hot and the fold loses headroom at the low supply, so the
-gain is lowest there. Five more corners that cross the extremes are run outside CI by
-`make crossed` (doc/crossed.md).
+gain is lowest there of the locked corners, whose passives follow the transistors. With bcs
+passives against slow or typical transistors at 85 C and 1.08 V, which no locked corner
+crosses, the gain falls below 12 dB. Five more corners that cross the extremes are run
+outside CI by `make crossed` (doc/crossed.md).
 
 | Parameter                         | Value                                        |
 |-----------------------------------|----------------------------------------------|
@@ -72,7 +74,8 @@ gain is lowest there. Five more corners that cross the extremes are run outside 
 | LO                                | 2.400 GHz, 300 mV differential amplitude, from 50 ohm per side |
 | RF                                | 2.402 GHz, from 50 ohm per side              |
 | IF load                           | 1 pF on each pin                             |
-| Coupling capacitor on a pin       | at most 2 pF, or none                        |
+| Coupling capacitor on an RF pin   | at most 2 pF, or none                        |
+| Coupling capacitor on an LO pin   | none (DC-coupled)                            |
 | IF common mode, set by the cell   | 0.310 to 0.435 V, settled, extracted (below) |
 
 The LO amplitude is that of the source before its 50 ohm resistors. The RF input power is
@@ -139,6 +142,15 @@ model on the extracted core at each corner before it runs.
 | Offset sigma, 30 samples (mV)              | 4.89  |       | tt only  | stretch, 10  | extracted, signoff run |
 | Cell size (um)                             | 193 by 135 |  |          |              | layout, signoff run |
 
+The offset sigma is one draw of 30 samples. The sigma moves by about a third between draws
+of seeds, and other draws read higher, within the stretch row (6.94 mV with the same seeds
+on the extracted core before revision B, design notes, section 16).
+
+The IF common-mode figures at wake-up and after EN falls come from the wake testbenches,
+with 2 pF on every RF and LO pin and EN edges of 1 ns. With the pins DC-coupled, the peak
+after EN falls reaches 0.55 V at ss_cold, and EN edges slower than a few nanoseconds lift
+it above 0.55 V.
+
 The table gives the transistor rows at every corner from the same run.
 
 | Parameter                       | tt    | ss_cold | sf_cold | ff_hot | ff_hot_low |
@@ -150,18 +162,19 @@ The table gives the transistor rows at every corner from the same run.
 | Wake-up (us)                    | 0.288 | 0.314   | 0.277   | 0.280  | 0.298      |
 | CMFB phase margin (deg)         | 80.2  | 79.7    | 72.9    | 84.6   | 87.8       |
 
-The conversion gain is lowest at ff_hot_low, where the fast transistors lose
-transconductance at 85 C and the fold loses headroom at 1.08 V, with 0.30 dB to spare. The
-noise stretch row is missed at ff_hot and ff_hot_low, because the transconductor was
-narrowed to 64 um for IIP3 at the cold corners, and it is judged at the locked corners only
-(ss_hot_low, outside them, is given in doc/crossed.md). The model's IIP3 lies 0.08 to 1.46
-dB below the transistor two-tone at tt, ss_cold, sf_cold and ff_hot, and 1.05 dB above it
-at ff_hot_low (6.58 against 5.53 dBm), within the 2 dB that it must follow at every corner
-(`make twotone`, model against extracted core, doc/twotone.md). The model row thus reads
-high at ff_hot_low, and the transistor IIP3 meets 0 dBm at every corner on its own. Before
-revision B the extracted core's gain lay 0.47 to 0.50 dB below that of the schematic at the
-four corners then locked (`signoff sim signoff/mixer.toml conv --schematic` against
-`make review`); that comparison was not run again.
+The conversion gain is lowest of the five locked corners at ff_hot_low, where the fast
+transistors lose transconductance at 85 C and the fold loses headroom at 1.08 V, with
+0.30 dB to spare. The noise stretch row is missed at ff_hot and ff_hot_low, because the
+transconductor was narrowed to 64 um for IIP3 at the cold corners, and it is judged at the
+locked corners only (ss_hot_low, outside them, is given in doc/crossed.md). The model's
+IIP3 lies 0.08 to 1.46 dB below the transistor two-tone at tt, ss_cold, sf_cold and ff_hot,
+and 1.05 dB above it at ff_hot_low (6.58 against 5.53 dBm), within the 2 dB that it must
+follow at every corner (`make twotone`, model against extracted core, doc/twotone.md). The
+model row thus reads high at ff_hot_low, and the transistor IIP3 meets 0 dBm at every
+corner on its own. Before revision B the extracted core's gain lay 0.47 to 0.50 dB below
+that of the schematic at the four corners then locked
+(`signoff sim signoff/mixer.toml conv --schematic` against `make review`); that comparison
+was not run again.
 
 ## 5. Operating Point
 
@@ -329,11 +342,11 @@ EN low turns every bias branch off. vbp and vbf are pulled to VDD, vgm and vlo t
 and cm_out is parked at ground so the trim sinks draw nothing. The bench current keeps
 flowing into its reference diode, and it is excluded from the power-down current because it
 comes from the bench source, not from VDD. At wake-up the replica stacks slew vgm and vlo
-at 60 uA each, with a 2 pF coupling capacitor on every pin allowed for, and the fold current
-rises with the real transconductor current, because its replica sits on the RF pins. vgm
-carries the larger decoupling (xmcg 200 um2 against 60 um2 on vlo), so it does not run
-ahead of vlo, on which its replica's switch finger sits, even where two mixers share the RF
-pins and each vgm line charges only half of them (design notes, section 15).
+at 60 uA each, with a 2 pF coupling capacitor on every RF pin allowed for, and the fold
+current rises with the real transconductor current, because its replica sits on the RF
+pins. vgm carries the larger decoupling (xmcg 200 um2 against 60 um2 on vlo), so it does
+not run ahead of vlo, on which its replica's switch finger sits, even where two mixers
+share the RF pins and each vgm line charges only half of them (design notes, section 15).
 
 When EN falls, the fold sources must stop no later than the transconductor, or their
 current runs on into the loads and lifts the IF common mode. enb pulls vgm and vlo down
@@ -341,9 +354,11 @@ within a few nanoseconds, and in the pair the shared RF pins discharge through b
 mixers, so the transconductor current is nearly gone 5 ns after the fall. The pull-up of
 vbf (xmd2, 8 by 0.13 um on eni) lifts the fold gates and their decoupling, about 5 pF, in
 about 3 ns, so the IF common mode falls at once. The wake testbenches let EN fall again
-after their final window and hold the highest IF common mode after the fall to 0.55 V, the
-input range that the wake-up rows keep for the IF filter. Before the change the pair
-reached 0.69 V there for about 6 ns (design notes, section 16).
+after their final window, and with 2 pF on every RF and LO pin and an EN edge of 1 ns they
+hold the highest IF common mode after the fall to 0.55 V, the input range that the wake-up
+rows keep for the IF filter. With the pins DC-coupled or with slower EN edges the peak is
+higher (section 4). Before the change the pair reached 0.69 V there for about 6 ns (design
+notes, section 16).
 
 ## 10. I/Q Pair
 
@@ -395,6 +410,10 @@ reads the same gains, balance, image rejection and power. The mismatch column co
 | IF common-mode dip at wake (V)    | at least 0.2                   | 0.305  | 0.304   | 0.312   | 0.304  | 0.303      |                      |
 | IF common-mode peak after EN falls (V) | at most 0.55              | 0.404  | 0.420   | 0.428   | 0.378  | 0.359      |                      |
 | Power-down current (uA)           | at most 2 at ff_hot            |        |         |         | 1.10   |            |                      |
+
+The pair's IF common-mode figures at wake-up and after EN falls come from its wake
+testbench, with 2 pF on every RF and LO pin and EN edges of 1 ns, and hold for that
+connection only, as for one mixer (section 4).
 
 Without mismatch the paths agree within 0.003 dB and 0.02 degree at every corner, which
 sets the image rejection at 72 to 80 dB, far above its 35 dB row. At that level the figure
