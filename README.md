@@ -164,7 +164,8 @@ RF may come from a floating source, such as a transformer secondary, or from an
 AC-coupled driver through at most 2 pF on each RF pin, since the pin resistors must charge
 it at wake-up. The LO must be DC-coupled from a floating source. A coupling capacitor on an
 LO pin divides the LO against the quad's gate capacitance, and with 2 pF or less the
-conversion gain falls below 12 dB at ff_hot_low.
+conversion gain falls below 12 dB at ff_hot_low (extracted, in runs that no testbench of
+the project makes).
 
 The blocks are one subcircuit each in circuits/. mixer_fold carries cm_sense as a port
 beyond its first-cut port list, because its sense resistors feed the OTA in mixer_cmfb, and

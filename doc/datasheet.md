@@ -63,8 +63,9 @@ best-case passives) and ff_hot_low (ff, 1.08 V, 85 C, best-case passives), where
 transistors lose transconductance hot and the fold loses headroom at the low supply, so the
 gain is lowest there of the locked corners, whose passives follow the transistors. With bcs
 passives against slow or typical transistors at 85 C and 1.08 V, which no locked corner
-crosses, the gain falls below 12 dB. Five more corners that cross the extremes are run
-outside CI by `make crossed` (doc/crossed.md).
+crosses, the gain falls below 12 dB (extracted, in runs that no testbench of the project
+makes). Five more corners that cross the extremes are run outside CI by `make crossed`
+(doc/crossed.md).
 
 | Parameter                         | Value                                        |
 |-----------------------------------|----------------------------------------------|
@@ -149,7 +150,7 @@ on the extracted core before revision B, design notes, section 16).
 The IF common-mode figures at wake-up and after EN falls come from the wake testbenches,
 with 2 pF on every RF and LO pin and EN edges of 1 ns. With the pins DC-coupled, the peak
 after EN falls reaches 0.55 V at ss_cold, and EN edges slower than a few nanoseconds lift
-it above 0.55 V.
+it above 0.55 V (extracted, in runs that no testbench of the project makes).
 
 The table gives the transistor rows at every corner from the same run.
 
